@@ -43,7 +43,7 @@ signoff: all
 	signoff run signoff/stebra.toml
 
 # What CI runs
-check: all signoff
+check: all tests signoff
 
 # One run of the whole amplifier
 tb: all
