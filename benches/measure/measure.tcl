@@ -21,6 +21,7 @@
 #   measure::pin_for_pout $pin $pout 14.0
 #   measure::compression_at $pin $pout 14.0 $gain_small
 #   measure::startup $t $i $reference $t0             ;# dict t90 final_err_pct settled
+#   measure::settle $t $v $f0 50 $cycles $step $t_from $t_to $final 0.2   ;# dict time ends powers
 #   measure::figure pout_dbm $value                    ;# prints "pout_dbm = value"
 #
 # Every proc raises an error (errorcode MEASURE) rather than return a figure it cannot back.
@@ -31,7 +32,7 @@ namespace eval measure {
     variable folder [file dirname [file normalize [info script]]]
 }
 
-foreach part {common wrdata fourier sparam stress search startup} {
+foreach part {common wrdata fourier sparam stress search startup settle} {
     source [file join $measure::folder $part.tcl]
 }
 unset part

@@ -1,0 +1,125 @@
+# Deck writing and ngspice runs for the command benches
+
+namespace eval deck {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+}
+
+# Set up the run folder, header and cells: from signoff when it runs the bench, else from build/
+proc deck::setup {name corner} {
+    variable root
+    variable pdk
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+        set header $::env(SIGNOFF_HEADER)
+        set cells $::env(SIGNOFF_NETLIST)
+    } else {
+        lassign $corner process temp vdd vddpa
+        set folder [file join $root build bench $name ${process}_$temp]
+        file mkdir $folder
+        set header [file join $folder header.spice]
+        write $header [join [list "* $name at $process, $temp C" \
+            ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process" \
+            ".temp $temp" ".param vdd=$vdd" ".param vddpa=$vddpa"] \n]
+        set cells [file join $folder cells.spice]
+        write $cells [leaf_netlists]
+    }
+    foreach path [list $header $cells] {
+        if {![file isfile $path]} {
+            error "deck: no file $path"
+        }
+    }
+    return [dict create folder $folder header $header cells $cells]
+}
+
+# Every leaf netlist of build/xschem, with xschem's commented top subcircuit lines restored
+proc deck::leaf_netlists {} {
+    variable root
+    set paths [lsort [glob -nocomplain [file join $root build xschem *.spice]]]
+    if {![llength $paths]} {
+        error "deck: no leaf netlists in build/xschem; run make netlists"
+    }
+    set text ""
+    foreach path $paths {
+        set body [read_file $path]
+        set body [regsub -all -line {^\*\*(\.(subckt|ends))} $body {\1}]
+        append text [regsub -all -line {^\.end$} $body {}] \n
+    }
+    return $text
+}
+
+# The standard cells that the control netlist uses, copied from the kit's library
+proc deck::standard_cells {} {
+    variable root
+    variable pdk
+    set control [read_file [file join $root build ctrl stebra_ctrl.spice]]
+    set used [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $control]]
+    set library [read_file [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+    set text ""
+    foreach cell $used {
+        if {![regexp -nocase "\n(\\.subckt $cell .*?\n\\.ends\[^\n\]*)" $library -> body]} {
+            error "deck: $cell is not in the kit's standard-cell netlist"
+        }
+        append text $body \n
+    }
+    return $text
+}
+
+proc deck::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc deck::write {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# Write the circuit without models, for reading its devices
+proc deck::listing {setup} {
+    variable root
+    set folder [dict get $setup folder]
+    set path [file join $folder listing.sp]
+    write $path [join [list "Stebra circuit listing" \
+        ".include [dict get $setup cells]" \
+        ".include [standard_cells_file $setup]" \
+        ".include $root/spice/stebra.spice" \
+        ".include $root/benches/stebra_fixture.inc" ".end"] \n]
+    return $path
+}
+
+proc deck::standard_cells_file {setup} {
+    set path [file join [dict get $setup folder] standard_cells.spice]
+    if {![file exists $path]} {
+        write $path [standard_cells]
+    }
+    return $path
+}
+
+# Write the deck NAME.sp in the folder and run ngspice on it; fail on any ngspice error
+proc deck::run {setup name body} {
+    variable root
+    set folder [dict get $setup folder]
+    set cells [standard_cells_file $setup]
+    set text [join [list "Stebra $name" \
+        ".include [dict get $setup header]" \
+        ".include [dict get $setup cells]" \
+        ".include $cells" \
+        ".include $root/spice/stebra.spice" \
+        ".include $root/benches/stebra_fixture.inc" \
+        $body ".end"] \n]
+    write [file join $folder $name.sp] $text
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp > $log 2>@1} message]
+    cd $here
+    set output [read_file $log]
+    if {$status || [regexp -line {^(Error|ERROR)\M.*$} $output line] || [regexp {simulation(s)? (aborted|interrupted)} $output line]} {
+        error "deck: ngspice failed on $name ([expr {$status ? $message : $line}]); see $log"
+    }
+    return [file join $folder $name.sp]
+}

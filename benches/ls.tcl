@@ -1,0 +1,145 @@
+# Large-signal bench
+# Usage: tclsh benches/ls.tcl BAND [-corner tt -temp 27 -vdd 1.8 -vddpa 3.3]
+set here [file dirname [info script]]
+source [file join $here measure measure.tcl]
+source [file join $here deck.tcl]
+
+set bands {0 915e6 1 1750e6}
+set band [lindex $argv 0]
+array set option {-corner tt -temp 27 -vdd 1.8 -vddpa 3.3}
+array set option [lrange $argv 1 end]
+if {![dict exists $bands $band]} {
+    puts stderr "usage: ls.tcl 0|1 \[-corner tt -temp 27 -vdd 1.8 -vddpa 3.3\]"
+    exit 2
+}
+set f0 [dict get $bands $band]
+set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : $option(-vdd)}]
+set setup [deck::setup ls_b$band [list $option(-corner) $option(-temp) $option(-vdd) $option(-vddpa)]]
+set folder [dict get $setup folder]
+
+# Runs are 80 cycles from the operating point; figures come from the last windows of 10 cycles
+set cycles 80
+set window 10
+set step [expr {1.0 / ($f0 * 64)}]
+set stop [expr {$cycles / $f0}]
+set probes {v(rfout) i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(xdut.d1) v(xdut.g2) v(xdut.d2) v(xdut.xpwr.mid)}
+set stress_devices {}
+set count 0
+
+# Run one CW drive at pin (dBm available from 50 ohm) and take its steady figures
+proc cw {pin {extra {}}} {
+    global setup band vdd f0 step stop probes window count folder
+    set amplitude [expr {2 * sqrt(2 * 50 * 1e-3 * pow(10, $pin / 10.0))}]
+    set name cw[incr count]
+    set vectors $probes
+    foreach vector $extra {
+        if {$vector ni $vectors} {
+            lappend vectors $vector
+        }
+    }
+    set body [join [list \
+        "Vband band_s 0 [expr {$band * $vdd}]" \
+        "Vpd pd_s 0 0" \
+        "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" \
+        "Rsource rfin_s rfin 50" \
+        "Rload rfout 0 50" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save [join $vectors]" \
+        "tran $step $stop 0 $step" \
+        "wrdata $name.txt [join $vectors]" \
+        ".endc"] \n]
+    deck::run $setup $name $body
+    set data [measure::read_wrdata [file join $folder $name.txt]]
+    set time [measure::vector $data time]
+    set out [measure::vector $data v(rfout)]
+    set result [dict create pin $pin data $data time $time]
+    dict set result pout [measure::steady $time $out $f0 50 $window]
+    dict set result hd2 [measure::harmonic_dbc $time $out $f0 2 [expr {2 * $window}]]
+    foreach {supply source} {vdd i(vsvdd) vddpa i(vsvddpa)} {
+        set current [lmap value [measure::vector $data $source] {expr {-$value}}]
+        dict set result p_$supply [measure::dc_power $time [measure::vector $data v($supply)] $current $f0 [expr {2 * $window}]]
+    }
+    puts [format "ls: band %d, pin %7.3f dBm: pout %7.3f dBm, gain %6.3f dB, DC %.1f + %.1f mW" $band $pin \
+              [dict get $result pout] [expr {[dict get $result pout] - $pin}] \
+              [expr {1e3 * [dict get $result p_vdd]}] [expr {1e3 * [dict get $result p_vddpa]}]]
+    return $result
+}
+
+# Find the drive at which f(run) reaches target, by secant steps from two guesses
+proc search {what target first second} {
+    set a [cw $first]
+    set fa [apply $what $a]
+    set b [cw $second]
+    set fb [apply $what $b]
+    for {set i 0} {$i < 6} {incr i} {
+        if {abs($fb - $target) < 0.02} {
+            return $b
+        }
+        set slope [expr {($fb - $fa) / ([dict get $b pin] - [dict get $a pin])}]
+        if {$slope <= 0.05} {
+            error "ls: no progress towards $target (slope $slope)"
+        }
+        set next [expr {[dict get $b pin] + ($target - $fb) / $slope}]
+        set next [expr {max(min($next, [dict get $b pin] + 4), [dict get $b pin] - 4)}]
+        set a $b
+        set fa $fb
+        set b [cw $next]
+        set fb [apply $what $b]
+    }
+    error "ls: no drive within 0.02 of $target after 8 runs"
+}
+
+# Take the small-signal gain at -20 dBm
+set small [cw -20]
+set gain_small [expr {[dict get $small pout] + 20}]
+puts [format "ls: small-signal gain %.3f dB" $gain_small]
+
+# Find the drive that gives 14 dBm
+set first [expr {14 - $gain_small}]
+set at14 [search {run {dict get $run pout}} 14.0 $first [expr {$first + 0.5}]]
+set pin14 [dict get $at14 pin]
+set compression [expr {$gain_small - ([dict get $at14 pout] - $pin14)}]
+set p_dc [expr {[dict get $at14 p_vdd] + [dict get $at14 p_vddpa]}]
+set p_out [expr {1e-3 * pow(10, [dict get $at14 pout] / 10.0)}]
+set p_in [expr {1e-3 * pow(10, $pin14 / 10.0)}]
+
+# Find the 1 dB compression point
+set gain_drop [list run [format {expr {%.9g - ([dict get $run pout] - [dict get $run pin])}} $gain_small]]
+set at_p1db [search $gain_drop 1.0 [expr {$pin14 + 1}] [expr {$pin14 + 2}]]
+set pin_p1db [dict get $at_p1db pin]
+set data [dict get $at_p1db data]
+lassign [measure::window [dict get $at_p1db time] $f0 [expr {2 * $window}]] t0 t1
+set ones [lrepeat [llength [dict get $at_p1db time]] 1.0]
+set feed_drop [expr {[measure::dc_power [dict get $at_p1db time] [measure::vector $data v(vddpa)] $ones $f0 [expr {2 * $window}]] \
+                   - [measure::dc_power [dict get $at_p1db time] [measure::vector $data v(xdut.d2)] $ones $f0 [expr {2 * $window}]]}]
+
+# Drive 3 dB beyond compression with every 1.8 V device's nodes saved
+set listing [deck::listing $setup]
+set netlist [measure::read_netlist $listing]
+set devices [measure::low_voltage_devices $netlist xdut stebra]
+set stressed [cw [expr {$pin_p1db + 3}] [measure::stress_vectors $devices]]
+set time [dict get $stressed time]
+lassign [measure::window $time $f0 [expr {2 * $window}]] t0 t1
+set rows [measure::device_stress $devices [dict get $stressed data] $t0 $t1]
+set worst [measure::worst_stress $rows]
+puts "ls: [llength $devices] devices of 1.8 V; worst [dict get $worst path] ([dict get $worst kind])"
+
+# Print the figures
+measure::figure comp_db $compression
+measure::figure pae_pct [expr {100 * ($p_out - $p_in) / $p_dc}]
+measure::figure hd2_dbc [dict get $at14 hd2]
+measure::figure pin14_dbm $pin14
+measure::figure p1db_out_dbm [dict get $at_p1db pout]
+measure::figure gain_small_db $gain_small
+measure::figure p_vdd_mw [expr {1e3 * [dict get $at14 p_vdd]}]
+measure::figure p_vddpa_mw [expr {1e3 * [dict get $at14 p_vddpa]}]
+measure::figure feed_drop_v $feed_drop
+measure::figure vstress_v [dict get $worst value]
+foreach {name node} {peak_driver_drain_v v(xdut.d1) peak_power_gate_v v(xdut.g2) peak_mid_v v(xdut.xpwr.mid)} {
+    set wave [lindex [measure::clip $time [measure::vector [dict get $stressed data] $node] $t0 $t1] 1]
+    measure::figure $name [tcl::mathfunc::max {*}$wave]
+}
+measure::figure drain_hd2_dbc [measure::harmonic_dbc $time [measure::vector [dict get $stressed data] v(xdut.d2)] $f0 2 [expr {2 * $window}]]

@@ -1,0 +1,127 @@
+# Start-up and power-down bench
+# Usage: tclsh benches/startup.tcl [-corner tt -temp 27 -vdd 1.8 -vddpa 3.3]
+set here [file dirname [info script]]
+source [file join $here measure measure.tcl]
+source [file join $here deck.tcl]
+
+array set option {-corner tt -temp 27 -vdd 1.8 -vddpa 3.3}
+array set option $argv
+set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : $option(-vdd)}]
+set vddpa [expr {[info exists env(SIGNOFF_VDDPA)] ? $env(SIGNOFF_VDDPA) : $option(-vddpa)}]
+set setup [deck::setup startup [list $option(-corner) $option(-temp) $option(-vdd) $option(-vddpa)]]
+set folder [dict get $setup folder]
+
+# Minimum supplies: t0 is the later supply's crossing of its minimum
+set vdd_min 1.62
+set vddpa_min 3.0
+set probes {i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(xdut.vcasc) v(xdut.vdrv)}
+
+# Run one transient and return its waveforms; sources are PWL lists of time-value pairs
+proc transient {name vdd_pwl vddpa_pwl pd_pwl stop tmax {start {}}} {
+    global setup folder probes
+    set body [join [list \
+        "Vband band_s 0 0" \
+        "Vpd pd_s 0 pwl($pd_pwl)" \
+        "Rsource rfin 0 50" \
+        "Rload rfout 0 50" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "alter @vsvdd\[pwl\] = \[ $vdd_pwl \]" \
+        "alter @vsvddpa\[pwl\] = \[ $vddpa_pwl \]" \
+        "save [join $probes]" \
+        "tran $tmax $stop 0 $tmax $start" \
+        "wrdata $name.txt [join $probes]" \
+        ".endc"] \n]
+    deck::run $setup $name $body
+    set data [measure::read_wrdata [file join $folder $name.txt]]
+    dict set data time [measure::vector $data time]
+    foreach supply {vdd vddpa} {
+        dict set data current_$supply [lmap value [measure::vector $data i(vs$supply)] {expr {-$value}}]
+    }
+    return $data
+}
+
+# Mean of a waveform over the last part of a run
+proc tail_mean {data name from} {
+    set time [dict get $data time]
+    set wave [expr {[dict exists $data $name] ? [dict get $data $name] : [measure::vector $data $name]}]
+    set ones [lrepeat [llength $time] 1.0]
+    lassign [measure::clip $time $wave $from [lindex $time end]] times values
+    set sum 0.0
+    foreach ta [lrange $times 0 end-1] tb [lrange $times 1 end] va [lrange $values 0 end-1] vb [lrange $values 1 end] {
+        set sum [expr {$sum + ($tb - $ta) * ($va + $vb) / 2.0}]
+    }
+    return [expr {$sum / ([lindex $times end] - [lindex $times 0])}]
+}
+
+# Take the reference from the forced operating point, supplies up, PD low
+set on "0 $vdd 1 $vdd"
+set on_pa "0 $vddpa 1 $vddpa"
+set reference [transient reference $on $on_pa "0 0 1 0" 2u 10n]
+set ref(vdd) [tail_mean $reference current_vdd 1.5e-6]
+set ref(vddpa) [tail_mean $reference current_vddpa 1.5e-6]
+puts [format "startup: reference %.3f mA from VDD, %.3f mA from VDDPA" [expr {1e3 * $ref(vdd)}] [expr {1e3 * $ref(vddpa)}]]
+
+# Ramp both supplies from zero in each order and both together
+set worst_t90 0
+set worst_error 0
+proc judge {label data t0} {
+    global ref worst_t90 worst_error
+    foreach supply {vdd vddpa} {
+        set result [measure::startup [dict get $data time] [dict get $data current_$supply] $ref($supply) $t0]
+        puts [format "startup: %-22s %-5s t90 %8.3f us, final error %6.2f %%" $label $supply \
+                  [expr {1e6 * [dict get $result t90]}] [dict get $result final_err_pct]]
+        set worst_t90 [expr {max($worst_t90, [dict get $result t90])}]
+        set worst_error [expr {max($worst_error, [dict get $result final_err_pct])}]
+    }
+}
+foreach ramp {1e-6 1e-3} {
+    set after 10e-6
+    foreach order {vdd_first vddpa_first together} {
+        switch $order {
+            vdd_first   { set start_vdd 0;      set start_pa $ramp }
+            vddpa_first { set start_vdd $ramp;  set start_pa 0 }
+            together    { set start_vdd 0;      set start_pa 0 }
+        }
+        set end_vdd [expr {$start_vdd + $ramp}]
+        set end_pa [expr {$start_pa + $ramp}]
+        set t0 [expr {max($start_vdd + $ramp * $vdd_min / $vdd, $start_pa + $ramp * $vddpa_min / $vddpa)}]
+        set stop [expr {max($end_vdd, $end_pa) + $after}]
+        set data [transient ramp_${order}_$ramp "0 0 $start_vdd 0 $end_vdd $vdd" "0 0 $start_pa 0 $end_pa $vddpa" \
+                      "0 0 1 0" $stop [expr {min($ramp / 50, 20e-9)}] uic]
+        judge "ramp $ramp s, $order" $data $t0
+        if {$order eq "vddpa_first"} {
+            set time [dict get $data time]
+            set ramp_vcasc($ramp) [tcl::mathfunc::max {*}[lindex [measure::clip $time \
+                [measure::vector $data v(xdut.vcasc)] [lindex $time 0] $start_vdd] 1]]
+        }
+    }
+}
+
+# Pulse PD from the running state
+foreach width {20e-9 200e-9 2e-6} {
+    set rise 1e-6
+    set fall [expr {$rise + $width}]
+    set pd "0 0 $rise 0 [expr {$rise + 1e-10}] $vdd $fall $vdd [expr {$fall + 1e-10}] 0"
+    set data [transient pd_$width $on $on_pa $pd [expr {$fall + 10e-6}] 10n]
+    judge "PD pulse $width s" $data [expr {$fall + 1e-10}]
+}
+
+# Hold PD with both supplies up
+set data [transient pd_held $on $on_pa "0 $vdd 1 $vdd" 4u 10n]
+set ipd [expr {[tail_mean $data current_vdd 3e-6] + [tail_mean $data current_vddpa 3e-6]}]
+set vcasc_pd [tail_mean $data v(xdut.vcasc) 3e-6]
+
+# Hold VDD at 0 with VDDPA up
+set data [transient no_vdd "0 0 1 0" $on_pa "0 0 1 0" 4u 10n]
+set vcasc_novdd [tcl::mathfunc::max {*}[lindex [measure::clip [dict get $data time] [measure::vector $data v(xdut.vcasc)] 1e-6 4e-6] 1]]
+puts [format "startup: VCASC while VDDPA leads VDD: %.3f V (1 us ramp), %.3f V (1 ms ramp)" $ramp_vcasc(1e-6) $ramp_vcasc(1e-3)]
+
+# Print the figures
+measure::figure t90_us [expr {1e6 * $worst_t90}]
+measure::figure final_err_pct $worst_error
+measure::figure ipd_ua [expr {1e6 * $ipd}]
+measure::figure vcasc_pd_v $vcasc_pd
+measure::figure vcasc_novdd_v [expr {max($vcasc_novdd, $ramp_vcasc(1e-6), $ramp_vcasc(1e-3))}]

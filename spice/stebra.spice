@@ -1,0 +1,47 @@
+* stebra: band-switchable power amplifier
+.include coil.spice
+.include imn.spice
+.include ism.spice
+.include omn.spice
+.include omn_bank.spice
+.include ../build/ctrl/stebra_ctrl.spice
+.subckt stebra RFIN RFOUT BAND PD VDD VDDPA VSS VSSPA
+* band decode and switch drivers
+Xctrl BAND band0_on VDD VSS stebra_ctrl
+Xswdrv_in band0_on PD g_in sb_in VDD VSS swdrv
+Xswdrv_out band0_on PD g_out sb_out VDD VSS swdrv
+
+* bias
+Xbias VDD VDDPA VSS PD vgd vgp vcasc vdrv bias
+
+* signal path
+Ximn RFIN g1 gb1 g_in sb_in VDD VSS imn
+Xdrv d1 g1 gb1 vgd VSS drv
+Xism d1 g2 vdrv vgp VSS VSSPA ism
+Xpwr d2 g2 vcasc VSSPA pwr
+Xomn d2 RFOUT bk VDDPA VSSPA omn
+Xbank bk g_out sb_out VDD VSSPA omn_bank
+
+* supply decoupling, 40 pF on VDD
+XCDD1 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
+XCDD2 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
+* supply decoupling, 80 pF on VDDPA
+* Half of it sits behind 3 ohm, which damps the package lead against the decoupling near 0.6 GHz.
+XCPA1 VDDPA VSSPA sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
+XCPA2 VDDPA VSSPA sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
+XCPA3 VDDPA npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
+XCPA4 VDDPA npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
+XRPA npa VSSPA VSSPA sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=40 m=40
+
+* estimated wire loads, about 0.2 fF/um
+* drain strap to the output network, 300 um
+Cw_d2 d2 VSSPA 60f
+* interstage to the power-stage gate, 150 um
+Cw_g2 g2 VSSPA 30f
+* driver drain to the interstage, 100 um
+Cw_d1 d1 VSS 20f
+* input pad to the input match, 200 um
+Cw_rfin RFIN VSS 40f
+* output network to the output pad, 300 um
+Cw_rfout RFOUT VSSPA 60f
+.ends stebra

@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pwr: cascode power stage} -400 -120 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=D}
+C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=G}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=VC}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=800 L=0.15 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=MID}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=G}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
+T {160 x 5 um: 12 mA quiescent at 15 uA/um; 120 mA peaks with the gate under 1.3 V} 140 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=M2 W=600 L=0.5 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 lab=D}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=CG}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l7 lab=MID}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=M3 W=600 L=0.5 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=D}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=CG}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=MID}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
+T {top: two 600 um halves because the kit's bins stop near 1010 um; takes the drain swing to 6 V} 440 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R1 W=1.41 L=11.8 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -30 0 0 {name=l13 lab=VC}
+C {devices/lab_pin.sym} 1100 30 0 0 {name=l14 lab=CG}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l15 lab=VSS}
+T {VCASC feed, 3 kohm: keeps RF off the bias line} 1040 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C1 W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=l16 lab=CG}
+C {devices/lab_pin.sym} 1400 30 0 0 {name=l17 lab=CR}
+T {20 pF RF short of the cascode gate} 1340 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=R2 W=5.73 L=0.5 mult=24 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 200 220 0 0 {name=l18 lab=CR}
+C {devices/lab_pin.sym} 200 280 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 180 250 0 0 {name=l20 lab=VSS}
+T {24 in parallel, about 5 ohm: damps C1 against its wiring so that the gate stays resistive} 140 300 0 0 0.15 0.15 {}
