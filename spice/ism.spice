@@ -2,6 +2,9 @@
 .subckt ism D1 G2 VDRV VGP VSS VSSPA
 * driver load coil to VDRV, 10 nH: resonates with the power-stage input near 1.27 GHz
 XL1 D1 VDRV coil ind=10n
+* local decoupling of the coil's cold end, 20 pF: returns the driver's RF current here rather than
+* through the VDRV follower and the VDD lead
+XCD VDRV VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 * damping across the coil, 150 ohm: Q near 1, so both bands pass
 XRD D1 VDRV VSS sky130_fd_pr__res_high_po W=5.73 L=1.43 mult=1 m=1
 * DC block, 10 pF

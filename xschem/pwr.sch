@@ -26,11 +26,11 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=CG}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=MID}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
 T {top: two 600 um halves because the kit's bins stop near 1010 um; takes the drain swing to 6 V} 440 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R1 W=1.41 L=11.8 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R1 W=1.41 L=3.1 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l13 lab=VC}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l14 lab=CG}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l15 lab=VSS}
-T {VCASC feed, 3 kohm: keeps RF off the bias line} 1040 50 0 0 0.15 0.15 {}
+T {VCASC feed, 1 kohm: keeps RF off the bias line, 20 ns with C1} 1040 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C1 W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l16 lab=CG}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l17 lab=CR}
