@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl tests signoff check tb clean
+.PHONY: all netlists ctrl tests signoff check tb sweep-leads sweep-load crossings clean
 
 all: netlists ctrl
 
@@ -48,6 +48,16 @@ check: all tests signoff
 # One run of the whole amplifier
 tb: all
 	tclsh benches/tb.tcl -band $(BAND) -corner $(CORNER) -temp $(TEMP) -vdd $(VDD) -vddpa $(VDDPA)
+
+# Longer sweeps outside CI; each records its tables in doc/sweeps.md
+sweep-leads: all
+	tclsh flow/sweep_leads.tcl
+
+sweep-load: all
+	tclsh flow/sweep_load.tcl
+
+crossings: all
+	tclsh flow/crossings.tcl
 
 clean:
 	rm -rf build

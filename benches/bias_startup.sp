@@ -110,7 +110,7 @@ Vflag_both_1m flag_both_1m 0 PWL(0 1 t0_both_1m 1 't0_both_1m+1n' 0 't_end-2u' 0
 Vdd_pd_20n dd_pd_20n 0 PWL(0 0 1u 0 '1u+1u' {vdd})
 Vpa_pd_20n pa_pd_20n 0 PWL(0 0 1u 0 '1u+1u' {vddpa})
 Vpd_pd_20n pd_pd_20n 0 PWL(0 0 20u 0 20.0001u 1.8 20.02u 1.8 '20.02u+0.1n' 0)
-.param t0_pd_20n='20.02u+0.1n'
+.param t0_pd_20n='20.02u+1n'
 Xpd_20n dd_pd_20n pa_pd_20n pd_pd_20n drv_a_pd_20n drv_b_pd_20n pwr_a_pd_20n pwr_b_pd_20n rig
 Vdrv_pd_20n drv_a_pd_20n drv_b_pd_20n 0
 Vpwr_pd_20n pwr_a_pd_20n pwr_b_pd_20n 0
@@ -120,7 +120,7 @@ Vflag_pd_20n flag_pd_20n 0 PWL(0 1 t0_pd_20n 1 't0_pd_20n+1n' 0 't_end-2u' 0 't_
 Vdd_pd_200n dd_pd_200n 0 PWL(0 0 1u 0 '1u+1u' {vdd})
 Vpa_pd_200n pa_pd_200n 0 PWL(0 0 1u 0 '1u+1u' {vddpa})
 Vpd_pd_200n pd_pd_200n 0 PWL(0 0 30u 0 30.0001u 1.8 30.2u 1.8 '30.2u+0.1n' 0)
-.param t0_pd_200n='30.2u+0.1n'
+.param t0_pd_200n='30.2u+1n'
 Xpd_200n dd_pd_200n pa_pd_200n pd_pd_200n drv_a_pd_200n drv_b_pd_200n pwr_a_pd_200n pwr_b_pd_200n rig
 Vdrv_pd_200n drv_a_pd_200n drv_b_pd_200n 0
 Vpwr_pd_200n pwr_a_pd_200n pwr_b_pd_200n 0
@@ -130,7 +130,7 @@ Vflag_pd_200n flag_pd_200n 0 PWL(0 1 t0_pd_200n 1 't0_pd_200n+1n' 0 't_end-2u' 0
 Vdd_pd_2u dd_pd_2u 0 PWL(0 0 1u 0 '1u+1u' {vdd})
 Vpa_pd_2u pa_pd_2u 0 PWL(0 0 1u 0 '1u+1u' {vddpa})
 Vpd_pd_2u pd_pd_2u 0 PWL(0 0 40u 0 40.0001u 1.8 42u 1.8 '42u+0.1n' 0)
-.param t0_pd_2u='42u+0.1n'
+.param t0_pd_2u='42u+1n'
 Xpd_2u dd_pd_2u pa_pd_2u pd_pd_2u drv_a_pd_2u drv_b_pd_2u pwr_a_pd_2u pwr_b_pd_2u rig
 Vdrv_pd_2u drv_a_pd_2u drv_b_pd_2u 0
 Vpwr_pd_2u pwr_a_pd_2u pwr_b_pd_2u 0
@@ -140,7 +140,7 @@ Vflag_pd_2u flag_pd_2u 0 PWL(0 1 t0_pd_2u 1 't0_pd_2u+1n' 0 't_end-2u' 0 't_end-
 Vdd_pd_hold dd_pd_hold 0 PWL(0 0 1u 0 '1u+1u' {vdd})
 Vpa_pd_hold pa_pd_hold 0 PWL(0 0 1u 0 '1u+1u' {vddpa})
 Vpd_pd_hold pd_pd_hold 0 PWL(0 1.8 12u 1.8 12.0001u 0)
-.param t0_pd_hold='12.0001u'
+.param t0_pd_hold='12.001u'
 Xpd_hold dd_pd_hold pa_pd_hold pd_pd_hold drv_a_pd_hold drv_b_pd_hold pwr_a_pd_hold pwr_b_pd_hold rig
 Vdrv_pd_hold drv_a_pd_hold drv_b_pd_hold 0
 Vpwr_pd_hold pwr_a_pd_hold pwr_b_pd_hold 0
@@ -156,6 +156,7 @@ Vflag_pd_hold flag_pd_hold 0 PWL(0 1 t0_pd_hold 1 't0_pd_hold+1n' 0 't_end-2u' 0
 * time each case to 90% of the reference, from the later supply at its minimum or from PD release
 * A flag source holds each expression low before t0 and forces a last rise 2 us before the end,
 * so a case that never arrives reads nearly the whole remaining run instead of failing.
+* A PD case starts 1 ns after its release edge, so that no two breakpoints coincide.
 .meas tran t_drv_dd_1u when par('i(vdrv_dd_1u)-0.9*i(vdrv_ref)-v(flag_dd_1u)')=0 rise=last from=0 to=t_end
 .meas tran t_pwr_dd_1u when par('i(vpwr_dd_1u)-0.9*i(vpwr_ref)-v(flag_dd_1u)')=0 rise=last from=0 to=t_end
 .meas tran t_drv_pa_1u when par('i(vdrv_pa_1u)-0.9*i(vdrv_ref)-v(flag_pa_1u)')=0 rise=last from=0 to=t_end

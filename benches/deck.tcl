@@ -123,3 +123,59 @@ proc deck::run {setup name body} {
     }
     return [file join $folder $name.sp]
 }
+
+# Write the run's header from the kit's corner files, with the resistor and capacitor corners
+# chosen apart from the transistors' (rescap: {nom nom}, {low low}, {high high}, {low high} or
+# {high low}, resistors first)
+proc deck::corner_header {setup corner {rescap {nom nom}}} {
+    variable pdk
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        error "deck: the sign-off tool writes the header of its own runs"
+    }
+    if {[llength $corner] != 4 || [llength $rescap] != 2} {
+        error "deck: a corner is {process temp vdd vddpa} and rescap {res cap}, not '$corner' and '$rescap'"
+    }
+    lassign $corner process temp vdd vddpa
+    lassign $rescap res cap
+    if {$process ni {tt ss ff sf fs}} {
+        error "deck: no transistor corner '$process'"
+    }
+    foreach value [list $temp $vdd $vddpa] {
+        if {![string is double -strict $value]} {
+            error "deck: '$value' in corner '$corner' is not a number"
+        }
+    }
+    foreach value $rescap {
+        if {$value ni {nom low high}} {
+            error "deck: no resistor or capacitor corner '$value'"
+        }
+    }
+
+    # Pick the legacy rescap file (the kit pairs typical only with typical)
+    if {($res eq "nom") != ($cap eq "nom")} {
+        error "deck: the kit has no legacy rescap file for res $res with cap $cap"
+    }
+    set legacy [expr {$res eq "nom" ? "res_typical__cap_typical" : "res_${res}__cap_$cap"}]
+
+    # List the files as the sign-off tool does, and check that each one is there
+    set kit [file join $pdk sky130A libs.tech combined]
+    set files [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
+                   continuous/parameters_cap_$cap.spice]
+    foreach part {global fet bjt diodes resistors capacitors} {
+        lappend files continuous/models_$part.spice
+    }
+    lappend files corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/$legacy.spice rescap/${legacy}__lin.spice
+    set lines [list "* $process, res $res, cap $cap, $temp C" ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" \
+                   ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach name $files {
+        set path [file join $kit $name]
+        if {![file isfile $path]} {
+            error "deck: no kit file $path"
+        }
+        lappend lines ".include $path"
+    }
+    lappend lines ".option seed=1" ".temp $temp" ".param vdd=$vdd" ".param vddpa=$vddpa"
+    write [dict get $setup header] [join $lines \n]
+    return [dict get $setup header]
+}

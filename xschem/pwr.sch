@@ -25,7 +25,17 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=D}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=CG}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=MID}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
-T {top: two 600 um halves because the kit's bins stop near 1010 um; takes the drain swing to 6 V} 440 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 0 0 0 {name=M4 W=600 L=0.5 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l30 lab=D}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l31 lab=CG}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l32 lab=MID}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l33 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 0 0 0 {name=M5 W=600 L=0.5 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -30 0 0 {name=l34 lab=D}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l35 lab=CG}
+C {devices/lab_pin.sym} 2320 30 0 0 {name=l36 lab=MID}
+C {devices/lab_pin.sym} 2320 0 0 0 {name=l37 lab=VSS}
+T {top: 2400 um as four 600 um quarters (the kit's bins stop near 1010 um); wide, so that its 1/gm keeps the mid node's swing near 0.35 V at compression; takes the drain swing to 6 V} 440 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R1 W=1.41 L=3.1 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l13 lab=VC}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l14 lab=CG}
