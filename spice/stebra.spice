@@ -6,10 +6,25 @@
 .include omn_bank.spice
 .include ../build/ctrl/stebra_ctrl.spice
 .subckt stebra RFIN RFOUT BAND PD VDD VDDPA VSS VSSPA
+* filtered logic supply, 100 ohm and 20 pF
+* The logic sits at VDD, so 20 mV of RF ripple on VDD at 1.98 V takes its devices past 2.0 V.
+* About 100 uA flows, so the filter costs 10 mV.
+XRL VDD vddl VSS sky130_fd_pr__res_high_po W=5.73 L=0.55 mult=1 m=1
+XCL vddl VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
+
 * band decode and switch drivers
-Xctrl BAND band0_on VDD VSS stebra_ctrl
-Xswdrv_in band0_on PD g_in sb_in VDD VSS swdrv
-Xswdrv_out band0_on PD g_out sb_out VDD VSS swdrv
+Xctrl BAND band0_on vddl VSS stebra_ctrl
+Xswdrv_in band0_on PD g_in sb_in vddl VSS swdrv
+Xswdrv_out band0_on PD g_out sb_out vddl VSS swdrv
+
+* switch-line decoupling, 2 pF each, to the switch drivers' own ground
+* The switches' floating gates couple RF back through their gate resistors; unfiltered, 40 mV of
+* it on the gate line added to VDD across the driver's output devices and passed 2.0 V at ff_cold.
+* The output pair's capacitors go to VSS too: VSSPA bounces about 60 mV on the power stage's current.
+XCG_IN g_in VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XCSB_IN sb_in VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XCG_OUT g_out VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XCSB_OUT sb_out VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 
 * bias
 Xbias VDD VDDPA VSS PD vgd vgp vcasc vdrv bias

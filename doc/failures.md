@@ -72,3 +72,43 @@ At the first whole sign-off run (schematic), compression at 14 dBm was 2.7 dB at
 - The power stage sat at 15.6 uA/um, above class AB's flat-gain point, and its gain fell from the
   smallest drive. About 30% less quiescent current (30 mV less gate bias) kept the gain within
   0.4 dB up to 14 dBm at every corner in the same chain runs.
+
+## The bias reference rose with VDD and slowed start-up at ff_cold
+
+The first bias reference's current rose 12-13% from VDD = 1.62 to 1.98 V at ff_cold (schematic,
+bias bench), so on a 1 ms ramp it was still rising when VDD passed its minimum, and `startup`
+read 29.8 us there. Drain-induced barrier lowering in the weak-inversion core device gave most
+of it, and the PMOS mirror's channel-length effect the rest. The reference now has an NMOS
+cascode on that device and PMOS cascodes on its mirror and outputs, and its current moves 1.6%
+over the supply range. A cascode bias first taken from the core current deadlocked start-up, so
+it comes from a resistor divider that PD opens. Start-up now settles from above (the start-up
+device pulls the mirror gate low), within 1.0 us at every corner of the whole-amplifier bench.
+
+## A raised mid node raised the power stage's current
+
+Raising VCASC to put the mid node near 1.1 V raised the power stage's current by up to 43% at
+ff_cold, because its replica's drain sat at 0.75 V. The replica's drain is now held at VGP +
+0.3 V, within 0.05 V of the mid node at every corner.
+
+## The load-line bench needed a capacitor, not an inductor
+
+At 915 MHz the 7 nH feed coil already over-resonates the drain's 1 pF (the drain read 8.6 + j52
+ohm), so the load-line bench cancels the drain's susceptance with an ideal capacitor (3.2 pF)
+found by an AC run, not with an inductor.
+
+## VDRV's load step is over 100 mV at ss_hot
+
+`vdrv_step` reads 113 mV at ss_hot for the 2 to 12 mA step (79-93 mV elsewhere). The native
+follower runs in weak inversion, where the step alone moves its gate-source voltage by
+n UT ln 6, about 72 mV at 85 C, and the 400 um PD switch in its drain path adds about 20 mV.
+Attempts: a follower of 80 units made both deviation and settling worse; an 800 um PD switch
+gave 106 mV but let 3 uA flow in PD at ff_cold, because PD at 1.8 V does not fully turn off a
+PMOS whose source is at 1.98 V. Both were reverted. The row stays on the pending list.
+
+## Ground bounce and RF on the switch lines took logic past 2.0 V
+
+At ff_cold, 3 dB beyond compression, the switch driver's output devices read 2.03 V. The bank
+switches' floating gates coupled about 50 mV of RF back onto the gate line, and VSSPA bounced
+about 60 mV on its 0.1 nH lead. The gate and S/D lines now have 2 pF each to VSS, the logic
+runs from VDD through a 100 ohm and 20 pF filter, and the coil's cold end at VDRV has 60 pF, which
+cut VDD's ripple from 36 to 17 mV peak to peak. The worst device then read 1.990 V in band 0.
