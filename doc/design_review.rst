@@ -64,7 +64,7 @@ honestly; minor ones cost margin or clarity.
      - serious
      - The device list comes from the netlist that runs; per-device differences; an empty list
        or a missing node fails.
-     - ``tests/measure/stress.test``; ``ls_b0/1.vstress_v`` reads 95 devices at tt. The
+     - ``tests/measure/stress.test``; ``ls_b0/1.vstress_v`` reads 92 devices at every corner. The
        extraction comparison waits for the drawn core.
    * - R8
      - ``startup`` could pass on a block that does not start.
@@ -185,6 +185,23 @@ honestly; minor ones cost margin or clarity.
      - First cut, band 1: the drain saw about 100 ohm at 3.5 GHz through the series coil, and
        the harmonic's peaks cost 1.5 dB of band 1's compression point (``doc/failures.md``).
      - serious
-     - The drain tank MIM became a series trap at 3.5 GHz. With 0.56 pF of device and wiring at
-       the drain, not the 1.0-1.5 pF that T2 assumed, the trap fits beside the device.
-     - ``omn_z.zd_mag_2f0_b1`` (about 13 ohm at tt) and ``ls_b1.p1db_out_dbm``.
+     - The drain tank MIM became a series trap at 3.5 GHz, which still reads as a capacitor at
+       both fundamentals. With the wider top device of D2 the drain carries 1.04 pF, as T2
+       assumed, and the trap shrank to 0.32 pF with 6.5 nH; it still holds the drain's 2f0
+       impedance in band 1 near 19 ohm.
+     - ``omn_z.zd_mag_2f0_b1`` (18.5 ohm at tt) and ``ls_b1.p1db_out_dbm``.
+   * - D2
+     - First whole sign-off run: compression at 14 dBm reached 2.7 dB at ss_hot, and the gain
+       fell from the smallest drive at every corner (``doc/failures.md``).
+     - serious
+     - 2400 um of 5 V top device, VCASC raised so that the mid node sits near 1.1 V (inside
+       the 1.85 V device budget at P1dB + 3 dB), interstage damping raised to 250 and 500 ohm,
+       and the power stage's quiescent current cut by about 30% to class AB's flat-gain point.
+     - ``ls_b0/1.comp_db`` at every corner (at most 0.41 dB), ``ls_b0/1.peak_mid_v``.
+   * - D3
+     - ff_cold, 3 dB beyond compression: RF ripple on VDD, on the switch gate lines and
+       VSSPA bounce took logic devices at VDD to 2.03 V.
+     - serious
+     - Filtered logic supply (100 ohm, 20 pF), 2 pF on each switch line to VSS, 60 pF at the
+       interstage coil's cold end, 80 pF on VDD with half behind 5 ohm.
+     - ``ls_b0/1.vstress_v`` at ff_cold (1.990 V).

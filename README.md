@@ -24,8 +24,102 @@ VSS: driver, bias, control, imn        VSSPA: pwr, omn, omn_bank, VDDPA decoupli
 
 ## Results
 
-<!-- results: written by flow/readme_results.tcl -->
+Every binding row that the first cut can run is met on the schematic at all four corners. The
+VDRV step row (a project row) misses at ss_hot, and the model, the clocked sequencer, the drawn
+core and the planted faults are not built yet; `signoff/pending` lists each with its reason.
+
+<!-- results: written by flow/readme_results.tcl from build/signoff/stebra/spec/table.md -->
+
+Run: `signoff run signoff/stebra.toml` on commit ad75aba, 2026-12-22. The last column says whether each figure comes from the schematic, an extracted layout or the model.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| S21 at 915 MHz, band 0 | at least 18 | 21.686 | dB | ss_hot | 21.686 | 25.056 | met on the schematic |
+| S21 at 1750 MHz, band 1 | at least 18 | 24.592 | dB | ss_hot | 24.592 | 27.153 | met on the schematic |
+| Gain compression at 14 dBm output, 915 MHz, band 0 | at most 1 | 0.21365 | dB | ff_cold | -0.4558 | 0.21365 | met on the schematic |
+| Gain compression at 14 dBm output, 1750 MHz, band 1 | at most 1 | 0.41044 | dB | ff_cold | -0.20738 | 0.41044 | met on the schematic |
+| PAE at 14 dBm output, 915 MHz, band 0 | at least 18 | 21.177 | % | ff_cold | 21.177 | 24.399 | met on the schematic |
+| PAE at 14 dBm output, 1750 MHz, band 1 | at least 18 | 21.064 | % | ff_cold | 21.064 | 23.18 | met on the schematic |
+| S11, worst across 902 to 928 MHz, band 0 | at most -8 | -10.031 | dB | ss_hot | -12.625 | -10.031 | met on the schematic |
+| S11, worst across 1710 to 1785 MHz, band 1 | at most -8 | -11.312 | dB | ff_cold | -13.313 | -11.312 | met on the schematic |
+| Rollett K, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 32.09 |  | ss_cold | 32.09 | 43.035 | met on the schematic |
+| Rollett K, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 14.898 |  | ss_cold | 14.898 | 27.416 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 915 MHz | at most 2 | 1.9902 | V | ff_cold | 1.6271 | 1.9902 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 1750 MHz | at most 2 | 1.9884 | V | ff_cold | 1.64 | 1.9884 | met on the schematic |
+| Quiescent dissipation, all supplies, no drive, at typical with mismatch | at most 230 | 54.699 | mW | tt sample 1 | 35.885 | 54.699 | met on the schematic |
+| Two-tone IM3 at 5 dBm output per tone, model, band 0 | at most -30 |  | dBc |  |  |  | not measured (stretch) |
+| Two-tone IM3 at 5 dBm output per tone, model, band 1 | at most -30 |  | dBc |  |  |  | not measured (stretch) |
+| Second harmonic at 14 dBm output, 915 MHz, transistors | at most -30 | -18.004 | dBc | ff_cold | -20.601 | -18.004 | missed on the schematic (stretch) |
+| Second harmonic at 14 dBm output, 1750 MHz, transistors | at most -30 | -28.555 | dBc | ff_cold | -34.167 | -28.555 | missed on the schematic (stretch) |
+| Whole circuit: output power at -3 dBm available drive, worst of both bands, band set through the BAND pin | at least 14 | 16.485 | dBm | ss_hot | 16.485 | 18.941 | met on the schematic |
+| Whole circuit from PD release, band 0 then band 1 through the BAND pin: worst output power at -3 dBm drive | at least 14 | 17.939 | dBm | tt | 17.939 | 17.939 | met on the schematic |
+| S21 at 915 MHz with mismatch, band 0 | at least 18 | 20.852 | dB | tt sample 3 | 20.852 | 24.565 | met on the schematic |
+| S21 at 1750 MHz with mismatch, band 1 | at least 18 | 23.302 | dB | tt sample 3 | 23.302 | 26.459 | met on the schematic |
+| Stability factor mu, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 1.0414 |  | ff_cold | 1.0414 | 1.0571 | met on the schematic |
+| Stability factor mu, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 1.0497 |  | ff_cold | 1.0497 | 1.0653 | met on the schematic |
+| Time for the quiescent current to reach 90% of its final value, worst of PD release and supply ramp | at most 5 | 1.0503 | us | ss_hot | 0.57022 | 1.0503 | met on the schematic |
+| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 0 | at most 1 |  | dB |  |  |  | not measured |
+| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 1 | at most 1 |  | dB |  |  |  | not measured |
+| Control logic: failures of the self-checking bench around its reference model | at most 0 |  |  |  |  |  | not measured |
+| Control logic: outputs that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Control logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Control logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Control logic: routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.000607 | % | ss_cold | 0.00018115 | 0.000607 | met on the schematic |
+| Supply current of both supplies with PD held high and both supplies up | at most 10 | 0.082567 | uA | ss_hot | 0.00010609 | 0.082567 | met on the schematic |
+| VCASC with PD held high | at most 0.1 | 9.4933e-09 | V | ss_hot | 3.3534e-09 | 9.4933e-09 | met on the schematic |
+| Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.046043 | V | ff_cold | 0.032736 | 0.046043 | met on the schematic |
+| VDRV sourcing 12 mA | at least 0.7, at most 0.9 | 0.74889 | V | ss_hot | 0.74889 | 0.80252 | met on the schematic |
+| Largest deviation of VDRV for a 2 to 12 mA load step with 1 ns edges | at most 100 | 113.46 | mV | ss_hot | 79.037 | 113.46 | missed on the schematic |
+| Settling of VDRV to within 10 mV after the load step | at most 100 | 77.047 | ns | ss_hot | 38.605 | 77.047 | met on the schematic |
+
 <!-- results end -->
+
+## The switch
+
+One stacked branch of two `sw` cells between 20 pF blocking MIMs, driven by `swdrv`
+(`benches/sw_branch.sp`, schematic, tt, `signoff sim signoff/stebra.toml sw_branch --corner tt`):
+
+| Figure | Value | Budget |
+|---|---|---|
+| Ron of the stacked pair, on, 915 MHz | 1.85 ohm | 2 ohm |
+| Coff of the stacked pair, off, 1750 MHz | 0.19 pF | 0.3 pF |
+| Peak device voltage, on, 3.2 V port swing at 915 MHz | 1.70 V (Vgs) | 1.85 V |
+| Peak device voltage, off, 3.2 V port swing at 1750 MHz | 1.78 V (Vgd) | 1.85 V |
+
+At ff_cold the same bench read 1.13 ohm, 0.17 pF and peaks of 1.83 and 1.84 V; at ss_cold
+2.06 ohm and 0.21 pF.
+
+## DC by supply
+
+From the whole sign-off run named in the results (schematic). Quiescent figures come from
+`quiescent` without mismatch, the 14 dBm figures from `ls_b0` and `ls_b1`.
+
+| Corner | State | VDD (mW) | VDDPA (mW) | PAE |
+|---|---|---|---|---|
+| tt | quiescent | 13.0 (7.2 mA) | 30.9 (9.4 mA) | |
+| tt | 14 dBm, band 0 | 13.5 | 95.4 | 22.9% |
+| tt | 14 dBm, band 1 | 13.0 | 100.6 | 22.0% |
+| ff_cold | quiescent | 14.6 (7.4 mA) | 36.7 (10.2 mA) | |
+| ff_cold | 14 dBm, band 0 | 14.5 | 103.7 | 21.2% |
+| ff_cold | 14 dBm, band 1 | 14.3 | 104.6 | 21.1% |
+
+VDD carries the driver (about 6.4 mA through VDRV), the bias block (about 2 mW) and the switch
+drivers (under 50 uA each).
+
+## Time budget
+
+Measured on this machine, one ngspice thread a run; CI runs the corners side by side on 8 cores
+and took 8 minutes for the whole sign-off.
+
+| Bench | Runs a corner | Simulated | Time points | Wall time at one corner | ms a point |
+|---|---|---|---|---|---|
+| `ls_b1` (ss_hot) | 9 CW runs of 80 cycles | 9 x 46 ns | 46,000 | 53 s | 1.1 |
+| `ls_b0` (tt) | 9-11 CW runs of 80 cycles | 10 x 87 ns | 51,000 | 55 s | 1.1 |
+| `startup` (tt) | 12 runs from zero or the forced point | 3 ms | 259,000 | 152 s | 0.6 |
+| `function_switch` (tt only) | 1 | 5.5 us | 458,000 | 427 s | 0.9 |
+| `function` | 2 | 106 ns | 7,300 | 7 s | 1.0 |
+| `sp_b0`, `sp_b1`, `quiescent` | 1 | | | under 2 s | |
 
 ## Use
 
