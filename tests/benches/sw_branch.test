@@ -1,9 +1,11 @@
 # sw_branch measurement test
 package require tcltest
 namespace import ::tcltest::*
+configure -verbose {pass skip error} {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-set work [makeDirectory sw_branch_runs]
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sw_branch_test_[pid]]
+file mkdir $work
 
 # Run the bench with the switches replaced by a known series R and C
 proc run_standin {name r c {cells sw_branch_standin.spice}} {
@@ -43,4 +45,5 @@ test sw_branch-2.1 {a missing switch cell gives no figure} -body {
     run_standin missing 1.0 0.4p nofile.spice
 } -returnCodes error -match glob -result {ngspice gave no figures*}
 
+file delete -force $work
 cleanupTests
