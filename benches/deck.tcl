@@ -78,6 +78,14 @@ proc deck::write {path text} {
     close $handle
 }
 
+# Run one transient with the given sources and read back the vectors it wrote (needs measure)
+proc deck::transient {setup name sources vectors analysis {before {}}} {
+    set lines [concat $sources [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"] \
+        $before [list "save [join $vectors]" $analysis "wrdata $name.txt [join $vectors]" .endc]]
+    run $setup $name [join $lines \n]
+    return [measure::read_wrdata [file join [dict get $setup folder] $name.txt]]
+}
+
 # Write the circuit without models, for reading its devices
 proc deck::listing {setup} {
     variable root

@@ -15,7 +15,6 @@ if {![dict exists $bands $band]} {
 set f0 [dict get $bands $band]
 set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : $option(-vdd)}]
 set setup [deck::setup ls_b$band [list $option(-corner) $option(-temp) $option(-vdd) $option(-vddpa)]]
-set folder [dict get $setup folder]
 
 # Runs are 80 cycles from the operating point; figures come from the last windows of 10 cycles
 set cycles 80
@@ -28,7 +27,7 @@ set count 0
 
 # Run one CW drive at pin (dBm available from 50 ohm) and take its steady figures
 proc cw {pin {extra {}}} {
-    global setup band vdd f0 step stop probes window count folder
+    global setup band vdd f0 step stop probes window count
     set amplitude [expr {2 * sqrt(2 * 50 * 1e-3 * pow(10, $pin / 10.0))}]
     set name cw[incr count]
     set vectors $probes
@@ -37,22 +36,9 @@ proc cw {pin {extra {}}} {
             lappend vectors $vector
         }
     }
-    set body [join [list \
-        "Vband band_s 0 [expr {$band * $vdd}]" \
-        "Vpd pd_s 0 0" \
-        "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" \
-        "Rsource rfin_s rfin 50" \
-        "Rload rfout 0 50" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "save [join $vectors]" \
-        "tran $step $stop 0 $step" \
-        "wrdata $name.txt [join $vectors]" \
-        ".endc"] \n]
-    deck::run $setup $name $body
-    set data [measure::read_wrdata [file join $folder $name.txt]]
+    set sources [list "Vband band_s 0 [expr {$band * $vdd}]" "Vpd pd_s 0 0" \
+        "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" "Rsource rfin_s rfin 50" "Rload rfout 0 50"]
+    set data [deck::transient $setup $name $sources $vectors "tran $step $stop 0 $step"]
     set time [measure::vector $data time]
     set out [measure::vector $data v(rfout)]
     set result [dict create pin $pin data $data time $time]

@@ -9,7 +9,6 @@ array set option $argv
 set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : $option(-vdd)}]
 set vddpa [expr {[info exists env(SIGNOFF_VDDPA)] ? $env(SIGNOFF_VDDPA) : $option(-vddpa)}]
 set setup [deck::setup startup [list $option(-corner) $option(-temp) $option(-vdd) $option(-vddpa)]]
-set folder [dict get $setup folder]
 
 # Minimum supplies: t0 is the later supply's crossing of its minimum
 set vdd_min 1.62
@@ -18,24 +17,10 @@ set probes {i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(xdut.vcasc) v(xdut.vdrv)}
 
 # Run one transient and return its waveforms; sources are PWL lists of time-value pairs
 proc transient {name vdd_pwl vddpa_pwl pd_pwl stop tmax {start {}}} {
-    global setup folder probes
-    set body [join [list \
-        "Vband band_s 0 0" \
-        "Vpd pd_s 0 pwl($pd_pwl)" \
-        "Rsource rfin 0 50" \
-        "Rload rfout 0 50" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "alter @vsvdd\[pwl\] = \[ $vdd_pwl \]" \
-        "alter @vsvddpa\[pwl\] = \[ $vddpa_pwl \]" \
-        "save [join $probes]" \
-        "tran $tmax $stop 0 $tmax $start" \
-        "wrdata $name.txt [join $probes]" \
-        ".endc"] \n]
-    deck::run $setup $name $body
-    set data [measure::read_wrdata [file join $folder $name.txt]]
+    global setup probes
+    set sources [list "Vband band_s 0 0" "Vpd pd_s 0 pwl($pd_pwl)" "Rsource rfin 0 50" "Rload rfout 0 50"]
+    set ramps [list "alter @vsvdd\[pwl\] = \[ $vdd_pwl \]" "alter @vsvddpa\[pwl\] = \[ $vddpa_pwl \]"]
+    set data [deck::transient $setup $name $sources $probes "tran $tmax $stop 0 $tmax $start" $ramps]
     dict set data time [measure::vector $data time]
     foreach supply {vdd vddpa} {
         dict set data current_$supply [lmap value [measure::vector $data i(vs$supply)] {expr {-$value}}]

@@ -33,7 +33,7 @@ honestly; minor ones cost margin or clarity.
      - The load is derived at ss and 3.0 V: 36 ohm in both bands, feed-coil drop inside the
        derivation.
      - ``omn_z`` prints the drain load in each band; ``ls_b0/1.p1db_out_dbm`` and
-       ``ls_b0/1.feed_drop_v`` at every corner. The load-line sweep target waits.
+       ``ls_b0/1.feed_drop_v`` at every corner; ``make sweep-load`` (25-50 ohm at ss_hot and tt, ``doc/sweeps.md``).
    * - R3
      - PAE at ff_cold misses 18% inside the first current windows.
      - serious
@@ -86,7 +86,7 @@ honestly; minor ones cost margin or clarity.
      - Separate VSSPA; every bench feeds supplies through 1 nH + 0.2 ohm and grounds through
        0.1 nH + 0.05 ohm; the macro decouples its own supplies.
      - ``benches/stebra_fixture.inc`` in every whole-circuit bench; ``sp_b0/1.k_min`` and
-       ``mu_min``. The lead-inductance sweep target waits.
+       ``mu_min``; ``make sweep-leads`` records k_min and mu_min with the leads at 0, 1 and 2 times (``doc/sweeps.md``).
    * - M1
      - PD must act without the clock.
      - minor

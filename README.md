@@ -87,13 +87,15 @@ One stacked branch of two `sw` cells between 20 pF blocking MIMs, driven by `swd
 | Peak device voltage, on, 3.2 V port swing at 915 MHz | 1.70 V (Vgs) | 1.85 V |
 | Peak device voltage, off, 3.2 V port swing at 1750 MHz | 1.78 V (Vgd) | 1.85 V |
 
-At ff_cold the same bench read 1.13 ohm, 0.17 pF and peaks of 1.83 and 1.84 V; at ss_cold
-2.06 ohm and 0.21 pF.
+Hand runs of the same deck at other corners (schematic, ngspice with the kit's process corner,
+nominal passives) read 1.13 ohm, 0.17 pF and peaks of 1.83 and 1.84 V at ff -20 C and 1.98 V,
+and 2.06 ohm and 0.21 pF at ss -20 C and 1.62 V.
 
 ## DC by supply
 
-From the whole sign-off run named in the results (schematic). Quiescent figures come from
-`quiescent` without mismatch, the 14 dBm figures from `ls_b0` and `ls_b1`.
+Schematic figures. The 14 dBm rows come from `ls_b0` and `ls_b1` in the whole sign-off run
+named in the results; the quiescent rows from `signoff sim signoff/stebra.toml quiescent
+--corner tt --samples 0` (and `--corner ff_cold`) on the same circuit.
 
 | Corner | State | VDD (mW) | VDDPA (mW) | PAE |
 |---|---|---|---|---|
@@ -109,8 +111,10 @@ drivers (under 50 uA each).
 
 ## Time budget
 
-Measured on this machine, one ngspice thread a run; CI runs the corners side by side on 8 cores
-and took 8 minutes for the whole sign-off.
+Wall times of the whole sign-off run on commit ad75aba (the one behind the results) and, for
+`ls_b1` at ss_hot, of one timed `signoff sim signoff/stebra.toml ls_b1 --corner ss_hot`; one
+ngspice thread a run. CI runs the corners side by side on 8 cores and took 8-9 minutes for the
+whole sign-off.
 
 | Bench | Runs a corner | Simulated | Time points | Wall time at one corner | ms a point |
 |---|---|---|---|---|---|

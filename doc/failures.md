@@ -112,3 +112,22 @@ switches' floating gates coupled about 50 mV of RF back onto the gate line, and 
 about 60 mV on its 0.1 nH lead. The gate and S/D lines now have 2 pF each to VSS, the logic
 runs from VDD through a 100 ohm and 20 pF filter, and the coil's cold end at VDRV has 60 pF, which
 cut VDD's ripple from 36 to 17 mV peak to peak. The worst device then read 1.990 V in band 0.
+
+## Smaller failures in the bias block's first pass
+
+Each was met in the bias block's own benches (schematic, hand runs at the four corners).
+- A single-finger replica carried -15% (ff_cold) to +33% (ss_hot) per finger against the
+  multi-finger device, because the kit bins nf = 1 apart. Every replica now has two 5 um fingers,
+  and finger widths stay at 5 um: a 3.5 um finger fell into another bin and moved VDRV 90 mV.
+- A diode-connected native replica sits in triode near Vds = 0 because its threshold is below 0,
+  and VDRV came out at 0.93 V. The replica's drain is now held 0.45 V above its gate through a
+  resistor.
+- In PD the start-up node floated near 1 V at ff_cold and turned the kick device on, drawing
+  about 20 uA. A clamp pulls that node low in PD.
+- The start-up branch let go at half of the reference's final level, so start-up took 2.4 us.
+  Its release device is now long and narrow (0.42/4 um).
+- A 5 ohm damping resistor in series with VDRV's 20 pF added 54 mV to the 10 mA step; it is now
+  0.5 ohm.
+- In the start-up bench, the forced copy collapsed under uic because its supply-lead nodes
+  started at 0 V (they are preset with .ic), and a PD edge that coincided with a measure's start
+  stopped ngspice (timing now starts 1 ns after the edge).
