@@ -120,6 +120,28 @@ proc deck::run {setup name body} {
         ".include $root/benches/stebra_fixture.inc" \
         $body ".end"] \n]
     write [file join $folder $name.sp] $text
+    ngspice $folder $name
+    return [file join $folder $name.sp]
+}
+
+# Lay the kit's ngspice init in a run folder as .spiceinit; signoff lays its own in its runs
+# The kit's models need ngbehavior=hsa for their nf and W convention; without it the same
+# amplifier reads about 1 dB less S21 in band 1.
+proc deck::spiceinit {folder} {
+    variable pdk
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return
+    }
+    set init [file join $pdk sky130A libs.tech ngspice spinit]
+    if {![file isfile $init]} {
+        error "deck: no kit ngspice init at $init"
+    }
+    file copy -force $init [file join $folder .spiceinit]
+}
+
+# Run ngspice in batch on NAME.sp in the folder; fail on an error or a log without the kit's modes
+proc deck::ngspice {folder name} {
+    spiceinit $folder
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
@@ -129,7 +151,18 @@ proc deck::run {setup name body} {
     if {$status || [regexp -line {^(Error|ERROR)\M.*$} $output line] || [regexp {simulation(s)? (aborted|interrupted)} $output line]} {
         error "deck: ngspice failed on $name ([expr {$status ? $message : $line}]); see $log"
     }
-    return [file join $folder $name.sp]
+    check_modes $log
+    return $log
+}
+
+# Fail when a run's log lacks the line that the kit's init prints
+proc deck::check_modes {log} {
+    if {![file isfile $log]} {
+        error "deck: no ngspice log $log"
+    }
+    if {![regexp -line {^\s*Note: Compatibility modes selected: hs a\s*$} [read_file $log]]} {
+        error "deck: $log lacks \"Compatibility modes selected: hs a\"; the kit's ngspice init was not loaded"
+    }
 }
 
 # Write the run's header from the kit's corner files, with the resistor and capacitor corners

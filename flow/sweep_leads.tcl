@@ -29,18 +29,10 @@ proc sweeps::spice_number {text} {
     error "'$text' has an unknown scale '$suffix'"
 }
 
-# Write NAME.sp in the folder and run ngspice on it; fail on any ngspice error
+# Write NAME.sp in the folder and run ngspice on it with the kit's init; fail on any ngspice error
 proc sweeps::run {folder name text} {
     deck::write [file join $folder $name.sp] $text
-    set log [file join $folder $name.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp > $log 2>@1} message]
-    cd $here
-    set output [deck::read_file $log]
-    if {$status || [regexp -line {^(Error|ERROR)\M.*$} $output line] || [regexp {simulation(s)? (aborted|interrupted)} $output line]} {
-        error "ngspice failed on $name ([expr {$status ? $message : $line}]); see $log"
-    }
+    deck::ngspice $folder $name
     return [file join $folder $name.sp]
 }
 

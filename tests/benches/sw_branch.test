@@ -4,6 +4,8 @@ namespace import ::tcltest::*
 configure -verbose {pass skip error} {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root benches measure measure.tcl]
+source [file join $root benches deck.tcl]
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sw_branch_test_[pid]]
 file mkdir $work
 
@@ -22,8 +24,9 @@ proc run_standin {name r c {cells sw_branch_standin.spice}} {
     puts $handle $deck
     close $handle
     puts "sw_branch.test: running $name (R $r ohm, C $c F per switch)"
-    set status [catch {exec ngspice -b $path 2>@1} output]
-    if {$status || [regexp -line {^Error} $output] || ![regexp -line {^ron_ohm\s*=\s*(\S+)} $output]} {
+    set status [catch {deck::ngspice $work $name} log]
+    set output [expr {$status ? "" : [deck::read_file $log]}]
+    if {$status || ![regexp -line {^ron_ohm\s*=\s*(\S+)} $output]} {
         error "ngspice gave no figures for $name"
     }
     regexp -line {^ron_ohm\s*=\s*(\S+)} $output -> ron
