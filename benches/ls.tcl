@@ -21,7 +21,9 @@ set cycles 80
 set window 10
 set step [expr {1.0 / ($f0 * 64)}]
 set stop [expr {$cycles / $f0}]
-set probes {v(rfout) i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(xdut.d1) v(xdut.g2) v(xdut.d2) v(xdut.xpwr.mid)}
+set probes {v(rfout) i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(vss) v(vsspa) v(xdut.d1) v(xdut.g2) v(xdut.d2) v(xdut.xpwr.mid)}
+# the RF path's blocks; every other 1.8 V device sits across the VDD rail
+set rf_cells {imn drv pwr omn_bank}
 set stress_devices {}
 set count 0
 
@@ -102,16 +104,37 @@ set ones [lrepeat [llength [dict get $at_p1db time]] 1.0]
 set feed_drop [expr {[measure::dc_power [dict get $at_p1db time] [measure::vector $data v(vddpa)] $ones $f0 [expr {2 * $window}]] \
                    - [measure::dc_power [dict get $at_p1db time] [measure::vector $data v(xdut.d2)] $ones $f0 [expr {2 * $window}]]}]
 
-# Drive 3 dB beyond compression with every 1.8 V device's nodes saved
+# Drive 3 dB beyond compression with every 1.8 V and 5 V device's nodes saved
 set listing [deck::listing $setup]
 set netlist [measure::read_netlist $listing]
 set devices [measure::low_voltage_devices $netlist xdut stebra]
-set stressed [cw [expr {$pin_p1db + 3}] [measure::stress_vectors $devices]]
+set devices_5v [measure::high_voltage_devices $netlist xdut stebra]
+set stressed [cw [expr {$pin_p1db + 3}] [concat [measure::stress_vectors $devices] [measure::stress_vectors $devices_5v]]]
 set time [dict get $stressed time]
 lassign [measure::window $time $f0 [expr {2 * $window}]] t0 t1
 set rows [measure::device_stress $devices [dict get $stressed data] $t0 $t1]
 set worst [measure::worst_stress $rows]
+set groups [measure::split_stress $rows $rf_cells]
 puts "ls: [llength $devices] devices of 1.8 V; worst [dict get $worst path] ([dict get $worst kind])"
+foreach {group name} {inside "RF path" outside "VDD rail"} {
+    set entry [dict get $groups $group]
+    puts [format "ls: %s group, %d devices: worst %.4f V at %s (%s)" $name [dict get $entry devices] \
+              [dict get $entry value] [dict get $entry path] [dict get $entry kind]]
+}
+
+# Report every 5 V device's peaks
+set rows_5v [measure::device_stress $devices_5v [dict get $stressed data] $t0 $t1]
+foreach row $rows_5v {
+    puts [format "ls: 5 V device %s: Vds %.3f V, Vgs %.3f V, Vdg %.3f V" [dict get $row path] \
+              [dict get $row vds] [dict get $row vgs] [dict get $row vgd]]
+}
+set peaks_5v [measure::peak_each $rows_5v]
+
+# Take the supply ripple and ground bounce at the macro's pins
+set ripple {}
+foreach node {v(vdd) v(vss) v(vsspa)} {
+    dict set ripple $node [measure::swing $time [measure::vector [dict get $stressed data] $node] $t0 $t1]
+}
 
 # Print the figures
 measure::figure comp_db $compression
@@ -124,6 +147,14 @@ measure::figure p_vdd_mw [expr {1e3 * [dict get $at14 p_vdd]}]
 measure::figure p_vddpa_mw [expr {1e3 * [dict get $at14 p_vddpa]}]
 measure::figure feed_drop_v $feed_drop
 measure::figure vstress_v [dict get $worst value]
+measure::figure vstress_rf_v [dict get $groups inside value]
+measure::figure vstress_rail_v [dict get $groups outside value]
+measure::figure vdd_ripple_mv [expr {1e3 * [dict get $ripple v(vdd)]}]
+measure::figure vss_bounce_mv [expr {1e3 * [dict get $ripple v(vss)]}]
+measure::figure vsspa_bounce_mv [expr {1e3 * [dict get $ripple v(vsspa)]}]
+measure::figure vstress_5v_vds_v [lindex [dict get $peaks_5v vds] 0]
+measure::figure vstress_5v_vgs_v [lindex [dict get $peaks_5v vgs] 0]
+measure::figure vstress_5v_vdg_v [lindex [dict get $peaks_5v vgd] 0]
 foreach {name node} {peak_driver_drain_v v(xdut.d1) peak_power_gate_v v(xdut.g2) peak_mid_v v(xdut.xpwr.mid)} {
     set wave [lindex [measure::clip $time [measure::vector [dict get $stressed data] $node] $t0 $t1] 1]
     measure::figure $name [tcl::mathfunc::max {*}$wave]

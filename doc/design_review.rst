@@ -117,29 +117,29 @@ honestly; minor ones cost margin or clarity.
      - minor
      - Budgeted in the compression row.
      - ``ls_b0/1.comp_db``.
-   * - S1 (issue case 1)
+   * - S1 (second review)
      - ``startup`` passes when the bias never starts, since t90 is taken against leakage.
      - serious
      - t90 and the final error are taken against the forced operating point's current in the
        same bench; a project row holds ``final_err_pct`` to 10.
      - ``startup.final_err_pct`` at every corner.
-   * - S2 (issue case 2)
+   * - S2 (second review)
      - A band-0 2f0 trap at the drain shorts band 1.
      - serious
      - No band-0 trap at the drain; the switched bank branch shorts 1830 MHz at the port.
      - ``omn_z`` prints the share of power that the traps take at f0 in each band.
-   * - S3 (issue case 3)
+   * - S3 (second review)
      - A power-down pin that does nothing passes every row.
      - serious
      - ``startup`` holds PD with both supplies up and prints the current and VCASC; VCASC is
        also read with VDD at 0; project rows hold them to 10 uA and 0.1 V.
      - ``startup.ipd_ua``, ``startup.vcasc_pd_v``, ``startup.vcasc_novdd_v``.
-   * - S4 (issue case 4)
+   * - S4 (second review)
      - The driver's drain supply belonged to no block and no check.
      - serious
      - ``bias`` gives VDRV, a native source follower set by a replica, with no loop.
      - ``vdrv_step`` at every corner.
-   * - S5 (issue case 5)
+   * - S5 (second review)
      - After a band change in power-down, the amplifier starts in the old band.
      - serious
      - PD will force the sequencer's muted state; the mute is released only once the present

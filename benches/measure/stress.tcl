@@ -1,10 +1,11 @@
-# Voltage stress of the 1.8 V devices of a netlist
+# Voltage stress of the 1.8 V and 5 V devices of a netlist
 
 namespace eval measure {
     variable low_voltage_models {
         sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt
         sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8_hvt
     }
+    variable high_voltage_models {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}
 }
 
 # Read a netlist file with its .include files in line. The first line of a deck is its title
@@ -210,9 +211,21 @@ proc measure::instance_parts {words} {
 # with ngspice's flat node names. Undefined subcircuits that match none of the opaque patterns
 # are an error, so that a missing cell never drops its devices silently.
 proc measure::low_voltage_devices {text top {subckt {}} {opaque {sky130_fd_pr__*}}} {
+    variable low_voltage_models
+    return [devices_of $text $top $low_voltage_models "1.8 V" $subckt $opaque]
+}
+
+# Every 5 V device (g5v0d10v5) under the instance path top, as low_voltage_devices
+proc measure::high_voltage_devices {text top {subckt {}} {opaque {sky130_fd_pr__*}}} {
+    variable high_voltage_models
+    return [devices_of $text $top $high_voltage_models "5 V" $subckt $opaque]
+}
+
+# Devices of the given models; each carries the subcircuits that hold it, outermost first
+proc measure::devices_of {text top models label subckt opaque} {
     lassign [parse_netlist $text] subckts elements globals
     set top [string tolower $top]
-    set context [dict create prefix {} nets {}]
+    set context [dict create prefix {} nets {} cells {}]
     if {$top ne {}} {
         foreach name [split $top .] {
             set found {}
@@ -237,9 +250,9 @@ proc measure::low_voltage_devices {text top {subckt {}} {opaque {sky130_fd_pr__*
         }
     }
     set devices {}
-    walk $subckts $globals $opaque $elements $context devices 0
+    walk $subckts $globals $opaque $models $elements $context devices 0
     if {![llength $devices]} {
-        fail "no 1.8 V device under [expr {$top eq {} ? {the top level} : $top}]"
+        fail "no $label device under [expr {$top eq {} ? {the top level} : $top}]"
     }
     return $devices
 }
@@ -267,11 +280,11 @@ proc measure::enter {subckts context globals name nodes reference} {
     foreach port $ports node $nodes {
         dict set nets $port [net $context $globals $node]
     }
-    return [dict create prefix $path. nets $nets]
+    set cells [expr {[dict exists $context cells] ? [dict get $context cells] : {}}]
+    return [dict create prefix $path. nets $nets cells [linsert $cells end $reference]]
 }
 
-proc measure::walk {subckts globals opaque elements context list_name depth} {
-    variable low_voltage_models
+proc measure::walk {subckts globals opaque models elements context list_name depth} {
     upvar 1 $list_name devices
     if {$depth > 50} {
         fail "subcircuits nest more than 50 deep at [dict get $context prefix]: one instantiates itself"
@@ -280,11 +293,11 @@ proc measure::walk {subckts globals opaque elements context list_name depth} {
         lassign [instance_parts $words] name nodes reference
         set path [dict get $context prefix]$name
         set base [regsub {__model$} $reference {}]
-        if {$base in $low_voltage_models} {
+        if {$base in $models} {
             if {[llength $nodes] != 4} {
                 fail "$path: a $reference with [llength $nodes] nodes, not d g s b"
             }
-            set device [dict create path $path model $base]
+            set device [dict create path $path model $base cells [dict get $context cells]]
             foreach terminal {d g s b} node $nodes {
                 dict set device $terminal [net $context $globals $node]
             }
@@ -293,7 +306,7 @@ proc measure::walk {subckts globals opaque elements context list_name depth} {
             continue
         } elseif {[dict exists $subckts $reference]} {
             set inner [enter $subckts $context $globals $name $nodes $reference]
-            walk $subckts $globals $opaque [lindex [dict get $subckts $reference] 1] $inner devices [expr {$depth + 1}]
+            walk $subckts $globals $opaque $models [lindex [dict get $subckts $reference] 1] $inner devices [expr {$depth + 1}]
         } else {
             set known 0
             foreach pattern $opaque {
@@ -361,8 +374,9 @@ proc measure::device_stress {devices data t_start t_end} {
             set vds [expr {max($vds, abs($vd - $vs))}]
             set vgd [expr {max($vgd, abs($vg - $vd))}]
         }
+        set cells [expr {[dict exists $device cells] ? [dict get $device cells] : {}}]
         lappend rows [dict create path [dict get $device path] model [dict get $device model] \
-                          vgs $vgs vds $vds vgd $vgd]
+                          cells $cells vgs $vgs vds $vds vgd $vgd]
     }
     return $rows
 }
@@ -389,4 +403,65 @@ proc measure::worst_stress {rows} {
     }
     dict set worst devices [llength $rows]
     return $worst
+}
+
+# Worst stress of the devices held by any of the named subcircuits, and of the rest; both
+# groups must hold a device
+proc measure::split_stress {rows cells} {
+    set cells [string tolower $cells]
+    set inside {}
+    set outside {}
+    foreach row $rows {
+        if {![dict exists $row cells]} {
+            fail "[dict get $row path]: a row without its subcircuits"
+        }
+        set held 0
+        foreach cell [dict get $row cells] {
+            if {[string tolower $cell] in $cells} {
+                set held 1
+            }
+        }
+        if {$held} {
+            lappend inside $row
+        } else {
+            lappend outside $row
+        }
+    }
+    if {![llength $inside]} {
+        fail "no device inside [join $cells {, }]"
+    }
+    if {![llength $outside]} {
+        fail "no device outside [join $cells {, }]"
+    }
+    return [dict create inside [worst_stress $inside] outside [worst_stress $outside]]
+}
+
+# Peak |Vds|, |Vgs| and |Vgd| over the rows, each with its device
+proc measure::peak_each {rows} {
+    if {![llength $rows]} {
+        fail "an empty device list"
+    }
+    set peaks [dict create]
+    foreach kind {vds vgs vgd} {
+        set best {}
+        foreach row $rows {
+            if {$best eq {} || [dict get $row $kind] > [lindex $best 0]} {
+                set best [list [dict get $row $kind] [dict get $row path]]
+            }
+        }
+        dict set peaks $kind $best
+    }
+    return $peaks
+}
+
+# Peak-to-peak swing of a waveform over [t_start, t_end]
+proc measure::swing {time wave t_start t_end} {
+    waveform $time $wave "the swing's waveform"
+    number $t_start t_start
+    number $t_end t_end
+    if {$t_start >= $t_end || $t_start < [lindex $time 0] || $t_end > [lindex $time end]} {
+        fail "window $t_start to $t_end s is not inside the run ([lindex $time 0] to [lindex $time end] s)"
+    }
+    set values [lindex [clip $time $wave $t_start $t_end] 1]
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
 }
