@@ -30,34 +30,34 @@ core and the planted faults are not built yet; `signoff/pending` lists each with
 
 <!-- results: written by flow/readme_results.tcl from build/signoff/stebra/spec/table.md -->
 
-Run: `signoff run signoff/stebra.toml` on commit ad75aba, 2026-12-22. The last column says whether each figure comes from the schematic, an extracted layout or the model.
+Run: `signoff run signoff/stebra.toml` on commit 09e3673, 2026-12-22. The last column says whether each figure comes from the schematic, an extracted layout or the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 915 MHz, band 0 | at least 18 | 21.686 | dB | ss_hot | 21.686 | 25.056 | met on the schematic |
-| S21 at 1750 MHz, band 1 | at least 18 | 24.592 | dB | ss_hot | 24.592 | 27.153 | met on the schematic |
-| Gain compression at 14 dBm output, 915 MHz, band 0 | at most 1 | 0.21365 | dB | ff_cold | -0.4558 | 0.21365 | met on the schematic |
-| Gain compression at 14 dBm output, 1750 MHz, band 1 | at most 1 | 0.41044 | dB | ff_cold | -0.20738 | 0.41044 | met on the schematic |
-| PAE at 14 dBm output, 915 MHz, band 0 | at least 18 | 21.177 | % | ff_cold | 21.177 | 24.399 | met on the schematic |
-| PAE at 14 dBm output, 1750 MHz, band 1 | at least 18 | 21.064 | % | ff_cold | 21.064 | 23.18 | met on the schematic |
-| S11, worst across 902 to 928 MHz, band 0 | at most -8 | -10.031 | dB | ss_hot | -12.625 | -10.031 | met on the schematic |
-| S11, worst across 1710 to 1785 MHz, band 1 | at most -8 | -11.312 | dB | ff_cold | -13.313 | -11.312 | met on the schematic |
-| Rollett K, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 32.09 |  | ss_cold | 32.09 | 43.035 | met on the schematic |
-| Rollett K, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 14.898 |  | ss_cold | 14.898 | 27.416 | met on the schematic |
+| S21 at 915 MHz, band 0 | at least 18 | 21.687 | dB | ss_hot | 21.687 | 25.058 | met on the schematic |
+| S21 at 1750 MHz, band 1 | at least 18 | 24.593 | dB | ss_hot | 24.593 | 27.155 | met on the schematic |
+| Gain compression at 14 dBm output, 915 MHz, band 0 | at most 1 | 0.21524 | dB | ff_cold | -0.45594 | 0.21524 | met on the schematic |
+| Gain compression at 14 dBm output, 1750 MHz, band 1 | at most 1 | 0.41036 | dB | ff_cold | -0.2073 | 0.41036 | met on the schematic |
+| PAE at 14 dBm output, 915 MHz, band 0 | at least 18 | 21.177 | % | ff_cold | 21.177 | 24.4 | met on the schematic |
+| PAE at 14 dBm output, 1750 MHz, band 1 | at least 18 | 21.065 | % | ff_cold | 21.065 | 23.18 | met on the schematic |
+| S11, worst across 902 to 928 MHz, band 0 | at most -8 | -10.031 | dB | ss_hot | -12.624 | -10.031 | met on the schematic |
+| S11, worst across 1710 to 1785 MHz, band 1 | at most -8 | -11.316 | dB | ff_cold | -13.32 | -11.316 | met on the schematic |
+| Rollett K, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 32.125 |  | ss_cold | 32.125 | 43.107 | met on the schematic |
+| Rollett K, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 14.914 |  | ss_cold | 14.914 | 27.44 | met on the schematic |
 | Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 915 MHz | at most 2 | 1.9902 | V | ff_cold | 1.6271 | 1.9902 | met on the schematic |
-| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 1750 MHz | at most 2 | 1.9884 | V | ff_cold | 1.64 | 1.9884 | met on the schematic |
-| Quiescent dissipation, all supplies, no drive, at typical with mismatch | at most 230 | 54.699 | mW | tt sample 1 | 35.885 | 54.699 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 1750 MHz | at most 2 | 1.9807 | V | ff_cold | 1.6205 | 1.9807 | met on the schematic |
+| Quiescent dissipation, all supplies, no drive, at typical with mismatch | at most 230 | 60.542 | mW | tt sample 2 | 34.081 | 60.542 | met on the schematic |
 | Two-tone IM3 at 5 dBm output per tone, model, band 0 | at most -30 |  | dBc |  |  |  | not measured (stretch) |
 | Two-tone IM3 at 5 dBm output per tone, model, band 1 | at most -30 |  | dBc |  |  |  | not measured (stretch) |
 | Second harmonic at 14 dBm output, 915 MHz, transistors | at most -30 | -18.004 | dBc | ff_cold | -20.601 | -18.004 | missed on the schematic (stretch) |
-| Second harmonic at 14 dBm output, 1750 MHz, transistors | at most -30 | -28.555 | dBc | ff_cold | -34.167 | -28.555 | missed on the schematic (stretch) |
-| Whole circuit: output power at -3 dBm available drive, worst of both bands, band set through the BAND pin | at least 14 | 16.485 | dBm | ss_hot | 16.485 | 18.941 | met on the schematic |
-| Whole circuit from PD release, band 0 then band 1 through the BAND pin: worst output power at -3 dBm drive | at least 14 | 17.939 | dBm | tt | 17.939 | 17.939 | met on the schematic |
-| S21 at 915 MHz with mismatch, band 0 | at least 18 | 20.852 | dB | tt sample 3 | 20.852 | 24.565 | met on the schematic |
-| S21 at 1750 MHz with mismatch, band 1 | at least 18 | 23.302 | dB | tt sample 3 | 23.302 | 26.459 | met on the schematic |
+| Second harmonic at 14 dBm output, 1750 MHz, transistors | at most -30 | -28.554 | dBc | ff_cold | -34.167 | -28.554 | missed on the schematic (stretch) |
+| Whole circuit: output power at -3 dBm available drive, worst of both bands, band set through the BAND pin | at least 14 | 16.485 | dBm | ss_hot | 16.485 | 18.942 | met on the schematic |
+| Whole circuit from PD release, band 0 then band 1 through the BAND pin: worst output power at -3 dBm drive | at least 14 | 17.942 | dBm | tt | 17.942 | 17.942 | met on the schematic |
+| S21 at 915 MHz with mismatch, band 0 | at least 18 | 20.38 | dB | tt sample 5 | 20.38 | 25.362 | met on the schematic |
+| S21 at 1750 MHz with mismatch, band 1 | at least 18 | 22.973 | dB | tt sample 5 | 22.973 | 27.136 | met on the schematic |
 | Stability factor mu, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 1.0414 |  | ff_cold | 1.0414 | 1.0571 | met on the schematic |
 | Stability factor mu, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 1.0497 |  | ff_cold | 1.0497 | 1.0653 | met on the schematic |
-| Time for the quiescent current to reach 90% of its final value, worst of PD release and supply ramp | at most 5 | 1.0503 | us | ss_hot | 0.57022 | 1.0503 | met on the schematic |
+| Time for the quiescent current to reach 90% of its final value, worst of PD release and supply ramp | at most 5 | 1.0741 | us | ss_cold | 0.61515 | 1.0741 | met on the schematic |
 | Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 0 | at most 1 |  | dB |  |  |  | not measured |
 | Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 1 | at most 1 |  | dB |  |  |  | not measured |
 | Control logic: failures of the self-checking bench around its reference model | at most 0 |  |  |  |  |  | not measured |
@@ -65,10 +65,10 @@ Run: `signoff run signoff/stebra.toml` on commit ad75aba, 2026-12-22. The last c
 | Control logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Control logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Control logic: routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.000607 | % | ss_cold | 0.00018115 | 0.000607 | met on the schematic |
-| Supply current of both supplies with PD held high and both supplies up | at most 10 | 0.082567 | uA | ss_hot | 0.00010609 | 0.082567 | met on the schematic |
-| VCASC with PD held high | at most 0.1 | 9.4933e-09 | V | ss_hot | 3.3534e-09 | 9.4933e-09 | met on the schematic |
-| Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.046043 | V | ff_cold | 0.032736 | 0.046043 | met on the schematic |
+| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.0014051 | % | tt | 0.000534 | 0.0014051 | met on the schematic |
+| Supply current of both supplies with PD held high and both supplies up | at most 10 | 0.082567 | uA | ss_hot | 0.00010608 | 0.082567 | met on the schematic |
+| VCASC with PD held high | at most 0.1 | 9.4933e-09 | V | ss_hot | 3.3533e-09 | 9.4933e-09 | met on the schematic |
+| Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.046043 | V | ff_cold | 0.032737 | 0.046043 | met on the schematic |
 | VDRV sourcing 12 mA | at least 0.7, at most 0.9 | 0.74889 | V | ss_hot | 0.74889 | 0.80252 | met on the schematic |
 | Largest deviation of VDRV for a 2 to 12 mA load step with 1 ns edges | at most 100 | 113.46 | mV | ss_hot | 79.037 | 113.46 | missed on the schematic |
 | Settling of VDRV to within 10 mV after the load step | at most 100 | 77.047 | ns | ss_hot | 38.605 | 77.047 | met on the schematic |
@@ -91,39 +91,75 @@ Hand runs of the same deck at other corners (schematic, ngspice with the kit's p
 nominal passives) read 1.13 ohm, 0.17 pF and peaks of 1.83 and 1.84 V at ff -20 C and 1.98 V,
 and 2.06 ohm and 0.21 pF at ss -20 C and 1.62 V.
 
+## Device stress
+
+`ls_b0` and `ls_b1` drive the amplifier 3 dB beyond its 1 dB compression point and take the
+peak voltages of every device from the netlist that runs. The 1.8 V devices fall in two groups:
+the RF path (`imn`, `drv`, `pwr`, `omn_bank`) and the devices across the VDD rail (bias, switch
+drivers, control), whose peaks ride on VDD's ripple and VSS's bounce. The 5 V devices are every
+nfet_g5v0d10v5: the power stage's cascode and the VCASC leg of `bias`.
+
+<!-- stress: written by flow/readme_results.tcl from the ls_b0 and ls_b1 logs of the same run -->
+
+| Corner | Band | RF path 1.8 V (V) | VDD rail 1.8 V (V) | VDD ripple (mV p-p) | VSS bounce (mV p-p) | 5 V Vds (V) | 5 V Vgs (V) | 5 V Vdg (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.705 | 1.808 | 15.4 | 15.5 | 4.89 | 3.55 | 3.94 |
+| tt | 1 | 1.473 | 1.801 | 37.0 | 35.7 | 3.69 | 3.39 | 3.37 |
+| ss_hot | 0 | 1.644 | 1.624 | 9.5 | 14.0 | 4.24 | 3.19 | 3.30 |
+| ss_hot | 1 | 1.482 | 1.620 | 33.8 | 31.8 | 3.14 | 3.07 | 3.05 |
+| ss_cold | 0 | 1.627 | 1.627 | 13.6 | 12.9 | 4.60 | 3.21 | 3.52 |
+| ss_cold | 1 | 1.494 | 1.621 | 34.2 | 32.7 | 3.41 | 3.09 | 3.07 |
+| ff_cold | 0 | 1.789 | 1.990 | 17.5 | 12.4 | 5.17 | 3.90 | 4.23 |
+| ff_cold | 1 | 1.551 | 1.981 | 21.0 | 21.0 | 4.66 | 3.70 | 3.68 |
+
+<!-- stress end -->
+
+The specification's limit for the 1.8 V devices is 2.0 V. For nfet_g5v0d10v5 the kit's
+documentation (SkyWater SKY130 PDK documentation, Device Details, "5.0V/10.5V NMOS FET",
+operating voltages where the SPICE models are valid) gives Vds from 0 to 11.0 V and Vgs from
+0 to 5.5 V. It gives no drain-to-gate limit, and every Vdg above also stays under the 5.5 V
+that it gives for Vgs. Every 5 V peak above lies inside those ranges.
+
 ## DC by supply
 
-Schematic figures. The 14 dBm rows come from `ls_b0` and `ls_b1` in the whole sign-off run
-named in the results; the quiescent rows from `signoff sim signoff/stebra.toml quiescent
---corner tt --samples 0` (and `--corner ff_cold`) on the same circuit.
+Supply power at 14 dBm output from `ls_b0` and `ls_b1` in the same run. VDD carries the driver
+(through VDRV), the bias block and the switch drivers; VDDPA the power stage and the VCASC leg.
 
-| Corner | State | VDD (mW) | VDDPA (mW) | PAE |
+<!-- dc: written by flow/readme_results.tcl from the ls_b0 and ls_b1 logs of the same run -->
+
+| Corner | Band | VDD (mW) | VDDPA (mW) | PAE (%) |
 |---|---|---|---|---|
-| tt | quiescent | 13.0 (7.2 mA) | 30.9 (9.4 mA) | |
-| tt | 14 dBm, band 0 | 13.5 | 95.4 | 22.9% |
-| tt | 14 dBm, band 1 | 13.0 | 100.6 | 22.0% |
-| ff_cold | quiescent | 14.6 (7.4 mA) | 36.7 (10.2 mA) | |
-| ff_cold | 14 dBm, band 0 | 14.5 | 103.7 | 21.2% |
-| ff_cold | 14 dBm, band 1 | 14.3 | 104.6 | 21.1% |
+| tt | 0 | 13.5 | 95.4 | 22.9 |
+| tt | 1 | 13.0 | 100.6 | 22.0 |
+| ss_hot | 0 | 12.4 | 90.0 | 24.4 |
+| ss_hot | 1 | 11.8 | 96.8 | 23.0 |
+| ss_cold | 0 | 12.7 | 90.0 | 24.3 |
+| ss_cold | 1 | 12.4 | 95.7 | 23.2 |
+| ff_cold | 0 | 14.5 | 103.7 | 21.2 |
+| ff_cold | 1 | 14.3 | 104.6 | 21.1 |
 
-VDD carries the driver (about 6.4 mA through VDRV), the bias block (about 2 mW) and the switch
-drivers (under 50 uA each).
+<!-- dc end -->
 
 ## Time budget
 
-Wall times of the whole sign-off run on commit ad75aba (the one behind the results) and, for
-`ls_b1` at ss_hot, of one timed `signoff sim signoff/stebra.toml ls_b1 --corner ss_hot`; one
-ngspice thread a run. CI runs the corners side by side on 8 cores and took 8-9 minutes for the
-whole sign-off.
+Each run is one ngspice thread. signoff runs the corners and samples side by side on 8 cores,
+so CI's wall time is set by the longest bench (`function_switch`) rather than by the sum.
 
-| Bench | Runs a corner | Simulated | Time points | Wall time at one corner | ms a point |
-|---|---|---|---|---|---|
-| `ls_b1` (ss_hot) | 9 CW runs of 80 cycles | 9 x 46 ns | 46,000 | 53 s | 1.1 |
-| `ls_b0` (tt) | 9-11 CW runs of 80 cycles | 10 x 87 ns | 51,000 | 55 s | 1.1 |
-| `startup` (tt) | 12 runs from zero or the forced point | 3 ms | 259,000 | 152 s | 0.6 |
-| `function_switch` (tt only) | 1 | 5.5 us | 458,000 | 427 s | 0.9 |
-| `function` | 2 | 106 ns | 7,300 | 7 s | 1.0 |
-| `sp_b0`, `sp_b1`, `quiescent` | 1 | | | under 2 s | |
+<!-- time: written by flow/readme_results.tcl from the run folders' log times -->
+
+| Bench | Runs (corners and samples) | Longest run (s) | Sum of runs (s) |
+|---|---|---|---|
+| `function` | 4 | 9 | 34 |
+| `function_switch` | 1 | 476 | 476 |
+| `ls_b0` | 4 | 71 | 266 |
+| `ls_b1` | 4 | 73 | 253 |
+| `quiescent` | 12 | 1 | 8 |
+| `sp_b0` | 16 | 2 | 18 |
+| `sp_b1` | 16 | 2 | 18 |
+| `startup` | 4 | 190 | 743 |
+| `vdrv_step` | 4 | 67 | 247 |
+
+<!-- time end -->
 
 ## Use
 
