@@ -131,3 +131,22 @@ Each was met in the bias block's own benches (schematic, hand runs at the four c
 - In the start-up bench, the forced copy collapsed under uic because its supply-lead nodes
   started at 0 V (they are preset with .ic), and a PD edge that coincided with a measure's start
   stopped ngspice (timing now starts 1 ns after the edge).
+
+## Runs outside sign-off missed the kit's ngspice init
+
+`make tb BAND=1` at tt read S21 23.79 dB and 18.36 dBm at -3 dBm, where `signoff sim` of the same
+circuit read 24.97 dB and 18.75 dBm. signoff lays the kit's init (`set ngbehavior=hsa`, which the
+kit's models need for their `nf` and `W` convention) in its run folders, but the benches' own
+runs outside it, the sweeps and the switch bench's test ran bare, so their logs had no line
+"Compatibility modes selected: hs a". Every run that the project starts now goes through
+`deck::ngspice`, which copies the kit's spinit into the run folder as `.spiceinit` and fails on
+a log without that line (`tests/flow/spiceinit.test`). `make tb BAND=1` then read 24.969 dB, as
+the sign-off run does.
+
+## A pin at the full rail took the control's input cell to 2.0 V
+
+At ff_cold, 3 dB beyond compression, the control's input cell read a Vgs of 1.988 V: BAND sits at
+1.98 V through its 50 ohm source while VSS bounced 12 mV on its lead. BAND and PD now reach the
+logic, the switch drivers and the bias block through 20 kohm and 0.5 pF to VSS, so the gate
+follows the cell's own ground at RF. In the next sign-off run (schematic, ff_cold) the input cell
+no longer set the rail group's figure; the bias block's enable inverter still did (1.990 V).
