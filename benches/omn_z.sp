@@ -5,6 +5,8 @@ Stebra output network alone: drain and port impedances in both band states
 .include ../spice/coil.spice
 .include ../spice/omn.spice
 .include ../spice/omn_bank.spice
+.include ../spice/omn_branch.spice
+.include ../spice/sw_pw2dn.spice
 .include ../build/xschem/sw.spice
 .include ../build/xschem/swdrv.spice
 .param vdd=1.8 vddpa=3.3
@@ -33,7 +35,7 @@ Xswdrv on pd g_out sb_out vdd vss swdrv
 
 * network under test
 Xomn d rfout bk vddpa vsspa omn
-Xbank bk g_out sb_out vdd vsspa omn_bank
+Xbank bk g_out sb_out vdd vsspa omn_branch
 
 * ports, 50 ohm each
 * The drain port sits at VDDPA, so no DC flows through the feed coil.

@@ -12,9 +12,17 @@ Stebra sw: one stacked branch, on and off, Ron, Coff and device peaks at 3.2 V p
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/sw.spice
 .include ../build/xschem/swdrv.spice
+.include ../spice/sw_pw2dn.spice
 .param vdd=1.8 vddpa=3.3
 .param fon=915e6 foff=1750e6 aon=9.9 aoff=3.236
 .param tstop='30/fon' ton='tstop-10/fon' toff='tstop-10/foff' pfscale='1e12/(6.283185307179586*foff)'
+
+* each switch with its well junctions, as imn carries them
+.subckt swj D S G SB VDD VSS
+XS D S G SB VDD VSS pw dnw sw
+XJPW pw dnw sw_pw2dn area=694 perim=105
+XJDN VSS dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=921 perim=121
+.ends swj
 
 * supply and ground
 Vsvdd vdd_s 0 {vdd}
@@ -29,8 +37,8 @@ Rpa pa_s pa 50
 XCTA pa ta sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=2 m=2
 Via ta ta2 0
 Hia ia 0 Via 1
-XA1 ta2 ma ga sba vdd vss sw
-XA2 ma ba ga sba vdd vss sw
+XA1 ta2 ma ga sba vdd vss swj
+XA2 ma ba ga sba vdd vss swj
 XCBA ba 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=2 m=2
 Rona vdd ona 50
 Rpda vss pda 50
@@ -42,15 +50,15 @@ Rpb pb_s pb 50
 XCTB pb tb sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=2 m=2
 Vib tb tb2 0
 Hib ib 0 Vib 1
-XB1 tb2 mb gb sbb vdd vss sw
-XB2 mb bb gb sbb vdd vss sw
+XB1 tb2 mb gb sbb vdd vss swj
+XB2 mb bb gb sbb vdd vss swj
 XCBB bb 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=2 m=2
 Ronb vss onb 50
 Rpdb vss pdb 50
 XDB onb pdb gb sbb vdd vss swdrv
 
-.save v(pa) v(ta2) v(ma) v(ba) v(ia) v(xa1.gi) v(xa2.gi) v(pb) v(tb2) v(mb) v(bb) v(ib)
-+ v(xb1.gi) v(xb2.gi) v(xb1.pw) v(xb2.pw) v(xb1.dnw) v(xb2.dnw) v(ga) v(gb) v(sbb)
+.save v(pa) v(ta2) v(ma) v(ba) v(ia) v(xa1.xs.gi) v(xa2.xs.gi) v(pb) v(tb2) v(mb) v(bb) v(ib)
++ v(xb1.xs.gi) v(xb2.xs.gi) v(xb1.pw) v(xb2.pw) v(xb1.dnw) v(xb2.dnw) v(ga) v(gb) v(sbb)
 .tran 2p {tstop}
 
 * on resistance of the pair
@@ -76,16 +84,16 @@ XDB onb pdb gb sbb vdd vss swdrv
 .meas tran vport_off_v param='max(vpoff,-vpoff_n)'
 
 * device peaks, on
-.meas tran a1gs_h max par('v(xa1.gi)-v(ma)') from={ton} to={tstop}
-.meas tran a1gs_l min par('v(xa1.gi)-v(ma)') from={ton} to={tstop}
-.meas tran a1gd_h max par('v(xa1.gi)-v(ta2)') from={ton} to={tstop}
-.meas tran a1gd_l min par('v(xa1.gi)-v(ta2)') from={ton} to={tstop}
+.meas tran a1gs_h max par('v(xa1.xs.gi)-v(ma)') from={ton} to={tstop}
+.meas tran a1gs_l min par('v(xa1.xs.gi)-v(ma)') from={ton} to={tstop}
+.meas tran a1gd_h max par('v(xa1.xs.gi)-v(ta2)') from={ton} to={tstop}
+.meas tran a1gd_l min par('v(xa1.xs.gi)-v(ta2)') from={ton} to={tstop}
 .meas tran a1ds_h max par('v(ta2)-v(ma)') from={ton} to={tstop}
 .meas tran a1ds_l min par('v(ta2)-v(ma)') from={ton} to={tstop}
-.meas tran a2gs_h max par('v(xa2.gi)-v(ba)') from={ton} to={tstop}
-.meas tran a2gs_l min par('v(xa2.gi)-v(ba)') from={ton} to={tstop}
-.meas tran a2gd_h max par('v(xa2.gi)-v(ma)') from={ton} to={tstop}
-.meas tran a2gd_l min par('v(xa2.gi)-v(ma)') from={ton} to={tstop}
+.meas tran a2gs_h max par('v(xa2.xs.gi)-v(ba)') from={ton} to={tstop}
+.meas tran a2gs_l min par('v(xa2.xs.gi)-v(ba)') from={ton} to={tstop}
+.meas tran a2gd_h max par('v(xa2.xs.gi)-v(ma)') from={ton} to={tstop}
+.meas tran a2gd_l min par('v(xa2.xs.gi)-v(ma)') from={ton} to={tstop}
 .meas tran a2ds_h max par('v(ma)-v(ba)') from={ton} to={tstop}
 .meas tran a2ds_l min par('v(ma)-v(ba)') from={ton} to={tstop}
 .meas tran vgs_on_v param='max(max(a1gs_h,-a1gs_l),max(a2gs_h,-a2gs_l))'
@@ -94,16 +102,16 @@ XDB onb pdb gb sbb vdd vss swdrv
 .meas tran vstress_on_v param='max(max(vgs_on_v,vgd_on_v),vds_on_v)'
 
 * device peaks, off
-.meas tran b1gs_h max par('v(xb1.gi)-v(mb)') from={toff} to={tstop}
-.meas tran b1gs_l min par('v(xb1.gi)-v(mb)') from={toff} to={tstop}
-.meas tran b1gd_h max par('v(xb1.gi)-v(tb2)') from={toff} to={tstop}
-.meas tran b1gd_l min par('v(xb1.gi)-v(tb2)') from={toff} to={tstop}
+.meas tran b1gs_h max par('v(xb1.xs.gi)-v(mb)') from={toff} to={tstop}
+.meas tran b1gs_l min par('v(xb1.xs.gi)-v(mb)') from={toff} to={tstop}
+.meas tran b1gd_h max par('v(xb1.xs.gi)-v(tb2)') from={toff} to={tstop}
+.meas tran b1gd_l min par('v(xb1.xs.gi)-v(tb2)') from={toff} to={tstop}
 .meas tran b1ds_h max par('v(tb2)-v(mb)') from={toff} to={tstop}
 .meas tran b1ds_l min par('v(tb2)-v(mb)') from={toff} to={tstop}
-.meas tran b2gs_h max par('v(xb2.gi)-v(bb)') from={toff} to={tstop}
-.meas tran b2gs_l min par('v(xb2.gi)-v(bb)') from={toff} to={tstop}
-.meas tran b2gd_h max par('v(xb2.gi)-v(mb)') from={toff} to={tstop}
-.meas tran b2gd_l min par('v(xb2.gi)-v(mb)') from={toff} to={tstop}
+.meas tran b2gs_h max par('v(xb2.xs.gi)-v(bb)') from={toff} to={tstop}
+.meas tran b2gs_l min par('v(xb2.xs.gi)-v(bb)') from={toff} to={tstop}
+.meas tran b2gd_h max par('v(xb2.xs.gi)-v(mb)') from={toff} to={tstop}
+.meas tran b2gd_l min par('v(xb2.xs.gi)-v(mb)') from={toff} to={tstop}
 .meas tran b2ds_h max par('v(mb)-v(bb)') from={toff} to={tstop}
 .meas tran b2ds_l min par('v(mb)-v(bb)') from={toff} to={tstop}
 .meas tran vgs_off_v param='max(max(b1gs_h,-b1gs_l),max(b2gs_h,-b2gs_l))'
@@ -115,8 +123,8 @@ XDB onb pdb gb sbb vdd vss swdrv
 .meas tran dc_top_v avg v(tb2) from={toff} to={tstop}
 .meas tran dc_mid_v avg v(mb) from={toff} to={tstop}
 .meas tran dc_bot_v avg v(bb) from={toff} to={tstop}
-.meas tran dc_gate1_v avg v(xb1.gi) from={toff} to={tstop}
-.meas tran dc_gate2_v avg v(xb2.gi) from={toff} to={tstop}
+.meas tran dc_gate1_v avg v(xb1.xs.gi) from={toff} to={tstop}
+.meas tran dc_gate2_v avg v(xb2.xs.gi) from={toff} to={tstop}
 .meas tran dc_body1_v avg v(xb1.pw) from={toff} to={tstop}
 .meas tran dc_body2_v avg v(xb2.pw) from={toff} to={tstop}
 .meas tran dc_dnw1_v avg v(xb1.dnw) from={toff} to={tstop}

@@ -10,6 +10,7 @@ Stebra swdrv: G and SB levels, supply current and settling with three switch loa
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/sw.spice
 .include ../build/xschem/swdrv.spice
+.include ../spice/sw_pw2dn.spice
 .param vdd=1.8 vddpa=3.3
 
 * supply and ground
@@ -19,11 +20,18 @@ Rvdd vdd_l vdd 0.2
 Lgnd vss vss_l 0.1n
 Rgnd vss_l 0 0.05
 
+* each switch with its well junctions, as imn carries them
+.subckt swj D S G SB VDD VSS
+XS D S G SB VDD VSS pw dnw sw
+XJPW pw dnw sw_pw2dn area=694 perim=105
+XJDN VSS dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=921 perim=121
+.ends swj
+
 * load: three cells and their blocking MIMs
 .subckt swload G SB VDD VSS
-XA da sa G SB VDD VSS sw
-XB db sb_ G SB VDD VSS sw
-XC dc sc G SB VDD VSS sw
+XA da sa G SB VDD VSS swj
+XB db sb_ G SB VDD VSS swj
+XC dc sc G SB VDD VSS swj
 XCDA da VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=2 m=2
 XCSA sa VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=2 m=2
 XCDB db VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=2 m=2

@@ -4,6 +4,8 @@
 .include ism.spice
 .include omn.spice
 .include omn_bank.spice
+.include omn_branch.spice
+.include sw_pw2dn.spice
 .include ../build/ctrl/stebra_ctrl.spice
 .subckt stebra RFIN RFOUT BAND PD VDD VDDPA VSS VSSPA
 * filtered logic supply, 100 ohm and 20 pF
@@ -35,7 +37,7 @@ Xdrv d1 g1 gb1 vgd VSS drv
 Xism d1 g2 vdrv vgp VSS VSSPA ism
 Xpwr d2 g2 vcasc VSSPA pwr
 Xomn d2 RFOUT bk VDDPA VSSPA omn
-Xbank bk g_out sb_out VDD VSSPA omn_bank
+Xbank bk g_out sb_out VDD VSSPA omn_branch
 
 * supply decoupling, 80 pF on VDD
 * Half of it sits behind 5 ohm, which damps the package lead against the decoupling near 0.6 GHz.

@@ -18,6 +18,7 @@ proc run_standin {name r c {cells sw_branch_standin.spice}} {
     set cells_path [file join $root tests cases $cells]
     regsub -all -line {^\.include \.\./build/xschem/sw\.spice$} $deck ".include $cells_path" deck
     regsub -all -line {^\.include \.\./build/xschem/swdrv\.spice$} $deck {} deck
+    regsub -all -line {^\.include \.\./} $deck ".include $root/" deck
     regsub -line {^\.param vdd=} $deck ".param r_standin=$r c_standin=$c\n.param vdd=" deck
     set path [file join $work $name.sp]
     set handle [open $path w]
