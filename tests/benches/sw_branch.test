@@ -19,6 +19,8 @@ proc run_standin {name r c {cells sw_branch_standin.spice}} {
     regsub -all -line {^\.include \.\./build/xschem/sw\.spice$} $deck ".include $cells_path" deck
     regsub -all -line {^\.include \.\./build/xschem/swdrv\.spice$} $deck {} deck
     regsub -all -line {^\.include \.\./} $deck ".include $root/" deck
+    # The stand-ins have no wells, so the junction cards go too
+    regsub -all -line {^XJ(PW|DN) .*$} $deck {} deck
     regsub -line {^\.param vdd=} $deck ".param r_standin=$r c_standin=$c\n.param vdd=" deck
     set path [file join $work $name.sp]
     set handle [open $path w]
