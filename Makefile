@@ -14,19 +14,28 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl tests signoff check tb sweep-leads sweep-load crossings clean
+.PHONY: all netlists ctrl core-netlists tests signoff check tb sweep-leads sweep-load crossings clean
 
-all: netlists ctrl
+all: netlists ctrl core-netlists
 
 netlists: $(NETLISTS)
 
 ctrl: build/ctrl/stebra_ctrl.spice
+
+core-netlists: build/core/omn_bank.spice
 
 # Netlist an xschem leaf (xschem comments out the top .subckt line; the decks read it as it is)
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Write the bank's schematic for the analog configuration, with sw's netlist beside it
+build/core/omn_bank.spice: spice/omn_bank.spice build/xschem/sw.spice
+	@mkdir -p $(@D)
+	{ echo "* omn_bank with sw, for signoff/stebra_core.toml"; \
+	  sed -E -e 's/^\*\*(\.(subckt|ends))/\1/' -e '/^\.end$$/d' build/xschem/sw.spice; \
+	  cat spice/omn_bank.spice; } > $@
 
 # Synthesise the control logic and write it as a SPICE subcircuit of kit cells
 build/ctrl/stebra_ctrl.json: rtl/stebra_ctrl.sv flow/synth_ctrl.tcl

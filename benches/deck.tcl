@@ -48,6 +48,19 @@ proc deck::leaf_netlists {} {
     return $text
 }
 
+# Copy one xschem leaf into a run folder with its top subcircuit lines restored
+proc deck::leaf {name folder} {
+    variable root
+    set source [file join $root build xschem $name.spice]
+    if {![file isfile $source]} {
+        error "deck: no $source; run make netlists"
+    }
+    set body [regsub -all -line {^\*\*(\.(subckt|ends))} [read_file $source] {\1}]
+    set path [file join $folder $name.spice]
+    write $path [regsub -all -line {^\.end$} $body {}]
+    return $path
+}
+
 # The standard cells that the control netlist uses, copied from the kit's library
 proc deck::standard_cells {} {
     variable root

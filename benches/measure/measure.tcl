@@ -16,6 +16,8 @@
 #   set devices [measure::low_voltage_devices [measure::read_netlist deck.sp] xdut stebra ?opaque?]
 #   measure::stress_vectors $devices                   ;# v(node) names to save
 #   measure::worst_stress [measure::device_stress $devices $data $t_start $t_end]
+#   measure::level_range [measure::device_levels $devices $data $t_start $t_end] {d s}   ;# lowest, highest mean
+#   measure::relative_phase_deg $phase1 $phase2 2        ;# 2f0 against twice the fundamental, degrees
 #   measure::crossing $x $y $target
 #   measure::p1db $pin $pout $gain_small
 #   measure::pin_for_pout $pin $pout 14.0
@@ -32,7 +34,7 @@ namespace eval measure {
     variable folder [file dirname [file normalize [info script]]]
 }
 
-foreach part {common wrdata fourier sparam stress search startup settle} {
+foreach part {common wrdata fourier sparam stress search startup settle levels} {
     source [file join $measure::folder $part.tcl]
 }
 unset part

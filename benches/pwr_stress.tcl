@@ -1,0 +1,169 @@
+# Power stage stress bench
+# Usage: tclsh benches/pwr_stress.tcl [-corner tt|ss_hot|ss_cold|ff_cold]
+set here [file dirname [info script]]
+source [file join $here measure measure.tcl]
+source [file join $here deck.tcl]
+
+set corners {
+    tt      {tt 27 1.8 3.3}
+    ss_hot  {ss 85 1.62 3.0}
+    ss_cold {ss -20 1.62 3.0}
+    ff_cold {ff -20 1.98 3.6}
+}
+set bands {0 915e6 1 1750e6}
+
+# Runs are 80 cycles from the operating point, as in ls.tcl; figures from the last windows of 10
+set cycles 80
+set window 10
+
+array set option {-corner tt}
+array set option $argv
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : $option(-corner)}]
+if {![dict exists $corners $corner]} {
+    puts stderr "pwr_stress: no corner '$corner' (known: [dict keys $corners])"
+    exit 2
+}
+
+# Set up the run folder; outside sign-off the cells come from build/xschem and build/core
+set setup [deck::setup pwr_stress [dict get $corners $corner]]
+set folder [dict get $setup folder]
+if {![info exists env(SIGNOFF_DIR)]} {
+    set bank [file join $deck::root build core omn_bank.spice]
+    if {![file isfile $bank]} {
+        error "pwr_stress: no $bank; run make all"
+    }
+    deck::write [dict get $setup cells] [join [list [deck::read_file [deck::leaf pwr $folder]] [deck::read_file $bank]] \n]
+}
+
+# Take the neighbours that are not drawn from their schematics
+set leaves [lmap name {bias drv swdrv} {deck::leaf $name $folder}]
+
+# Write the circuit: the driver, interstage and bias of the amplifier, the power stage, and the
+# output network with the bank in the band's state
+proc circuit {band} {
+    global leaves
+    set root $deck::root
+    set lines {}
+    foreach path $leaves {
+        lappend lines ".include $path"
+    }
+    lappend lines \
+        ".include $root/spice/coil.spice" ".include $root/spice/ism.spice" ".include $root/spice/omn.spice" \
+        ".include $root/spice/omn_branch.spice" ".include $root/spice/sw_pw2dn.spice" \
+        "* supplies, 1 nH + 0.2 ohm, and grounds, 0.1 nH + 0.05 ohm" \
+        "Vsvdd vdd_s 0 {vdd}" "Lvdd vdd_s vdd_l 1n" "Rvdd vdd_l vdd 0.2" \
+        "Vsvddpa vddpa_s 0 {vddpa}" "Lvddpa vddpa_s vddpa_l 1n" "Rvddpa vddpa_l vddpa 0.2" \
+        "Lvss vss vss_l 0.1n" "Rvss vss_l 0 0.05" \
+        "Lvsspa vsspa vsspa_l 0.1n" "Rvsspa vsspa_l 0 0.05" \
+        "* supply decoupling as in stebra" \
+        "XCDD1 vdd vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCDD2 vdd vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCDD3 vdd ndd sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCDD4 vdd ndd sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XRDD ndd vss vss sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=24 m=24" \
+        "XCPA1 vddpa vsspa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCPA2 vddpa vsspa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCPA3 vddpa npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCPA4 vddpa npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XRPA npa vsspa vsspa sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=40 m=40" \
+        "* bias block and switch driver, as in stebra" \
+        "Vpd pd 0 0" \
+        "Xbias vdd vddpa vss pd vgd vgp vcasc vdrv bias" \
+        "XRL vdd vddl vss sky130_fd_pr__res_high_po W=5.73 L=0.55 mult=1 m=1" \
+        "XCL vddl vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "Von on vss [expr {$band == 0 ? {{vdd}} : 0}]" \
+        "Xswdrv on pd g_out sb_out vddl vss swdrv" \
+        "XCG g_out vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1" \
+        "XCSB sb_out vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1" \
+        "* the driver, fed as by imn: DC block and 90 ohm gate shunt to its AC ground" \
+        "XCIN rfin g1 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1" \
+        "XRSH g1 gb1 vss sky130_fd_pr__res_high_po W=5.73 L=1.96 mult=2 m=2" \
+        "Xdrv d1 g1 gb1 vgd vss drv" \
+        "* interstage, power stage, output network and bank" \
+        "Xism d1 g2 vdrv vgp vss vsspa ism" \
+        "Xpwr d2 g2 vcasc vsspa pwr" \
+        "Xomn d2 rfout bk vddpa vsspa omn" \
+        "Xbranch bk g_out sb_out vdd vsspa omn_branch" \
+        "* estimated wire loads of stebra" \
+        "Cw_d2 d2 vsspa 60f" "Cw_g2 g2 vsspa 30f" "Cw_d1 d1 vss 20f" "Cw_rfout rfout vsspa 60f" \
+        "Rload rfout 0 50"
+    return $lines
+}
+
+# Run one CW drive at pin (dBm available from 50 ohm) and take its steady output power
+proc cw {band pin {extra {}}} {
+    global setup folder bands cycles window count
+    set f0 [dict get $bands $band]
+    set amplitude [expr {2 * sqrt(2 * 50 * 1e-3 * pow(10, $pin / 10.0))}]
+    set name b${band}_cw[incr count]
+    set vectors [lsort -unique [concat v(rfout) $extra]]
+    set step [expr {1.0 / ($f0 * 64)}]
+    set lines [concat [list "Stebra pwr_stress $name" ".include [dict get $setup header]" ".include [dict get $setup cells]"] \
+                   [circuit $band] [list "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" "Rsource rfin_s rfin 50" \
+                                        .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+                                        "save [join $vectors]" "tran $step [expr {$cycles / $f0}] 0 $step" \
+                                        "wrdata $name.txt [join $vectors]" .endc .end]]
+    deck::write [file join $folder $name.sp] [join $lines \n]
+    deck::ngspice $folder $name
+    set data [measure::read_wrdata [file join $folder $name.txt]]
+    set time [measure::vector $data time]
+    set pout [measure::steady $time [measure::vector $data v(rfout)] $f0 50 $window]
+    puts [format "pwr_stress: band %d, pin %7.3f dBm: pout %7.3f dBm, gain %6.3f dB" $band $pin $pout [expr {$pout - $pin}]]
+    flush stdout
+    return [dict create pin $pin pout $pout data $data time $time]
+}
+
+# Find the drive at which the gain has dropped by target, by secant steps from two guesses
+proc search {band gain_small target first second} {
+    set a [cw $band $first]
+    set fa [expr {$gain_small - [dict get $a pout] + $first}]
+    set b [cw $band $second]
+    set fb [expr {$gain_small - [dict get $b pout] + $second}]
+    for {set i 0} {$i < 6} {incr i} {
+        if {abs($fb - $target) < 0.02} {
+            return $b
+        }
+        set slope [expr {($fb - $fa) / ([dict get $b pin] - [dict get $a pin])}]
+        if {$slope <= 0.05} {
+            error "pwr_stress: no progress towards $target dB of compression (slope $slope)"
+        }
+        set next [expr {[dict get $b pin] + ($target - $fb) / $slope}]
+        set next [expr {max(min($next, [dict get $b pin] + 4), [dict get $b pin] - 4)}]
+        set a $b
+        set fa $fb
+        set b [cw $band $next]
+        set fb [expr {$gain_small - [dict get $b pout] + $next}]
+    }
+    error "pwr_stress: no drive within 0.02 dB of $target dB of compression after 8 runs"
+}
+
+# Take the power stage's 1.8 V devices from the netlist that runs
+set count 0
+set listing [file join $folder listing.sp]
+deck::write $listing [join [concat [list "Stebra pwr_stress listing" ".include [dict get $setup cells]"] [circuit 0] [list .end]] \n]
+set devices [measure::low_voltage_devices [measure::read_netlist $listing] xpwr pwr]
+puts "pwr_stress: [llength $devices] devices of 1.8 V in the power stage"
+
+set worst_all 0.0
+foreach band {0 1} {
+    set f0 [dict get $bands $band]
+
+    # Find the 1 dB point from the small-signal gain, then drive 3 dB beyond it
+    set small [cw $band -30]
+    set gain_small [expr {[dict get $small pout] + 30}]
+    set guess [expr {16 - $gain_small}]
+    set at_p1db [search $band $gain_small 1.0 $guess [expr {$guess + 1}]]
+    set stressed [cw $band [expr {[dict get $at_p1db pin] + 3}] [measure::stress_vectors $devices]]
+    lassign [measure::window [dict get $stressed time] $f0 [expr {2 * $window}]] t0 t1
+    set rows [measure::device_stress $devices [dict get $stressed data] $t0 $t1]
+    set worst [measure::worst_stress $rows]
+    foreach row $rows {
+        puts [format "pwr_stress: band %d, %s: |Vgs| %.4f, |Vds| %.4f, |Vgd| %.4f V" $band \
+                  [dict get $row path] [dict get $row vgs] [dict get $row vds] [dict get $row vgd]]
+    }
+    measure::figure gain_small_b${band}_db $gain_small
+    measure::figure p1db_out_b${band}_dbm [dict get $at_p1db pout]
+    measure::figure vstress_b${band}_v [dict get $worst value]
+    set worst_all [expr {max($worst_all, [dict get $worst value])}]
+}
+measure::figure vstress_v $worst_all

@@ -1,0 +1,206 @@
+# Output bank stress bench
+# Usage: tclsh benches/swbank.tcl [-corner tt|ss_hot|ss_cold|ff_cold]
+set here [file dirname [info script]]
+source [file join $here measure measure.tcl]
+source [file join $here deck.tcl]
+
+# Corners as the analog configuration names them: process, temperature, VDD, VDDPA
+set corners {
+    tt      {tt 27 1.8 3.3}
+    ss_hot  {ss 85 1.62 3.0}
+    ss_cold {ss -20 1.62 3.0}
+    ff_cold {ff -20 1.98 3.6}
+}
+
+# Current that the power stage and its wiring sink from the output network at P1dB + 3 dB, per
+# corner and band: fundamental and 2f0 in mA peak, and the 2f0 phase in degrees against twice
+# the fundamental's. From ls.tcl's idrain figures in `signoff sim signoff/stebra.toml ls_b0` and
+# `ls_b1` at each corner, schematic, on the circuit of the commit that adds this bench.
+set drive {
+    tt      {0 {73.981 49.564 9.9228} 1 {78.741 26.295 13.657}}
+    ss_hot  {0 {64.334 46.197 7.9621} 1 {68.258 31.095 13.375}}
+    ss_cold {0 {72.929 47.626 5.3119} 1 {79.908 33.129 7.7453}}
+    ff_cold {0 {80.977 48.046 11.091} 1 {80.023 18.904 5.3319}}
+}
+set bands {0 915e6 1 1750e6}
+
+# Runs and windows as in ls.tcl, so that a copy at the ls phase repeats its run: 80 cycles from
+# the operating point, figures over the last 20
+set cycles 80
+set window 20
+set phases 8
+
+array set option {-corner tt}
+array set option $argv
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : $option(-corner)}]
+if {![dict exists $corners $corner] || ![dict exists $drive $corner]} {
+    puts stderr "swbank: no drive for corner '$corner' (known: [dict keys $drive])"
+    exit 2
+}
+
+# Set up the run folder; outside sign-off the bank comes from build/core
+set setup [deck::setup swbank [dict get $corners $corner]]
+if {![info exists env(SIGNOFF_DIR)]} {
+    set bank [file join $deck::root build core omn_bank.spice]
+    if {![file isfile $bank]} {
+        error "swbank: no $bank; run make all"
+    }
+    file copy -force $bank [dict get $setup cells]
+}
+set folder [dict get $setup folder]
+
+# Take the switch driver from its schematic: it is not drawn
+set driver [deck::leaf swdrv $folder]
+
+# Write one band's circuit: eight copies of the network, one for each 2f0 phase
+proc circuit {band} {
+    global folder bands drive corner phases driver
+    set f0 [dict get $bands $band]
+    lassign [dict get $drive $corner $band] i1 i2 phase2
+    set root $deck::root
+    set lines [list \
+        ".include $driver" \
+        ".include $root/spice/coil.spice" \
+        ".include $root/spice/omn.spice" \
+        ".include $root/spice/omn_branch.spice" \
+        ".include $root/spice/sw_pw2dn.spice" \
+        ".param f0=$f0 i1=[expr {1e-3 * $i1}] i2=[expr {1e-3 * $i2}] phase2=$phase2 band_on=[expr {$band == 0}]" \
+        ".subckt rig ref phase=0" \
+        "* supplies, 1 nH + 0.2 ohm, and grounds, 0.1 nH + 0.05 ohm" \
+        "Vsvdd vdd_s ref {vdd}" "Lvdd vdd_s vdd_l 1n" "Rvdd vdd_l vdd 0.2" \
+        "Vsvddpa vddpa_s ref {vddpa}" "Lvddpa vddpa_s vddpa_l 1n" "Rvddpa vddpa_l vddpa 0.2" \
+        "Lvss vss vss_l 0.1n" "Rvss vss_l ref 0.05" \
+        "Lvsspa vsspa vsspa_l 0.1n" "Rvsspa vsspa_l ref 0.05" \
+        "* switch driver on the filtered logic supply, with the switch lines' decoupling, as in stebra" \
+        "XRL vdd vddl vss sky130_fd_pr__res_high_po W=5.73 L=0.55 mult=1 m=1" \
+        "XCL vddl vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "Von on vss {band_on*vdd}" "Vpd pd vss 0" \
+        "Xswdrv on pd g_out sb_out vddl vss swdrv" \
+        "XCG g_out vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1" \
+        "XCSB sb_out vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1" \
+        "* supply decoupling as in stebra: the feed coil returns through VDDPA's" \
+        "XCDD1 vdd vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCDD2 vdd vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCDD3 vdd ndd sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCDD4 vdd ndd sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XRDD ndd vss vss sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=24 m=24" \
+        "XCPA1 vddpa vsspa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCPA2 vddpa vsspa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCPA3 vddpa npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XCPA4 vddpa npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
+        "XRPA npa vsspa vsspa sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=40 m=40" \
+        "* output network, bank and load" \
+        "Xomn d rfout bk vddpa vsspa omn" \
+        "Xbranch bk g_out sb_out vdd vsspa omn_branch" \
+        "Cw_rfout rfout vsspa 60f" \
+        "Rload rfout ref 50" \
+        "* the power stage's current at f0 and 2f0, sunk from the drain" \
+        "* It rises over the first 5 cycles: a current that starts at its peak rings the supply" \
+        "* leads and their decoupling and shifts the floating wells." \
+        "Bdrain d vsspa i=min(1,time*f0/5)*(i1*cos(2*pi*f0*time)+i2*cos(4*pi*f0*time+(phase2+phase)*pi/180))" \
+        ".ends rig"]
+    for {set k 0} {$k < $phases} {incr k} {
+        lappend lines "Xcopy$k 0 rig phase=[expr {$k * 360.0 / $phases}]"
+    }
+    return $lines
+}
+
+# Vectors of the current into the bank, through its coil
+proc bank_current {copy} {
+    return [list i(l.$copy.xomn.xlb.l1) @r.$copy.xomn.xlb.r2\[i\]]
+}
+
+proc run_band {band} {
+    global setup folder bands cycles window phases corner drive
+    set f0 [dict get $bands $band]
+    set name swbank_b$band
+    set body [circuit $band]
+
+    # Take the bank's devices from the netlist that runs, copy by copy
+    set listing [file join $folder $name.listing.sp]
+    deck::write $listing [join [concat [list "Stebra $name listing" ".include [dict get $setup cells]"] $body [list .end]] \n]
+    set netlist [measure::read_netlist $listing]
+    if {[regexp -all -nocase -line {^\s*\.subckt\s+omn_bank\M} $netlist] != 1} {
+        error "swbank: omn_bank must be defined once, by the cells under test"
+    }
+    set copies {}
+    set vectors {}
+    for {set k 0} {$k < $phases} {incr k} {
+        set devices [measure::low_voltage_devices $netlist xcopy$k.xbranch.xbank omn_bank]
+        if {$k > 0 && [llength $devices] != [llength [lindex $copies 0]]} {
+            error "swbank: copy $k has [llength $devices] devices, copy 0 [llength [lindex $copies 0]]"
+        }
+        lappend copies $devices
+        lappend vectors {*}[measure::stress_vectors $devices] v(xcopy$k.bk) v(xcopy$k.vsspa) v(xcopy$k.rfout) \
+            {*}[bank_current xcopy$k]
+    }
+    set vectors [lsort -unique $vectors]
+
+    # Run all phases in one transient
+    set step [expr {1.0 / ($f0 * 64)}]
+    set stop [expr {$cycles / $f0}]
+    set lines [concat [list "Stebra $name" ".include [dict get $setup header]" ".include [dict get $setup cells]"] $body \
+                   [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save [join $vectors]" \
+                        "tran $step $stop 0 $step" "wrdata $name.txt [join $vectors]" .endc .end]]
+    deck::write [file join $folder $name.sp] [join $lines \n]
+    puts "swbank: band $band at $corner, [llength [lindex $copies 0]] devices a copy, $phases phases of 2f0"
+    flush stdout
+    deck::ngspice $folder $name
+    set data [measure::read_wrdata [file join $folder $name.txt]]
+    set time [measure::vector $data time]
+    lassign [measure::window $time $f0 $window] t0 t1
+    set ones [lrepeat [llength $time] 1.0]
+
+    # Take each copy's peaks, levels, bank power and port swing
+    set result [dict create vstress 0.0 power 0.0 port 0.0 levels {}]
+    for {set k 0} {$k < $phases} {incr k} {
+        set copy xcopy$k
+        set devices [lindex $copies $k]
+        set rows [measure::device_stress $devices $data $t0 $t1]
+        set worst [measure::worst_stress $rows]
+        set bank [measure::vector $data v($copy.bk)]
+        set ground [measure::vector $data v($copy.vsspa)]
+        set across [lmap a $bank b $ground {expr {$a - $b}}]
+        lassign [lmap name [bank_current $copy] {measure::vector $data $name}] coil parallel
+        set current [lmap a $coil b $parallel {expr {$a + $b}}]
+        set power [measure::dc_power $time $across $current $f0 $window]
+        set swing [lindex [measure::clip $time [measure::vector $data v($copy.rfout)] $t0 $t1] 1]
+        set port [expr {max([tcl::mathfunc::max {*}$swing], -[tcl::mathfunc::min {*}$swing])}]
+        dict lappend result levels {*}[measure::device_levels $devices $data $t0 $t1]
+        puts [format "swbank: band %d, 2f0 at %+6.1f deg: worst %.4f V (%s, %s), bank takes %.3f mW, port %.3f V peak" \
+                  $band [expr {[lindex [dict get $drive $corner $band] 2] + $k * 360.0 / $phases}] [dict get $worst value] \
+                  [dict get $worst path] [dict get $worst kind] [expr {1e3 * $power}] $port]
+        if {$k == 0} {
+            foreach row $rows {
+                puts [format "swbank: band %d, ls phase, %s: |Vgs| %.4f, |Vds| %.4f, |Vgd| %.4f V" $band \
+                          [dict get $row path] [dict get $row vgs] [dict get $row vds] [dict get $row vgd]]
+            }
+        }
+        if {[dict get $worst value] > [dict get $result vstress]} {
+            dict set result vstress [dict get $worst value]
+            dict set result phase $k
+        }
+        dict set result power [expr {max([dict get $result power], $power)}]
+        dict set result port [expr {max([dict get $result port], $port)}]
+    }
+    return $result
+}
+
+set results {}
+foreach band {0 1} {
+    dict set results $band [run_band $band]
+}
+
+# Print the figures
+measure::figure vstress_v [expr {max([dict get $results 0 vstress], [dict get $results 1 vstress])}]
+foreach band {0 1} {
+    set result [dict get $results $band]
+    measure::figure vstress_b${band}_v [dict get $result vstress]
+    measure::figure p_bank_b${band}_mw [expr {1e3 * [dict get $result power]}]
+    measure::figure vport_b${band}_v [dict get $result port]
+    foreach {what terminals} {sd {d s} gate g body b} {
+        lassign [measure::level_range [dict get $result levels] $terminals] low high
+        measure::figure ${what}_dc_low_b${band}_v $low
+        measure::figure ${what}_dc_high_b${band}_v $high
+    }
+}
