@@ -61,6 +61,21 @@ proc deck::leaf {name folder} {
     return $path
 }
 
+# Fail unless each named cell is defined once in the whole deck, and that once by the cells
+# under test, so that a drawn cell is never simulated from its schematic (needs measure)
+proc deck::check_cells {listing cells names} {
+    set deck [measure::read_netlist $listing]
+    set own [measure::read_netlist $cells 0]
+    foreach name $names {
+        set pattern "^\\s*\\.subckt\\s+$name\\M"
+        set everywhere [regexp -all -nocase -line $pattern $deck]
+        set inside [regexp -all -nocase -line $pattern $own]
+        if {$everywhere != 1 || $inside != 1} {
+            error "deck: $name is defined $everywhere times in $listing and $inside times in $cells; it must come once, from the cells under test"
+        }
+    }
+}
+
 # The standard cells that the control netlist uses, copied from the kit's library
 proc deck::standard_cells {} {
     variable root

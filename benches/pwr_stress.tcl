@@ -141,6 +141,7 @@ proc search {band gain_small target first second} {
 set count 0
 set listing [file join $folder listing.sp]
 deck::write $listing [join [concat [list "Stebra pwr_stress listing" ".include [dict get $setup cells]"] [circuit 0] [list .end]] \n]
+deck::check_cells $listing [dict get $setup cells] {pwr omn_bank}
 set devices [measure::low_voltage_devices [measure::read_netlist $listing] xpwr pwr]
 puts "pwr_stress: [llength $devices] devices of 1.8 V in the power stage"
 

@@ -119,10 +119,8 @@ proc run_band {band} {
     # Take the bank's devices from the netlist that runs, copy by copy
     set listing [file join $folder $name.listing.sp]
     deck::write $listing [join [concat [list "Stebra $name listing" ".include [dict get $setup cells]"] $body [list .end]] \n]
+    deck::check_cells $listing [dict get $setup cells] omn_bank
     set netlist [measure::read_netlist $listing]
-    if {[regexp -all -nocase -line {^\s*\.subckt\s+omn_bank\M} $netlist] != 1} {
-        error "swbank: omn_bank must be defined once, by the cells under test"
-    }
     set copies {}
     set vectors {}
     for {set k 0} {$k < $phases} {incr k} {
