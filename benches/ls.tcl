@@ -3,6 +3,7 @@
 set here [file dirname [info script]]
 source [file join $here measure measure.tcl]
 source [file join $here deck.tcl]
+source [file join $here omn_current.tcl]
 
 set bands {0 915e6 1 1750e6}
 set band [lindex $argv 0]
@@ -78,17 +79,6 @@ proc search {what target first second} {
     error "ls: no drive within 0.02 of $target after 8 runs"
 }
 
-# Vectors of the current that the output network takes at its drain pin: the feed coil's
-# current in, less the drain trap's and the series coil's currents out
-proc drain_vectors {omn} {
-    return [list i(l.$omn.xlf.l1) @r.$omn.xlf.r2\[i\] @c.$omn.xct.c1\[i\] i(l.$omn.xls.l1) @r.$omn.xls.r2\[i\]]
-}
-
-proc drain_current {data names} {
-    lassign [lmap name $names {measure::vector $data [string tolower $name]}] feed_l feed_r trap series_l series_r
-    return [lmap a $feed_l b $feed_r c $trap d $series_l e $series_r {expr {$a + $b - $c - $d - $e}}]
-}
-
 # Take the small-signal gain at -20 dBm
 set small [cw -20]
 set gain_small [expr {[dict get $small pout] + 20}]
@@ -117,7 +107,7 @@ set feed_drop [expr {[measure::dc_power [dict get $at_p1db time] [measure::vecto
 set listing [deck::listing $setup]
 set netlist [measure::read_netlist $listing]
 set devices [measure::low_voltage_devices $netlist xdut stebra]
-set drain_vectors [drain_vectors xdut.xomn]
+set drain_vectors [omn_current::drain_vectors xdut.xomn]
 set stressed [cw [expr {$pin_p1db + 3}] [concat [measure::stress_vectors $devices] $drain_vectors]]
 set time [dict get $stressed time]
 lassign [measure::window $time $f0 [expr {2 * $window}]] t0 t1
@@ -145,7 +135,7 @@ measure::figure drain_hd2_dbc [measure::harmonic_dbc $time [measure::vector [dic
 # Harmonics of the current that the power stage and its wiring sink from the output network
 # at P1dB + 3 dB: swbank drives the network with them. The 2f0 phase is taken against twice the
 # fundamental's, so that it does not depend on the start of the window.
-set sink [drain_current [dict get $stressed data] $drain_vectors]
+set sink [omn_current::drain [dict get $stressed data] $drain_vectors]
 lassign [measure::harmonic $time $sink $f0 1 [expr {2 * $window}]] i1 phase1
 lassign [measure::harmonic $time $sink $f0 2 [expr {2 * $window}]] i2 phase2
 measure::figure idrain_dc_ma [expr {1e3 * [lindex [measure::harmonic $time $sink $f0 0 [expr {2 * $window}]] 0]}]

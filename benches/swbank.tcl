@@ -3,6 +3,7 @@
 set here [file dirname [info script]]
 source [file join $here measure measure.tcl]
 source [file join $here deck.tcl]
+source [file join $here omn_current.tcl]
 
 # Corners as the analog configuration names them: process, temperature, VDD, VDDPA
 set corners {
@@ -14,8 +15,8 @@ set corners {
 
 # Current that the power stage and its wiring sink from the output network at P1dB + 3 dB, per
 # corner and band: fundamental and 2f0 in mA peak, and the 2f0 phase in degrees against twice
-# the fundamental's. From ls.tcl's idrain figures in `signoff sim signoff/stebra.toml ls_b0` and
-# `ls_b1` at each corner, schematic, on the circuit of the commit that adds this bench.
+# the fundamental's. They are ls.tcl's idrain figures from `signoff sim signoff/stebra.toml ls_b0`
+# and `ls_b1` at each corner, on the schematic of commit 78cb717 (switch wells as ports).
 set drive {
     tt      {0 {73.981 49.564 9.9228} 1 {78.741 26.295 13.657}}
     ss_hot  {0 {64.334 46.197 7.9621} 1 {68.258 31.095 13.375}}
@@ -105,11 +106,6 @@ proc circuit {band} {
     return $lines
 }
 
-# Vectors of the current into the bank, through its coil
-proc bank_current {copy} {
-    return [list i(l.$copy.xomn.xlb.l1) @r.$copy.xomn.xlb.r2\[i\]]
-}
-
 proc run_band {band} {
     global setup folder bands cycles window phases corner drive
     set f0 [dict get $bands $band]
@@ -130,7 +126,7 @@ proc run_band {band} {
         }
         lappend copies $devices
         lappend vectors {*}[measure::stress_vectors $devices] v(xcopy$k.bk) v(xcopy$k.vsspa) v(xcopy$k.rfout) \
-            {*}[bank_current xcopy$k]
+            {*}[omn_current::bank_vectors xcopy$k.xomn]
     }
     set vectors [lsort -unique $vectors]
 
@@ -159,8 +155,7 @@ proc run_band {band} {
         set bank [measure::vector $data v($copy.bk)]
         set ground [measure::vector $data v($copy.vsspa)]
         set across [lmap a $bank b $ground {expr {$a - $b}}]
-        lassign [lmap name [bank_current $copy] {measure::vector $data $name}] coil parallel
-        set current [lmap a $coil b $parallel {expr {$a + $b}}]
+        set current [omn_current::bank $data [omn_current::bank_vectors $copy.xomn]]
         set power [measure::dc_power $time $across $current $f0 $window]
         set swing [lindex [measure::clip $time [measure::vector $data v($copy.rfout)] $t0 $t1] 1]
         set port [expr {max([tcl::mathfunc::max {*}$swing], -[tcl::mathfunc::min {*}$swing])}]
