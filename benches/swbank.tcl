@@ -25,8 +25,8 @@ set drive {
 }
 set bands {0 915e6 1 1750e6}
 
-# Runs and windows as in ls.tcl, so that a copy at the ls phase repeats its run: 80 cycles from
-# the operating point, figures over the last 20
+# Runs and windows as in ls.tcl, so that the copy at the ls phase compares with its stress run:
+# 80 cycles from the operating point, figures over the last 20
 set cycles 80
 set window 20
 set phases 8
