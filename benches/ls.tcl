@@ -3,6 +3,7 @@
 set here [file dirname [info script]]
 source [file join $here measure measure.tcl]
 source [file join $here deck.tcl]
+source [file join $here omn_current.tcl]
 
 set bands {0 915e6 1 1750e6}
 set band [lindex $argv 0]
@@ -109,7 +110,8 @@ set listing [deck::listing $setup]
 set netlist [measure::read_netlist $listing]
 set devices [measure::low_voltage_devices $netlist xdut stebra]
 set devices_5v [measure::high_voltage_devices $netlist xdut stebra]
-set stressed [cw [expr {$pin_p1db + 3}] [concat [measure::stress_vectors $devices] [measure::stress_vectors $devices_5v]]]
+set drain_vectors [omn_current::drain_vectors xdut.xomn]
+set stressed [cw [expr {$pin_p1db + 3}] [concat [measure::stress_vectors $devices] [measure::stress_vectors $devices_5v] $drain_vectors]]
 set time [dict get $stressed time]
 lassign [measure::window $time $f0 [expr {2 * $window}]] t0 t1
 set rows [measure::device_stress $devices [dict get $stressed data] $t0 $t1]
@@ -160,3 +162,14 @@ foreach {name node} {peak_driver_drain_v v(xdut.d1) peak_power_gate_v v(xdut.g2)
     measure::figure $name [tcl::mathfunc::max {*}$wave]
 }
 measure::figure drain_hd2_dbc [measure::harmonic_dbc $time [measure::vector [dict get $stressed data] v(xdut.d2)] $f0 2 [expr {2 * $window}]]
+
+# Harmonics of the current that the power stage and its wiring sink from the output network
+# at P1dB + 3 dB: swbank drives the network with them. The 2f0 phase is taken against twice the
+# fundamental's, so that it does not depend on the start of the window.
+set sink [omn_current::drain [dict get $stressed data] $drain_vectors]
+lassign [measure::harmonic $time $sink $f0 1 [expr {2 * $window}]] i1 phase1
+lassign [measure::harmonic $time $sink $f0 2 [expr {2 * $window}]] i2 phase2
+measure::figure idrain_dc_ma [expr {1e3 * [lindex [measure::harmonic $time $sink $f0 0 [expr {2 * $window}]] 0]}]
+measure::figure idrain_f0_ma [expr {1e3 * $i1}]
+measure::figure idrain_2f0_ma [expr {1e3 * $i2}]
+measure::figure idrain_2f0_deg [measure::relative_phase_deg $phase1 $phase2 2]
