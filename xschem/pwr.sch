@@ -41,10 +41,40 @@ C {devices/lab_pin.sym} 1100 -30 0 0 {name=l13 lab=VC}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l14 lab=CG}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l15 lab=VSS}
 T {VCASC feed, 1 kohm: keeps RF off the bias line, 20 ns with C1} 1040 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C1 W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=l16 lab=CG}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=l17 lab=CR}
-T {20 pF RF short of the cascode gate} 1340 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=l100 lab=CG}
+C {devices/lab_pin.sym} 1400 30 0 0 {name=l101 lab=CR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 0 0 0 {name=C2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l102 lab=CG}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l103 lab=CR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 0 0 0 {name=C3 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 -30 0 0 {name=l104 lab=CG}
+C {devices/lab_pin.sym} 1640 30 0 0 {name=l105 lab=CR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 0 0 0 {name=C4 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 -30 0 0 {name=l106 lab=CG}
+C {devices/lab_pin.sym} 1760 30 0 0 {name=l107 lab=CR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 0 0 0 {name=C5 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -30 0 0 {name=l108 lab=CG}
+C {devices/lab_pin.sym} 1880 30 0 0 {name=l109 lab=CR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C6 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l110 lab=CG}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l111 lab=CR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 0 0 0 {name=C7 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l112 lab=CG}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l113 lab=CR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 0 0 0 {name=C8 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -30 0 0 {name=l114 lab=CG}
+C {devices/lab_pin.sym} 2240 30 0 0 {name=l115 lab=CR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 0 0 0 {name=C9 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 -30 0 0 {name=l116 lab=CG}
+C {devices/lab_pin.sym} 2360 30 0 0 {name=l117 lab=CR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 0 0 0 {name=C10 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -30 0 0 {name=l118 lab=CG}
+C {devices/lab_pin.sym} 2480 30 0 0 {name=l119 lab=CR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=C11 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -30 0 0 {name=l120 lab=CG}
+C {devices/lab_pin.sym} 2600 30 0 0 {name=l121 lab=CR}
+T {20 pF RF short of the cascode gate: 11 units of 30 x 30 um, the largest that the kit's generator draws} 1340 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=R2 W=5.73 L=0.5 mult=24 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l18 lab=CR}
 C {devices/lab_pin.sym} 200 280 0 0 {name=l19 lab=VSS}
