@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl tests signoff check tb sweep-leads sweep-load crossings clean
+.PHONY: all netlists ctrl core tests signoff check tb sweep-leads sweep-load crossings clean
 
 all: netlists ctrl
 
@@ -35,6 +35,13 @@ build/ctrl/stebra_ctrl.json: rtl/stebra_ctrl.sv flow/synth_ctrl.tcl
 
 build/ctrl/stebra_ctrl.spice: build/ctrl/stebra_ctrl.json flow/ctrl_spice.tcl
 	tclsh flow/ctrl_spice.tcl $< $(HD_SPICE) $@
+
+# Draw the layout core with Magic
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+core: netlists
+	$(MAGIC) layout/core.tcl < /dev/null > build/core.log 2>&1 || { tail -20 build/core.log; exit 1; }
+	@test -s build/core/pwr.mag || { echo "core: Magic wrote no pwr"; exit 1; }
 
 tests:
 	tclsh tests/all.tcl

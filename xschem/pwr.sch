@@ -75,8 +75,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=C11 W=30 L=30 MF=1 model=cap_
 C {devices/lab_pin.sym} 2600 -30 0 0 {name=l120 lab=CG}
 C {devices/lab_pin.sym} 2600 30 0 0 {name=l121 lab=CR}
 T {20 pF RF short of the cascode gate: 11 units of 30 x 30 um, the largest that the kit's generator draws} 1340 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=R2 W=5.73 L=0.5 mult=24 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=R2 W=5.73 L=0.52 mult=24 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l18 lab=CR}
 C {devices/lab_pin.sym} 200 280 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l20 lab=VSS}
-T {24 in parallel, about 5 ohm: damps C1 against its wiring so that the gate stays resistive} 140 300 0 0 0.15 0.15 {}
+T {24 in parallel, about 5 ohm: damps C1 against its wiring so that the gate stays resistive; L 0.52 um, because the generator draws the body 0.16 um shorter than L and the body must be at least 0.35 um} 140 300 0 0 0.15 0.15 {}
