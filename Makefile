@@ -39,7 +39,12 @@ build/ctrl/stebra_ctrl.spice: build/ctrl/stebra_ctrl.json flow/ctrl_spice.tcl
 # Draw the layout core with Magic
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-core: netlists
+# The bank's schematic with the switch's netlist, for LVS of the drawn bank
+build/core_schematic/omn_bank.spice: spice/omn_bank.spice build/xschem/sw.spice
+	@mkdir -p $(@D)
+	{ cat spice/omn_bank.spice; sed -e 's/^\*\*\(\.subckt\|\.ends\)/\1/' -e '/^\.end$$/d' build/xschem/sw.spice; } > $@
+
+core: netlists build/core_schematic/omn_bank.spice
 	$(MAGIC) layout/core.tcl < /dev/null > build/core.log 2>&1 || { tail -20 build/core.log; exit 1; }
 	@test -s build/core/pwr.mag || { echo "core: Magic wrote no pwr"; exit 1; }
 

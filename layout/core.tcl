@@ -1,40 +1,24 @@
 # Stebra layout core
-# Run by make core: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Coordinates are in um. Each device comes from the kit's generator; this script adds only the
-# wiring, the well ties and the labels.
+# Coordinates are in um. Every device comes from the kit's generators; this script adds the
+# wiring, the well ties and the labels, and writes pwr and omn_bank to build/core.
 
 set out [expr {[info exists env(CORE_OUT)] ? $env(CORE_OUT) : "build/core"}]
-file delete -force $out
-file mkdir $out
-cd $out
-snap internal
+set row 6.09
+array set pitch {nfet_01v8 0.48 nfet_g5v0d10v5 0.79}
+array set length {nfet_01v8 0.15 nfet_g5v0d10v5 0.5}
+array set ring {nfet_01v8 0.57 nfet_g5v0d10v5 0.67}
 
-# Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
 
-# Place one generated device with its own origin at x y (the generator places it by its corner)
-proc device {type name x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    lassign [cellname property [instance list celldef $name] FIXED_BBOX] x1 y1
-    select cell $name
-    foreach {shift plus minus} [list [expr {$x + $x1 * 0.005}] e w [expr {$y + $y1 * 0.005}] n s] {
-        move [expr {$shift < 0 ? $minus : $plus}] [expr {abs($shift)}]um
-    }
-    select clear
-}
-
-# Label a net on metal in the top cell
 proc pin {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     label $net FreeSans 0.5 0 0 0 c $layer
 }
 
-# Stack contacts from one metal to another over a rectangle, each metal a little larger
+# Stack vias from one metal up to another, each metal a little larger than the cuts
 proc stack {from to x1 y1 x2 y2} {
     set cuts {1 m2contact 2 m3contact 3 via3 4 via4}
     for {set level $from} {$level <= $to} {incr level} {
@@ -45,64 +29,94 @@ proc stack {from to x1 y1 x2 y2} {
     }
 }
 
-# Geometry of the generated transistors, w 5 um and two rows (m 2), measured from the generator:
-# finger pitch, distance from the device centre to the guard ring's centre line in x beyond the
-# fingers and in y
-array set pitch {nfet_01v8 0.48 nfet_g5v0d10v5 0.79}
-array set ring_x {nfet_01v8 0.57 nfet_g5v0d10v5 0.67}
-array set ring_y {nfet_01v8 6.33 nfet_g5v0d10v5 6.51}
-set row 3.045
+# Place a generated device centred at x y, turned a quarter clockwise if asked
+proc device {type name x y turned args} {
+    box 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    select cell $name
+    if {$turned} {
+        clockwise 90
+    }
+    lassign [box values] x1 y1 x2 y2
+    foreach {shift plus minus} [list [expr {$x - ($x1 + $x2) * 0.0025}] e w [expr {$y - ($y1 + $y2) * 0.0025}] n s] {
+        if {abs($shift) > 0.001} {
+            move [expr {$shift < 0 ? $minus : $plus}] [expr {abs($shift)}]um
+        }
+    }
+    select clear
+}
 
-# Draw one transistor of nf fingers in two rows, centred at x y, with its gate bars and spines
-# (gate fed from both sides) and its straps: each row carries its upper net's strap over the upper
-# half of the fingers and its lower net's over the lower half. Columns alternate between the
-# outer net (the first and last) and the inner net.
-proc transistor {type name x y nf outer inner upper gate} {
-    global pitch ring_x ring_y row
+# Row centres of a transistor of the given rows centred at y
+proc row_centres {y rows} {
+    global row
+    lmap k [lrange {0 1 2 3 4 5 6 7} 0 $rows-1] {expr {$y + ($k - ($rows - 1) / 2.0) * $row}}
+}
+
+# Draw a transistor in rows of equal fingers of 5 um, with its gate bars over every contact row
+# and gate spines on both sides, and metal 2 straps: in each row the upper half carries net
+# upper, the lower half the other. Columns alternate between the outer net (the first column)
+# and the inner net. Returns the straps as {y1 y2 net}.
+proc transistor {type name x y fingers rows outer inner upper} {
+    global pitch length ring
     set p $pitch($type)
-    device sky130_fd_pr__$type $name $x $y w 5 l [expr {$type eq "nfet_01v8" ? 0.15 : 0.5}] nf [expr {$nf / 2}] m 2 guard 1
-    set half [expr {$nf / 4.0 * $p}]
-    set rx [expr {$half + $ring_x($type)}]
+    set per_row [expr {$fingers / $rows}]
+    device sky130_fd_pr__$type $name $x $y 0 w 5 l $length($type) nf $per_row m $rows guard 1
+    set half [expr {$per_row * $p / 2.0}]
+    set edge [expr {$half + $ring($type) + 1.2}]
+    set centres [row_centres $y $rows]
 
-    # gate bars over the contact rows, joined by spines outside the guard ring
-    foreach {y1 y2} {5.705 6.05 -0.385 0.385 -6.05 -5.705} {
-        rect metal1 [expr {$x - $rx - 1.2}] [expr {$y + $y1}] [expr {$x + $rx + 1.2}] [expr {$y + $y2}]
+    # gate bars and spines
+    set bars [list [expr {[lindex $centres 0] - 3.005}] [expr {[lindex $centres 0] - 2.66}] \
+                  [expr {[lindex $centres end] + 2.66}] [expr {[lindex $centres end] + 3.005}]]
+    foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] {
+        lappend bars [expr {($a + $b) / 2.0 - 0.385}] [expr {($a + $b) / 2.0 + 0.385}]
+    }
+    foreach {y1 y2} $bars {
+        rect metal1 [expr {$x - $edge}] $y1 [expr {$x + $edge}] $y2
     }
     foreach side {-1 1} {
-        rect metal1 [expr {$x + $side * ($rx + 0.4)}] [expr {$y - 6.05}] [expr {$x + $side * ($rx + 1.2)}] [expr {$y + 6.05}]
+        rect metal1 [expr {$x + $side * ($edge - 0.8)}] [lindex $bars 0] [expr {$x + $side * $edge}] [lindex $bars 3]
     }
 
-    # source and drain straps on metal 2, with a via on every column of the strap's net
-    foreach centre [list [expr {$y + $row}] [expr {$y - $row}]] {
-        foreach {y1 y2 net} [list 0.2 2.35 $upper -2.35 -0.2 [expr {$upper eq $outer ? $inner : $outer}]] {
+    # straps with a via on every column of their net
+    set lower [expr {$upper eq $outer ? $inner : $outer}]
+    set straps {}
+    foreach centre $centres {
+        foreach {y1 y2 net} [list 0.2 2.35 $upper -2.35 -0.2 $lower] {
             set sy1 [expr {$centre + $y1}]
             set sy2 [expr {$centre + $y2}]
             rect metal2 [expr {$x - $half - 0.13}] $sy1 [expr {$x + $half + 0.13}] $sy2
-            for {set j [expr {$net eq $outer ? 0 : 1}]} {$j <= $nf / 2} {incr j 2} {
+            for {set j [expr {$net eq $outer ? 0 : 1}]} {$j <= $per_row} {incr j 2} {
                 set cx [expr {$x - $half + $j * $p}]
                 rect metal1 [expr {$cx - 0.13}] $sy1 [expr {$cx + 0.13}] $sy2
                 rect m2contact [expr {$cx - 0.13}] [expr {$sy1 + 0.05}] [expr {$cx + 0.13}] [expr {$sy2 - 0.05}]
             }
+            lappend straps [list $sy1 $sy2 $net]
         }
     }
-    return [list [expr {$x - $rx - 1.2}] [expr {$x + $rx + 1.2}]]
+    return $straps
 }
 
-# Draw a comb of metal 3 bars over the straps: bars alternate between the bottom net (from the
-# bus at y_bottom) and the top net (from the bus at y_top), with a via onto each strap of the
-# bar's own net. straps is a list of {y1 y2 net}.
-proc comb {x1 x2 bottom y_bottom top y_top straps} {
+# Comb of metal 3 bars over the straps, 1.2 um wide at 1.8 um: bars alternate between the net of
+# the bus at y_low and the net of the bus at y_high, each with vias onto its own net's straps
+proc comb {x1 x2 low y_low high y_high straps} {
     set count [expr {int(($x2 - $x1) / 1.8)}]
     set start [expr {($x1 + $x2 - ($count - 1) * 1.8) / 2.0}]
     for {set k 0} {$k < $count} {incr k} {
         set cx [expr {$start + $k * 1.8}]
-        set net [expr {$k % 2 ? $top : $bottom}]
-        set ys [lmap strap $straps {expr {[lindex $strap 2] eq $net ? [lrange $strap 0 1] : [continue]}}]
-        set ys [lsort -real [concat {*}$ys]]
-        if {$net eq $bottom} {
-            rect metal3 [expr {$cx - 0.6}] $y_bottom [expr {$cx + 0.6}] [lindex $ys end]
+        set net [expr {$k % 2 ? $high : $low}]
+        set ends {}
+        foreach strap $straps {
+            lassign $strap y1 y2 strap_net
+            if {$strap_net eq $net} {
+                lappend ends $y1 $y2
+            }
+        }
+        set ends [lsort -real $ends]
+        if {$net eq $low} {
+            rect metal3 [expr {$cx - 0.6}] $y_low [expr {$cx + 0.6}] [lindex $ends end]
         } else {
-            rect metal3 [expr {$cx - 0.6}] [lindex $ys 0] [expr {$cx + 0.6}] $y_top
+            rect metal3 [expr {$cx - 0.6}] [lindex $ends 0] [expr {$cx + 0.6}] $y_high
         }
         foreach strap $straps {
             lassign $strap y1 y2 strap_net
@@ -113,108 +127,232 @@ proc comb {x1 x2 bottom y_bottom top y_top straps} {
     }
 }
 
-# Straps of a two-row transistor centred at y: {y1 y2 net} for each
-proc straps {y upper lower} {
-    global row
-    set list {}
-    foreach centre [list [expr {$y + $row}] [expr {$y - $row}]] {
-        lappend list [list [expr {$centre + 0.2}] [expr {$centre + 2.35}] $upper]
-        lappend list [list [expr {$centre - 2.35}] [expr {$centre - 0.2}] $lower]
+# MIM units of 30 x 30 um in 4 columns of 3 rows from the lower left unit's centre, the upper
+# right place last to stay empty. Bottom plates merge on metal 3; top plates join on metal 4 in
+# each column and along a bar above the array, from y + 77.6 to y + 79.6.
+proc mim_array {prefix count x0 y0} {
+    set unit 0
+    for {set c 0} {$c < 4} {incr c} {
+        set x [expr {$x0 + 31.86 * $c}]
+        for {set r 0} {$r < 3} {incr r} {
+            set y [expr {$y0 + 31.0 * $r}]
+            if {$unit < $count && ($c < 3 || $r < 2 || $count == 12)} {
+                device sky130_fd_pr__cap_mim_m3_1 $prefix[incr unit] $x $y 0 w 30 l 30
+                if {$r < 2} {
+                    rect metal3 [expr {$x - 15.93}] [expr {$y + 15.0}] [expr {$x + 15.93}] [expr {$y + 16.0}]
+                }
+                set top [expr {$r < 2 ? $y + 16.5 : $y + 15.6}]
+            } else {
+                set top [expr {$y + 15.6}]
+            }
+            rect metal4 [expr {$x - 15.4}] [expr {$y - 14.5}] [expr {$x + 13.9}] $top
+        }
     }
-    return $list
+    rect metal4 [expr {$x0 - 15.4}] [expr {$y0 + 77.6}] [expr {$x0 + 3 * 31.86 + 13.9}] [expr {$y0 + 79.6}]
 }
 
 # ---- pwr: cascode power stage ----
-load pwr -force
-catch {cellname delete (UNNAMED)}
-box 0 0 0 0
+proc draw_pwr {} {
+    load pwr -force
+    catch {cellname delete (UNNAMED)}
 
-# Bottom device M1: 160 fingers of 5 um in two rows of 80, sources outside.
-# Peak current about 150 mA, about 1 mA a finger. Each row's metal 2 strap is 2.15 um wide and
-# 38 um long, and 21 metal 3 bars of 1.2 um take the current to buses of 2.6 um (MID) and
-# 3 um (VSS); the path from a finger to a bus stays near 0.2 ohm, so 150 mA drops about 30 mV.
-transistor nfet_01v8 M1 0 0 160 VSS MID MID G
-set m1_straps [straps 0 MID VSS]
+    # Bottom device M1: 160 fingers of 5 um in two rows of 80, sources outside.
+    # About 150 mA at its peaks, near 1 mA a finger. The metal 2 straps are 2.15 um wide and 38 um
+    # long, and 21 metal 3 bars of 1.2 um carry the current to the VSS and MID buses; a finger sees
+    # about 0.2 ohm to its bus, so the peak drops about 30 mV, and no bar carries more than 15 mA.
+    set m1_straps [transistor nfet_01v8 M1 0 0 160 2 VSS MID MID]
 
-# Tie the guard ring to the VSS bus along its lower edge
-rect locali -18 -7.2 18 -6.245
-stack 1 3 -17.9 -7.0 17.9 -6.65
-rect viali -17.9 -7.0 17.9 -6.65
+    # Tie the guard ring to the VSS bus along its lower edge
+    rect locali -18 -7.2 18 -6.245
+    stack 1 3 -17.9 -7.0 17.9 -6.65
+    rect viali -17.9 -7.0 17.9 -6.65
 
-# Buses: VSS below M1, MID between M1 and the cascode, D above the cascode
-rect metal3 -22 -10.0 22 -6.55
-rect metal3 -26 7.0 26 9.6
-comb -19.2 19.2 VSS -7.0 MID 9.6 $m1_straps
+    # buses and M1's comb
+    rect metal3 -22 -10.0 22 -6.55
+    rect metal3 -26 7.0 26 9.6
+    comb -19.2 19.2 VSS -7.0 MID 9.6 $m1_straps
 
-# Top devices M2-M5: 120 fingers each, in two rows of 60, sources outside, stacked so that their
-# guard rings coincide. The comb takes 13 bars to each of MID and D.
-set cascode_straps {}
-foreach k {0 1 2 3} name {M2 M3 M4 M5} {
-    set yc [expr {16.2 + 13.02 * $k}]
-    lassign [transistor nfet_g5v0d10v5 $name 0 $yc 120 MID D D CG] left right
-    lappend cascode_straps {*}[straps $yc D MID]
+    # Top devices M2-M5: 120 fingers each in two rows of 60, sources outside, stacked so that
+    # their guard rings coincide; 13 bars of the comb go to each of MID and D
+    set cascode_straps {}
+    foreach k {0 1 2 3} name {M2 M3 M4 M5} {
+        lappend cascode_straps {*}[transistor nfet_g5v0d10v5 $name 0 [expr {16.2 + 13.02 * $k}] 120 2 MID D D]
+    }
+    rect metal1 -25.57 10.15 -24.77 61.31
+    rect metal1 24.77 10.15 25.57 61.31
+    rect metal3 -26 62.5 26 66.5
+    comb -23.7 23.7 MID 9.6 D 62.5 $cascode_straps
+
+    # VCASC's RF short C1-C11 beside the top devices; CG reaches it from the right spine
+    mim_array C 11 43.93 0
+    stack 1 4 24.87 56.0 25.47 60.0
+    rect metal4 24.81 55.94 28.93 60.06
+
+    # VCASC feed R1 beside the left spine: upper head CG, lower head VC
+    device sky130_fd_pr__res_high_po_1p41 R1 -30 50 0 w 1.41 l 3.1
+    rect metal1 -30.655 52.0 -24.77 53.1
+
+    # Damping resistor R2: 24 units of 5.73 x 0.52 um in a row under the array, upper heads to
+    # the bottom plates (CR) and lower heads to VSS
+    set x 91.72
+    set y -20.0
+    device sky130_fd_pr__res_high_po_5p73 R2 $x $y 0 w 5.73 l 0.52 nx 24
+    rect metal3 [expr {$x - 74.6}] [expr {$y + 0.3}] [expr {$x + 74.6}] -15.2
+    rect metal1 [expr {$x - 74.4}] [expr {$y - 2.27}] [expr {$x + 74.4}] [expr {$y - 0.225}]
+    for {set i 0} {$i < 24} {incr i} {
+        set xi [expr {$x + ($i - 11.5) * 6.21}]
+        stack 1 3 [expr {$xi - 2.6}] [expr {$y + 0.45}] [expr {$xi + 2.6}] [expr {$y + 2.05}]
+        stack 1 3 [expr {$xi - 2.6}] [expr {$y - 2.05}] [expr {$xi + 2.6}] [expr {$y - 0.45}]
+    }
+    rect metal3 -22 -26.0 [expr {$x + 74.6}] [expr {$y - 0.4}]
+    rect metal3 -22 -26.0 -14 -10.0
+
+    # ports and inner nets
+    pin D metal3 -26 62.5 26 66.5
+    pin VSS metal3 -22 -10.0 22 -6.55
+    pin G metal1 -20.97 -6.05 -20.17 6.05
+    pin VC metal1 -30.655 46.4 -29.345 48.5
+    pin MID metal3 -26 7.0 26 9.6
+    pin CG metal1 24.77 10.15 25.57 61.31
+    pin CR metal3 [expr {$x - 74.6}] [expr {$y + 0.3}] [expr {$x + 74.6}] -15.2
+    save pwr
 }
-rect metal1 -25.57 10.15 -24.77 61.31
-rect metal1 24.77 10.15 25.57 61.31
-rect metal3 -26 62.5 26 66.5
-comb -23.7 23.7 MID 9.6 D 62.5 $cascode_straps
 
-# VCASC's RF short: 11 MIM units of 30 x 30 um beside the top devices, in 4 columns of 3 with
-# the top right place left empty. Bottom plates (CR) merge on metal 3, top plates (CG) join on
-# metal 4 in each column and across above the array.
-set mim_x 43.93
-set mim_y 0
-set unit 0
-for {set c 0} {$c < 4} {incr c} {
-    set x [expr {$mim_x + 31.86 * $c}]
-    for {set r 0} {$r < 3} {incr r} {
-        set y [expr {$mim_y + 31.0 * $r}]
-        if {$c < 3 || $r < 2} {
-            device sky130_fd_pr__cap_mim_m3_1 C[incr unit] $x $y w 30 l 30
-        } else {
-            rect metal4 [expr {$x - 15.4}] [expr {$y - 16.5}] [expr {$x + 13.9}] [expr {$y + 15.6}]
+# One switch of the bank: 220 fingers of 5 um in four rows of 55 (the schematic's two halves of
+# 110) in a p-well of its own inside a deep n-well, its five resistors of 0.35 x 19 um to the
+# right, turned to lie along x. s is +1 for the upper switch and -1 for its mirror image below.
+# The switch's bus next to the middle carries net near, the other one net far.
+proc rf_switch {index y s near far} {
+    set gate xs${index}_gi
+    set straps [transistor nfet_01v8 XS${index} 0 $y 220 4 $far $near [expr {$s > 0 ? $far : $near}]]
+
+    # far and near buses, the far one reaching out to its resistor
+    set far_bus [list [expr {$y + $s * 13.2}] [expr {$y + $s * 16.5}]]
+    set near_bus [list [expr {$y - $s * 13.2}] [expr {$y - $s * 16.5}]]
+    rect metal3 -14.5 [lindex $far_bus 0] 17.2 [lindex $far_bus 1]
+    rect metal3 -14.5 [lindex $near_bus 0] 18.4 [lindex $near_bus 1]
+    if {$s > 0} {
+        comb -13.2 13.2 $near [lindex $near_bus 0] $far [lindex $far_bus 0] $straps
+    } else {
+        comb -13.2 13.2 $far [lindex $far_bus 0] $near [lindex $near_bus 0] $straps
+    }
+
+    # deep n-well with its n-well ring and n-tap ring; the p-well's guard ring is the generator's
+    box -15.5um [expr {$y - 14.15}]um 15.5um [expr {$y + 14.15}]um
+    sky130::deep_nwell_draw
+
+    # resistors RG, RD or RS to the far bus, RS or RD to the near bus, RB, RN, from the far side
+    set x 31.0
+    device sky130_fd_pr__res_high_po_0p35 R${index} $x $y 1 w 0.35 l 19 nx 5
+    set rails {ctl 45.0 sb 47.0 vsspa 49.5 vdd 52.0}
+    set roles [list spine ctl far sb near sb pw vsspa dnw vdd]
+    foreach {left right} $roles k {0 1 2 3 4} {
+        set ry [expr {$y + $s * (2 - $k) * 0.83}]
+        set y1 [expr {$ry - 0.2}]
+        set y2 [expr {$ry + 0.2}]
+
+        # both heads: metal 1 widened for a via, a metal 2 stub to each side
+        foreach head_x [list [expr {$x - 10.5}] [expr {$x + 10.5}]] {
+            rect metal1 [expr {$head_x - 1.0}] [expr {$ry - 0.16}] [expr {$head_x + 1.0}] [expr {$ry + 0.16}]
+            rect m2contact [expr {$head_x - 0.95}] [expr {$ry - 0.13}] [expr {$head_x + 0.95}] [expr {$ry + 0.13}]
         }
-        if {$r < 2 || $c < 3} {
-            rect metal4 [expr {$x - 15.4}] [expr {$y + 14.5}] [expr {$x + 13.9}] [expr {$y + 31.0 - 14.5}]
+        set rail [dict get $rails $right]
+        rect metal2 [expr {$x + 9.5}] $y1 [expr {$rail + 0.5}] $y2
+        stack 2 3 [expr {$rail - 0.3}] [expr {$y1 + 0.02}] [expr {$rail + 0.3}] [expr {$y2 - 0.02}]
+        switch $left {
+            spine { set end 14.37 }
+            far { set end 16.5 }
+            near { set end 17.7 }
+            pw { set end 13.64 }
+            dnw { set end 15.4 }
         }
-        if {$r < 2} {
-            rect metal3 [expr {$x - 15.93}] [expr {$y + 15.0}] [expr {$x + 15.93}] [expr {$y + 16.0}]
+        rect metal2 $end $y1 [expr {$x - 9.5}] $y2
+        switch $left {
+            spine {
+                rect m2contact 14.43 [expr {$ry - 0.13}] 14.69 [expr {$ry + 0.13}]
+            }
+            far {
+                rect metal3 16.4 [expr {$ry - $s * 0.3}] 17.2 [lindex $far_bus 0]
+                stack 2 3 16.56 [expr {$y1 + 0.02}] 17.04 [expr {$y2 - 0.02}]
+            }
+            near {
+                rect metal3 17.6 [expr {$ry + $s * 0.3}] 18.4 [lindex $near_bus 0]
+                stack 2 3 17.76 [expr {$y1 + 0.02}] 18.24 [expr {$y2 - 0.02}]
+            }
+            pw {
+                pin PW$index metal1 13.62 $y1 13.92 $y2
+                rect viali 13.685 [expr {$ry - 0.13}] 13.855 [expr {$ry + 0.13}]
+                rect m2contact 13.64 [expr {$ry - 0.13}] 13.9 [expr {$ry + 0.13}]
+            }
+            dnw {
+                pin DNW$index metal1 15.38 $y1 15.68 $y2
+                rect viali 15.445 [expr {$ry - 0.13}] 15.615 [expr {$ry + 0.13}]
+                rect m2contact 15.4 [expr {$ry - 0.13}] 15.66 [expr {$ry + 0.13}]
+            }
         }
     }
+
+    # tie the resistors' guard ring to VSSPA
+    set ty [expr {$y + $s * 2.4}]
+    rect locali 36.0 [expr {$ty - 0.085}] 40.0 [expr {$ty + 0.085}]
+    rect metal1 35.9 [expr {$ty - 0.2}] 40.1 [expr {$ty + 0.2}]
+    rect viali 36.0 [expr {$ty - 0.085}] 40.0 [expr {$ty + 0.085}]
+    rect m2contact 36.0 [expr {$ty - 0.13}] 40.0 [expr {$ty + 0.13}]
+    rect metal2 35.9 [expr {$ty - 0.2}] 50.0 [expr {$ty + 0.2}]
+    stack 2 3 49.2 [expr {$ty - 0.15}] 49.8 [expr {$ty + 0.15}]
+
+    # label the gate on the left spine
+    pin $gate metal1 -14.97 [expr {$y - 3}] -14.17 [expr {$y + 3}]
 }
-rect metal4 [expr {$mim_x - 15.4}] [expr {$mim_y + 77.6}] [expr {$mim_x + 3 * 31.86 + 13.9}] [expr {$mim_y + 79.6}]
 
-# Feed CG from the right spine to the array's top plates
-stack 1 4 24.87 56.0 25.47 60.0
-rect metal4 24.81 55.94 [expr {$mim_x - 15.0}] 60.06
+# ---- omn_bank: switched band-0 branch ----
+# The two switches are identical mirror images about the stack's mid node n2, so that the off
+# stack divides the swing equally.
+proc draw_omn_bank {} {
+    load omn_bank -force
+    catch {cellname delete (UNNAMED)}
+    set y 17.6
+    rf_switch 1 $y 1 n2 n1
+    rf_switch 2 [expr {-$y}] -1 n2 n3
+    rect metal3 -14.5 -4.4 18.4 4.4
 
-# VCASC feed R1 beside the left spine: its upper head is CG, its lower head VC
-device sky130_fd_pr__res_high_po_1p41 R1 -30 50 w 1.41 l 3.1
-rect metal1 -30.655 52.0 -24.77 53.1
+    # rails for the resistors
+    foreach {net x1 x2} {CTL 44.5 45.5 SB 46.5 47.5 VDD 51.5 52.5} {
+        pin $net metal3 $x1 -22 $x2 22
+    }
+    pin VSSPA metal3 48.5 -40 50.5 22
 
-# Damping resistor R2: 24 units of 5.73 x 0.52 um in one row under the array; upper heads to the
-# bottom plates, lower heads to VSS
-set r2_x [expr {$mim_x + 1.5 * 31.86}]
-set r2_y -20.0
-device sky130_fd_pr__res_high_po_5p73 R2 $r2_x $r2_y w 5.73 l 0.52 nx 24
-rect metal3 [expr {$r2_x - 74.6}] [expr {$r2_y + 0.3}] [expr {$r2_x + 74.6}] -15.2
-rect metal1 [expr {$r2_x - 74.4}] [expr {$r2_y - 2.27}] [expr {$r2_x + 74.4}] [expr {$r2_y - 0.225}]
-for {set i 0} {$i < 24} {incr i} {
-    set xi [expr {$r2_x + ($i - 11.5) * 6.21}]
-    stack 1 3 [expr {$xi - 2.6}] [expr {$r2_y + 0.45}] [expr {$xi + 2.6}] [expr {$r2_y + 2.05}]
-    stack 1 3 [expr {$xi - 2.6}] [expr {$r2_y - 2.05}] [expr {$xi + 2.6}] [expr {$r2_y - 0.45}]
+    # branch MIM CB1-CB2 (top plates BK) on the upper switch's far bus (n1)
+    set yb [expr {$y + 16.5 + 11.065}]
+    foreach name {CB1 CB2} xb {-11.795 11.795} {
+        device sky130_fd_pr__cap_mim_m3_1 $name $xb $yb 0 w 21.73 l 21.73
+        rect metal4 [expr {$xb - 11.2}] [expr {$yb + 10.4}] [expr {$xb + 9.7}] [expr {$yb + 13.0}]
+    }
+    pin BK metal4 -23.0 [expr {$yb + 11.4}] 21.5 [expr {$yb + 13.0}]
+
+    # blocking MIM CG1-CG11 (top plates n3, bottom plates VSSPA) under the lower switch
+    mim_array CG 11 -24.07 -114.6
+    stack 3 4 -9.8 -33.95 9.8 -31.0
+    rect metal4 -10.0 -35.5 10.0 -30.9
+
+    # inner nets and the ports on the switches' wells
+    pin n1 metal3 -14.5 [expr {$y + 13.2}] 14.5 [expr {$y + 16.5}]
+    pin n2 metal3 -14.5 -4.4 14.5 4.4
+    pin n3 metal3 -14.5 [expr {-$y - 16.5}] 14.5 [expr {-$y - 13.2}]
+    save omn_bank
 }
-rect metal3 -22 -26.0 [expr {$r2_x + 74.6}] [expr {$r2_y - 0.4}]
-rect metal3 -22 -26.0 -14 -10.0
 
-# Ports and inner nets
-pin D metal3 -26 62.5 26 66.5
-pin VSS metal3 -22 -10.0 22 -6.55
-pin G metal1 -20.97 -6.05 -20.17 6.05
-pin VC metal1 -30.655 46.4 -29.345 48.5
-pin MID metal3 -26 7.0 26 9.6
-pin CG metal1 24.77 10.15 25.57 61.31
-pin CR metal3 [expr {$r2_x - 74.6}] [expr {$r2_y + 0.3}] [expr {$r2_x + 74.6}] -15.2
-
-save pwr
-writeall force
+# ---- main ----
+if {[catch {
+    file delete -force $out
+    file mkdir $out
+    cd $out
+    snap internal
+    draw_pwr
+    draw_omn_bank
+    writeall force
+} message]} {
+    puts stderr "core: $message"
+    exit 1
+}
+quit -noprompt
