@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl core tests signoff check tb sweep-leads sweep-load crossings clean
+.PHONY: all netlists ctrl core core-layout tests signoff check tb sweep-leads sweep-load crossings clean
 
 all: netlists ctrl
 
@@ -36,17 +36,24 @@ build/ctrl/stebra_ctrl.json: rtl/stebra_ctrl.sv flow/synth_ctrl.tcl
 build/ctrl/stebra_ctrl.spice: build/ctrl/stebra_ctrl.json flow/ctrl_spice.tcl
 	tclsh flow/ctrl_spice.tcl $< $(HD_SPICE) $@
 
-# Draw the layout core with Magic
+# The layout core: draw with Magic, extract (Magic's fingers, with the folded netlist set aside),
+# fold the fingers into one instance per schematic transistor
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE  := pwr omn_bank
 
 # The bank's schematic with the switch's netlist, for LVS of the drawn bank
 build/core_schematic/omn_bank.spice: spice/omn_bank.spice build/xschem/sw.spice
 	@mkdir -p $(@D)
 	{ cat spice/omn_bank.spice; sed -e 's/^\*\*\(\.subckt\|\.ends\)/\1/' -e '/^\.end$$/d' build/xschem/sw.spice; } > $@
 
-core: netlists build/core_schematic/omn_bank.spice
+core-layout: netlists build/core_schematic/omn_bank.spice
 	$(MAGIC) layout/core.tcl < /dev/null > build/core.log 2>&1 || { tail -20 build/core.log; exit 1; }
-	@test -s build/core/pwr.mag || { echo "core: Magic wrote no pwr"; exit 1; }
+	@for cell in $(CORE); do test -s build/core/$$cell.mag || { echo "core: Magic wrote no $$cell"; exit 1; }; done
+
+core: core-layout
+	signoff extract -D folded= signoff/stebra_core.toml $(CORE)
+	tclsh flow/fold.tcl pwr build/extracted/pwr.spice build/xschem/pwr.spice build/folded/pwr.spice
+	tclsh flow/fold.tcl omn_bank build/extracted/omn_bank.spice build/core_schematic/omn_bank.spice build/folded/omn_bank.spice
 
 tests:
 	tclsh tests/all.tcl
