@@ -58,7 +58,7 @@ core: core-layout
 tests:
 	tclsh tests/all.tcl
 
-signoff: all
+signoff: all core
 	signoff run signoff/stebra.toml
 
 # What CI runs

@@ -3,6 +3,7 @@
 namespace eval deck {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable config [file join $root signoff stebra.toml]
 }
 
 # Set up the run folder, header and cells: from signoff when it runs the bench, else from build/
@@ -120,8 +121,155 @@ proc deck::run {setup name body} {
         ".include $root/benches/stebra_fixture.inc" \
         $body ".end"] \n]
     write [file join $folder $name.sp] $text
+    check_drawn $setup [file join $folder $name.sp]
     ngspice $folder $name
     return [file join $folder $name.sp]
+}
+
+# The cells that have a layout in a sign-off configuration
+proc deck::drawn_cells {config} {
+    if {![file isfile $config]} {
+        error "deck: no configuration $config"
+    }
+    set library {}
+    set default {}
+    set own [dict create]
+    set section {}
+    set name {}
+    set pending {}
+    foreach line [split [read_file $config] \n] {
+        regsub {#.*$} $line {} line
+        set line [string trim $line]
+
+        # join arrays written over several lines
+        if {$pending ne {}} {
+            append pending " " $line
+            if {[string first \] $line] < 0} {
+                continue
+            }
+            set line $pending
+            set pending {}
+        } elseif {[regexp {^\w+\s*=\s*\[} $line] && [string first \] $line] < 0} {
+            set pending $line
+            continue
+        }
+        if {$line eq {}} {
+            continue
+        }
+        if {[regexp {^\[\[?\s*([\w.]+)\s*\]\]?$} $line -> section]} {
+            set name {}
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            error "deck: $config: cannot read '$line'"
+        }
+        switch -- $section/$key {
+            library/cells {
+                if {![regexp {^\[(.*)\]$} $value -> items]} {
+                    error "deck: $config: cells is not a list: $value"
+                }
+                set library [regexp -all -inline {[^\s",]+} $items]
+            }
+            library/layout {
+                set default [string trim $value {"}]
+            }
+            cell/name {
+                set name [string trim $value {"}]
+                dict set own $name layout $default
+                dict set own $name given 0
+            }
+            cell/layout {
+                if {$name eq {}} {
+                    error "deck: $config: a \[\[cell\]\] gives its layout before its name"
+                }
+                dict set own $name layout [string trim $value {"}]
+                dict set own $name given 1
+            }
+        }
+    }
+    set drawn {}
+    foreach cell [lsort -unique [concat $library [dict keys $own]]] {
+        set layout $default
+        if {[dict exists $own $cell] && [dict get $own $cell given]} {
+            set layout [dict get $own $cell layout]
+        }
+        if {$layout ne {}} {
+            lappend drawn $cell
+        }
+    }
+    return $drawn
+}
+
+# Where each of the cells is first defined in a deck, following its includes as ngspice does
+# (the kit's files aside): a dict cell -> {file comments}, with the comment lines just above
+proc deck::definitions {path cells {found {}} {depth 0}} {
+    variable pdk
+    if {$depth > 20} {
+        error "deck: includes nest more than 20 deep at $path"
+    }
+    if {![file isfile $path]} {
+        error "deck: no file $path"
+    }
+    set above {}
+    foreach line [split [read_file $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first in {.include .inc}} {
+            set file [string trim [lindex $words 1] {'"}]
+            if {[file pathtype $file] ne "absolute"} {
+                set file [file join [file dirname $path] $file]
+            }
+            if {![string match [file normalize $pdk]/* [file normalize $file]]} {
+                set found [definitions $file $cells $found [expr {$depth + 1}]]
+            }
+        } elseif {$first eq ".subckt"} {
+            set cell [string tolower [lindex $words 1]]
+            if {$cell in $cells && ![dict exists $found $cell]} {
+                dict set found $cell [list [file normalize $path] $above]
+            }
+        } elseif {$first eq ".end" && $depth > 0} {
+            break
+        }
+        if {[string index $first 0] eq "*"} {
+            lappend above [string trim $line]
+        } elseif {$first ne {}} {
+            set above {}
+        }
+    }
+    return $found
+}
+
+# Fail when a drawn cell of a sign-off run is not the netlist that signoff gave for it, or is
+# its schematic while other cells come from their layout. The deck includes spice/stebra.spice,
+# whose cells (omn_bank among them) lose to the first definition, signoff's, only when the
+# bench lists them in its cell key. Runs started by hand simulate the schematic.
+proc deck::check_drawn {setup deck} {
+    variable config
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        return
+    }
+    set drawn [lmap cell [drawn_cells $config] {string tolower $cell}]
+    set netlist [file normalize [dict get $setup cells]]
+    set found [definitions $deck $drawn]
+    set layout {}
+    set schematic {}
+    foreach cell $drawn {
+        if {![dict exists $found $cell]} {
+            error "deck: the drawn cell $cell is defined nowhere in $deck"
+        }
+        lassign [dict get $found $cell] file above
+        if {$file ne $netlist} {
+            error "deck: the drawn cell $cell was read from $file, not from the netlist that signoff gave; list it in the bench's cell key"
+        }
+        if {[lsearch -regexp -nocase $above "^\\*+\\s*$cell, extracted by"] >= 0} {
+            lappend layout $cell
+        } else {
+            lappend schematic $cell
+        }
+    }
+    if {[llength $layout] && [llength $schematic]} {
+        error "deck: the drawn cell [lindex $schematic 0] was read from its schematic, while [lindex $layout 0] comes from its layout"
+    }
 }
 
 # Lay the kit's ngspice init in a run folder as .spiceinit; signoff lays its own in its runs

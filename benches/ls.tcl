@@ -112,6 +112,10 @@ lassign [measure::window $time $f0 [expr {2 * $window}]] t0 t1
 set rows [measure::device_stress $devices [dict get $stressed data] $t0 $t1]
 set worst [measure::worst_stress $rows]
 puts "ls: [llength $devices] devices of 1.8 V; worst [dict get $worst path] ([dict get $worst kind])"
+foreach entry $rows {
+    puts [format "ls: stress %s vgs %.4f vds %.4f vgd %.4f" [dict get $entry path] \
+              [dict get $entry vgs] [dict get $entry vds] [dict get $entry vgd]]
+}
 
 # Print the figures
 measure::figure comp_db $compression
