@@ -22,7 +22,8 @@ proc pin {net layer x1 y1 x2 y2} {
 proc stack {from to x1 y1 x2 y2} {
     set cuts {1 m2contact 2 m3contact 3 via3 4 via4}
     for {set level $from} {$level <= $to} {incr level} {
-        rect metal$level [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+        set grow [expr {$level == 5 ? 0.13 : 0.06}]
+        rect metal$level [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
     }
     for {set level $from} {$level < $to} {incr level} {
         rect [dict get $cuts $level] $x1 $y1 $x2 $y2
@@ -82,7 +83,7 @@ proc transistor {type name x y fingers rows outer inner upper} {
     set lower [expr {$upper eq $outer ? $inner : $outer}]
     set straps {}
     foreach centre $centres {
-        foreach {y1 y2 net} [list 0.2 2.35 $upper -2.35 -0.2 $lower] {
+        foreach {y1 y2 net} [list 0.6 2.35 $upper -2.35 -0.6 $lower] {
             set sy1 [expr {$centre + $y1}]
             set sy2 [expr {$centre + $y2}]
             rect metal2 [expr {$x - $half - 0.13}] $sy1 [expr {$x + $half + 0.13}] $sy2
@@ -97,14 +98,21 @@ proc transistor {type name x y fingers rows outer inner upper} {
     return $straps
 }
 
-# Comb of metal 3 bars over the straps, 1.2 um wide at 1.8 um: bars alternate between the net of
-# the bus at y_low and the net of the bus at y_high, each with vias onto its own net's straps
-proc comb {x1 x2 low y_low high y_high straps} {
-    set count [expr {int(($x2 - $x1) / 1.8)}]
-    set start [expr {($x1 + $x2 - ($count - 1) * 1.8) / 2.0}]
-    for {set k 0} {$k < $count} {incr k} {
-        set cx [expr {$start + $k * 1.8}]
+# Comb of metal bars over the straps, alternating between the net of the bus at y_low and the
+# net of the bus at y_high, 0.6 um apart, each with vias onto its own net's straps. Each net's
+# bars have their own width and are doubled on metal 4 where its top is 4.
+proc comb {x1 x2 low y_low high y_high straps widths} {
+    lassign $widths low_width low_top high_width high_top
+    set pair [expr {$low_width + $high_width + 1.2}]
+    set count [expr {int(($x2 - $x1) / $pair)}]
+    set x [expr {($x1 + $x2 - $count * $pair + 0.6) / 2.0}]
+    for {set k 0} {$k < 2 * $count} {incr k} {
         set net [expr {$k % 2 ? $high : $low}]
+        set width [expr {$k % 2 ? $high_width : $low_width}]
+        set top [expr {$k % 2 ? $high_top : $low_top}]
+        set cx [expr {$x + $width / 2.0}]
+        set x [expr {$x + $width + 0.6}]
+        set half [expr {$width / 2.0}]
         set ends {}
         foreach strap $straps {
             lassign $strap y1 y2 strap_net
@@ -113,15 +121,33 @@ proc comb {x1 x2 low y_low high y_high straps} {
             }
         }
         set ends [lsort -real $ends]
-        if {$net eq $low} {
-            rect metal3 [expr {$cx - 0.6}] $y_low [expr {$cx + 0.6}] [lindex $ends end]
-        } else {
-            rect metal3 [expr {$cx - 0.6}] [lindex $ends 0] [expr {$cx + 0.6}] $y_high
+        set span [expr {$net eq $low ? [list $y_low [lindex $ends end]] : [list [lindex $ends 0] $y_high]}]
+        for {set level 3} {$level <= $top} {incr level} {
+            rect metal$level [expr {$cx - $half}] [lindex $span 0] [expr {$cx + $half}] [lindex $span 1]
+        }
+
+        # vias to metal 4 between the straps only: stacked on the straps' vias, Magic's cuts
+        # overlap and fail the kit's deck
+        if {$top > 3} {
+            set from [expr {[lindex $span 0] + 0.1}]
+            foreach strap [lsort -real -index 0 $straps] {
+                lassign $strap y1 y2
+                if {$y2 + 0.15 < [lindex $span 0] || $y1 - 0.15 > [lindex $span 1]} {
+                    continue
+                }
+                if {$y1 - 0.15 - $from >= 0.4} {
+                    rect via3 [expr {$cx - $half + 0.1}] $from [expr {$cx + $half - 0.1}] [expr {$y1 - 0.15}]
+                }
+                set from [expr {max($from, $y2 + 0.15)}]
+            }
+            if {[lindex $span 1] - 0.1 - $from >= 0.4} {
+                rect via3 [expr {$cx - $half + 0.1}] $from [expr {$cx + $half - 0.1}] [expr {[lindex $span 1] - 0.1}]
+            }
         }
         foreach strap $straps {
             lassign $strap y1 y2 strap_net
             if {$strap_net eq $net} {
-                rect m3contact [expr {$cx - 0.5}] [expr {$y1 + 0.1}] [expr {$cx + 0.5}] [expr {$y2 - 0.1}]
+                rect m3contact [expr {$cx - $half + 0.1}] [expr {$y1 + 0.1}] [expr {$cx + $half - 0.1}] [expr {$y2 - 0.1}]
             }
         }
     }
@@ -157,9 +183,13 @@ proc draw_pwr {} {
     catch {cellname delete (UNNAMED)}
 
     # Bottom device M1: 160 fingers of 5 um in two rows of 80, sources outside.
-    # About 150 mA at its peaks, near 1 mA a finger. The metal 2 straps are 2.15 um wide and 38 um
-    # long, and 21 metal 3 bars of 1.2 um carry the current to the VSS and MID buses; a finger sees
-    # about 0.2 ohm to its bus, so the peak drops about 30 mV, and no bar carries more than 15 mA.
+    # Its current peaks near 150 mA and averages about 30 mA at 14 dBm out, ff_cold. Metal is
+    # sized for that average at 1.5 mA/um on metal 3 and 4, an estimate from other aluminium
+    # processes, since the kit gives no limit. A finger's current runs at most 2 um along its strap
+    # to a bar of the comb: 10 bars a net of 1.2 um on metal 3 and 4 (36 mA) here, and in the
+    # cascode 13 MID bars of 1.6 um on metal 3 and 13 D bars of 0.8 um on metal 3 and 4 (31 mA
+    # each). The buses land up to metal 5 across their width. In the cascode only D is doubled,
+    # and the straps stop 0.6 um short of the row's centre, both to keep D to MID coupling down.
     set m1_straps [transistor nfet_01v8 M1 0 0 160 2 VSS MID MID]
 
     # Tie the guard ring to the VSS bus along its lower edge
@@ -169,11 +199,13 @@ proc draw_pwr {} {
 
     # buses and M1's comb
     rect metal3 -22 -10.0 22 -6.55
+    stack 3 5 -21.5 -9.94 21.5 -6.61
     rect metal3 -26 7.0 26 9.6
-    comb -19.2 19.2 VSS -7.0 MID 9.6 $m1_straps
+    stack 3 4 -25.5 7.06 25.5 9.54
+    comb -19.2 19.2 VSS -7.0 MID 9.6 $m1_straps {1.2 4 1.2 4}
 
     # Top devices M2-M5: 120 fingers each in two rows of 60, sources outside, stacked so that
-    # their guard rings coincide; 13 bars of the comb go to each of MID and D
+    # their guard rings coincide
     set cascode_straps {}
     foreach k {0 1 2 3} name {M2 M3 M4 M5} {
         lappend cascode_straps {*}[transistor nfet_g5v0d10v5 $name 0 [expr {16.2 + 13.02 * $k}] 120 2 MID D D]
@@ -181,7 +213,8 @@ proc draw_pwr {} {
     rect metal1 -25.57 10.15 -24.77 61.31
     rect metal1 24.77 10.15 25.57 61.31
     rect metal3 -26 62.5 26 66.5
-    comb -23.7 23.7 MID 9.6 D 62.5 $cascode_straps
+    stack 3 5 -25.5 62.56 25.5 66.44
+    comb -23.7 23.7 MID 9.6 D 62.5 $cascode_straps {1.6 3 0.8 4}
 
     # VCASC's RF short C1-C11 beside the top devices; CG reaches it from the right spine
     mim_array C 11 43.93 0
@@ -208,8 +241,8 @@ proc draw_pwr {} {
     rect metal3 -22 -26.0 -14 -10.0
 
     # ports and inner nets
-    pin D metal3 -26 62.5 26 66.5
-    pin VSS metal3 -22 -10.0 22 -6.55
+    pin D metal5 -25.63 62.43 25.63 66.57
+    pin VSS metal5 -21.63 -10.07 21.63 -6.48
     pin G metal1 -20.97 -6.05 -20.17 6.05
     pin VC metal1 -30.655 46.4 -29.345 48.5
     pin MID metal3 -26 7.0 26 9.6
@@ -232,9 +265,9 @@ proc rf_switch {index y s near far} {
     rect metal3 -14.5 [lindex $far_bus 0] 17.2 [lindex $far_bus 1]
     rect metal3 -14.5 [lindex $near_bus 0] 18.4 [lindex $near_bus 1]
     if {$s > 0} {
-        comb -13.2 13.2 $near [lindex $near_bus 0] $far [lindex $far_bus 0] $straps
+        comb -13.2 13.2 $near [lindex $near_bus 0] $far [lindex $far_bus 0] $straps {1.2 3 1.2 3}
     } else {
-        comb -13.2 13.2 $far [lindex $far_bus 0] $near [lindex $near_bus 0] $straps
+        comb -13.2 13.2 $far [lindex $far_bus 0] $near [lindex $near_bus 0] $straps {1.2 3 1.2 3}
     }
 
     # deep n-well with its n-well ring and n-tap ring; the p-well's guard ring is the generator's
