@@ -38,6 +38,7 @@ build/ctrl/stebra_ctrl.spice: build/ctrl/stebra_ctrl.json flow/ctrl_spice.tcl
 
 # The layout core: draw with Magic, extract (Magic's fingers, with the folded netlist set aside),
 # fold the fingers into one instance per schematic transistor
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE  := pwr omn_bank
 
@@ -54,6 +55,7 @@ core: core-layout
 	signoff extract -D folded= signoff/stebra_core.toml $(CORE)
 	tclsh flow/fold.tcl pwr build/extracted/pwr.spice build/xschem/pwr.spice build/folded/pwr.spice
 	tclsh flow/fold.tcl omn_bank build/extracted/omn_bank.spice build/core_schematic/omn_bank.spice build/folded/omn_bank.spice
+	$(PYTHON_EXE) flow/core_png.py doc/core.png build/extracted/pwr.gds build/extracted/omn_bank.gds
 
 tests:
 	tclsh tests/all.tcl
