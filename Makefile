@@ -14,19 +14,28 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl core core-layout tests signoff check tb sweep-leads sweep-load crossings clean
+.PHONY: all netlists ctrl core-netlists core core-layout tests signoff check tb sweep-leads sweep-load crossings clean
 
-all: netlists ctrl
+all: netlists ctrl core-netlists
 
 netlists: $(NETLISTS)
 
 ctrl: build/ctrl/stebra_ctrl.spice
+
+core-netlists: build/core/omn_bank.spice
 
 # Netlist an xschem leaf (xschem comments out the top .subckt line; the decks read it as it is)
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Write the bank's schematic for the analog configuration, with sw's netlist beside it
+build/core/omn_bank.spice: spice/omn_bank.spice build/xschem/sw.spice
+	@mkdir -p $(@D)
+	{ echo "* omn_bank with sw, for signoff/stebra_core.toml"; \
+	  sed -E -e 's/^\*\*(\.(subckt|ends))/\1/' -e '/^\.end$$/d' build/xschem/sw.spice; \
+	  cat spice/omn_bank.spice; } > $@
 
 # Synthesise the control logic and write it as a SPICE subcircuit of kit cells
 build/ctrl/stebra_ctrl.json: rtl/stebra_ctrl.sv flow/synth_ctrl.tcl
@@ -42,19 +51,14 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE  := pwr omn_bank
 
-# The bank's schematic with the switch's netlist, for LVS of the drawn bank
-build/core_schematic/omn_bank.spice: spice/omn_bank.spice build/xschem/sw.spice
-	@mkdir -p $(@D)
-	{ cat spice/omn_bank.spice; sed -e 's/^\*\*\(\.subckt\|\.ends\)/\1/' -e '/^\.end$$/d' build/xschem/sw.spice; } > $@
-
-core-layout: netlists build/core_schematic/omn_bank.spice
+core-layout: netlists core-netlists
 	$(MAGIC) layout/core.tcl < /dev/null > build/core.log 2>&1 || { tail -20 build/core.log; exit 1; }
 	@for cell in $(CORE); do test -s build/core/$$cell.mag || { echo "core: Magic wrote no $$cell"; exit 1; }; done
 
 core: core-layout
 	signoff extract -D folded= signoff/stebra_core.toml $(CORE)
 	tclsh flow/fold.tcl pwr build/extracted/pwr.spice build/xschem/pwr.spice build/folded/pwr.spice
-	tclsh flow/fold.tcl omn_bank build/extracted/omn_bank.spice build/core_schematic/omn_bank.spice build/folded/omn_bank.spice
+	tclsh flow/fold.tcl omn_bank build/extracted/omn_bank.spice build/core/omn_bank.spice build/folded/omn_bank.spice
 	$(PYTHON_EXE) flow/core_png.py doc/core.png build/extracted/pwr.gds build/extracted/omn_bank.gds
 
 tests:

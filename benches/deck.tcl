@@ -49,6 +49,34 @@ proc deck::leaf_netlists {} {
     return $text
 }
 
+# Copy one xschem leaf into a run folder with its top subcircuit lines restored
+proc deck::leaf {name folder} {
+    variable root
+    set source [file join $root build xschem $name.spice]
+    if {![file isfile $source]} {
+        error "deck: no $source; run make netlists"
+    }
+    set body [regsub -all -line {^\*\*(\.(subckt|ends))} [read_file $source] {\1}]
+    set path [file join $folder $name.spice]
+    write $path [regsub -all -line {^\.end$} $body {}]
+    return $path
+}
+
+# Fail unless each named cell is defined once in the whole deck, and that once by the cells
+# under test, so that a drawn cell is never simulated from its schematic (needs measure)
+proc deck::check_cells {listing cells names} {
+    set deck [measure::read_netlist $listing]
+    set own [measure::read_netlist $cells 0]
+    foreach name $names {
+        set pattern "^\\s*\\.subckt\\s+$name\\M"
+        set everywhere [regexp -all -nocase -line $pattern $deck]
+        set inside [regexp -all -nocase -line $pattern $own]
+        if {$everywhere != 1 || $inside != 1} {
+            error "deck: $name is defined $everywhere times in $listing and $inside times in $cells; it must come once, from the cells under test"
+        }
+    }
+}
+
 # The standard cells that the control netlist uses, copied from the kit's library
 proc deck::standard_cells {} {
     variable root

@@ -377,9 +377,9 @@ proc draw_omn_bank {} {
 
 # ---- main ----
 if {[catch {
-    file delete -force $out
     file mkdir $out
     cd $out
+    file delete {*}[glob -nocomplain *.mag]
     snap internal
     draw_pwr
     draw_omn_bank
