@@ -61,7 +61,13 @@ proc transistor {type name x y fingers rows outer inner upper} {
     global pitch length ring
     set p $pitch($type)
     set per_row [expr {$fingers / $rows}]
-    device sky130_fd_pr__$type $name $x $y 0 w 5 l $length($type) nf $per_row m $rows guard 1
+
+    # In the cascode, each column keeps metal 1 over its own strap's half only (the generator's
+    # drain columns are the outer net, at the lower strap). Full-length stripes add about 190 fF
+    # from D to MID, and while the stage is off in each cycle that coupling carries the drain
+    # swing onto MID: 2.03 V on the bottom device at tt, band 0, against 1.62 V in the schematic.
+    set cover [expr {$type eq "nfet_g5v0d10v5" ? {viadrn +45 viasrc -45} : {}}]
+    device sky130_fd_pr__$type $name $x $y 0 w 5 l $length($type) nf $per_row m $rows guard 1 {*}$cover
     set half [expr {$per_row * $p / 2.0}]
     set edge [expr {$half + $ring($type) + 1.2}]
     set centres [row_centres $y $rows]
