@@ -1,18 +1,21 @@
 # Stebra layout core
-# Coordinates are in um. Every device comes from the kit's generators; this script adds the
-# wiring, the well ties and the labels, and writes pwr and omn_bank to build/core.
 
-set out [expr {[info exists env(CORE_OUT)] ? $env(CORE_OUT) : "build/core"}]
+set out build/core
+
+# Generator geometry of a 5 um finger, measured from its cells: row pitch, finger pitch, and the
+# guard ring's centre beyond the outer columns
 set row 6.09
 array set pitch {nfet_01v8 0.48 nfet_g5v0d10v5 0.79}
 array set length {nfet_01v8 0.15 nfet_g5v0d10v5 0.5}
 array set ring {nfet_01v8 0.57 nfet_g5v0d10v5 0.67}
 
+# Paint a rectangle given in um
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
 
+# Label a net on a rectangle of metal
 proc pin {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $net FreeSans 0.5 0 0 0 c $layer
