@@ -192,13 +192,14 @@ proc draw_pwr {} {
     catch {cellname delete (UNNAMED)}
 
     # Bottom device M1: 160 fingers of 5 um in two rows of 80, sources outside.
-    # Its current peaks near 150 mA and averages about 30 mA at 14 dBm out, ff_cold. Metal is
-    # sized for that average at 1.5 mA/um on metal 3 and 4, an estimate from other aluminium
-    # processes, since the kit gives no limit. A finger's current runs at most 2 um along its strap
-    # to a bar of the comb: 10 bars a net of 1.2 um on metal 3 and 4 (36 mA) here, and in the
-    # cascode 13 MID bars of 1.6 um on metal 3 and 13 D bars of 0.8 um on metal 3 and 4 (31 mA
-    # each). The buses land up to metal 5 across their width. In the cascode only D is doubled,
-    # and the straps stop 0.6 um short of the row's centre, both to keep D to MID coupling down.
+    # Its current peaks near 150 mA; it averages about 30 mA at 14 dBm out and 54 mA at 3 dB
+    # beyond compression (ls_b1, ff_cold, extracted). Metal carries the 14 dBm average at
+    # 1.5 mA/um on metal 3 and 4, an estimate from other aluminium processes, since the kit gives
+    # no limit. A finger's current runs at most 2 um along its strap to a bar of the comb: 10 bars
+    # a net of 1.2 um on metal 3 and 4 (36 mA) here, and in the cascode 13 MID bars of 1.6 um on
+    # metal 3 and 13 D bars of 0.8 um on metal 3 and 4 (31 mA each). The D and VSS buses are
+    # landed up to metal 5 across their width. In the cascode only D is doubled, and the straps
+    # stop 0.6 um short of the row's centre, both to keep D to MID coupling down.
     set m1_straps [transistor nfet_01v8 M1 0 0 160 2 VSS MID MID]
 
     # Tie the guard ring to the VSS bus along its lower edge
