@@ -109,7 +109,9 @@ proc transistor {type name x y fingers rows outer inner upper} {
 
 # Comb of metal bars over the straps, alternating between the net of the bus at y_low and the
 # net of the bus at y_high, 0.6 um apart, each with vias onto its own net's straps. Each net's
-# bars have their own width and are doubled on metal 4 where its top is 4.
+# bars have their own width and are doubled on metal 4 where its top is 4. Where its top is
+# pads, the bar is on metal 4 alone, 0.8 um wider, and reaches its straps through pads of
+# metal 3 that stick out 0.85 um towards its bus for the vias up.
 proc comb {x1 x2 low y_low high y_high straps widths} {
     lassign $widths low_width low_top high_width high_top
     set pair [expr {$low_width + $high_width + 1.2}]
@@ -131,6 +133,23 @@ proc comb {x1 x2 low y_low high y_high straps widths} {
         }
         set ends [lsort -real $ends]
         set span [expr {$net eq $low ? [list $y_low [lindex $ends end]] : [list [lindex $ends 0] $y_high]}]
+        if {$top eq "pads"} {
+            rect metal4 [expr {$cx - $half - 0.4}] [lindex $span 0] [expr {$cx + $half + 0.4}] [lindex $span 1]
+            foreach strap $straps {
+                lassign $strap y1 y2 strap_net
+                if {$strap_net ne $net} {
+                    continue
+                }
+                if {$net eq $high} {
+                    rect metal3 [expr {$cx - $half}] $y1 [expr {$cx + $half}] [expr {$y2 + 0.85}]
+                    rect via3 [expr {$cx - $half + 0.1}] [expr {$y2 + 0.15}] [expr {$cx + $half - 0.1}] [expr {$y2 + 0.75}]
+                } else {
+                    rect metal3 [expr {$cx - $half}] [expr {$y1 - 0.85}] [expr {$cx + $half}] $y2
+                    rect via3 [expr {$cx - $half + 0.1}] [expr {$y1 - 0.75}] [expr {$cx + $half - 0.1}] [expr {$y1 - 0.15}]
+                }
+            }
+            set top 0
+        }
         for {set level 3} {$level <= $top} {incr level} {
             rect metal$level [expr {$cx - $half}] [lindex $span 0] [expr {$cx + $half}] [lindex $span 1]
         }
@@ -197,9 +216,9 @@ proc draw_pwr {} {
     # 1.5 mA/um on metal 3 and 4, an estimate from other aluminium processes, since the kit gives
     # no limit. A finger's current runs at most 2 um along its strap to a bar of the comb: 10 bars
     # a net of 1.2 um on metal 3 and 4 (36 mA) here, and in the cascode 13 MID bars of 1.6 um on
-    # metal 3 and 13 D bars of 0.8 um on metal 3 and 4 (31 mA each). The D and VSS buses are
-    # landed up to metal 5 across their width. In the cascode only D is doubled, and the straps
-    # stop 0.6 um short of the row's centre, both to keep D to MID coupling down.
+    # metal 3 and 13 D bars of 1.6 um on metal 4 (31 mA each). The D and VSS buses are landed up
+    # to metal 5 across their width. In the cascode D and MID bars lie on different metals and
+    # the straps stop 0.6 um short of the row's centre, both to keep D to MID coupling down.
     set m1_straps [transistor nfet_01v8 M1 0 0 160 2 VSS MID MID]
 
     # Tie the guard ring to the VSS bus along its lower edge
@@ -224,7 +243,7 @@ proc draw_pwr {} {
     rect metal1 24.77 10.15 25.57 61.31
     rect metal3 -26 62.5 26 66.5
     stack 3 5 -25.5 62.56 25.5 66.44
-    comb -23.7 23.7 MID 9.6 D 62.5 $cascode_straps {1.6 3 0.8 4}
+    comb -23.7 23.7 MID 9.6 D 62.5 $cascode_straps {1.6 3 0.8 pads}
 
     # VCASC's RF short C1-C11 beside the top devices; CG reaches it from the right spine
     mim_array C 11 43.93 0
