@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl core-netlists tests signoff check tb sweep-leads sweep-load crossings clean
+.PHONY: all netlists ctrl core-netlists core core-layout tests signoff check tb sweep-leads sweep-load crossings clean
 
 all: netlists ctrl core-netlists
 
@@ -45,10 +45,26 @@ build/ctrl/stebra_ctrl.json: rtl/stebra_ctrl.sv flow/synth_ctrl.tcl
 build/ctrl/stebra_ctrl.spice: build/ctrl/stebra_ctrl.json flow/ctrl_spice.tcl
 	tclsh flow/ctrl_spice.tcl $< $(HD_SPICE) $@
 
+# The layout core: draw with Magic, extract (Magic's fingers, with the folded netlist set aside),
+# fold the fingers into one instance per schematic transistor
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE  := pwr omn_bank
+
+core-layout: netlists core-netlists
+	$(MAGIC) layout/core.tcl < /dev/null > build/core.log 2>&1 || { tail -20 build/core.log; exit 1; }
+	@for cell in $(CORE); do test -s build/core/$$cell.mag || { echo "core: Magic wrote no $$cell"; exit 1; }; done
+
+core: core-layout
+	signoff extract -D folded= signoff/stebra_core.toml $(CORE)
+	tclsh flow/fold.tcl pwr build/extracted/pwr.spice build/xschem/pwr.spice build/folded/pwr.spice
+	tclsh flow/fold.tcl omn_bank build/extracted/omn_bank.spice build/core/omn_bank.spice build/folded/omn_bank.spice
+	$(PYTHON_EXE) flow/core_png.py doc/core.png build/extracted/pwr.gds build/extracted/omn_bank.gds
+
 tests:
 	tclsh tests/all.tcl
 
-signoff: all
+signoff: all core
 	signoff run signoff/stebra.toml
 
 # What CI runs

@@ -123,6 +123,10 @@ foreach {group name} {inside "RF path" outside "VDD rail"} {
     puts [format "ls: %s group, %d devices: worst %.4f V at %s (%s)" $name [dict get $entry devices] \
               [dict get $entry value] [dict get $entry path] [dict get $entry kind]]
 }
+foreach entry $rows {
+    puts [format "ls: stress %s vgs %.4f vds %.4f vgd %.4f" [dict get $entry path] \
+              [dict get $entry vgs] [dict get $entry vds] [dict get $entry vgd]]
+}
 
 # Report every 5 V device's peaks
 set rows_5v [measure::device_stress $devices_5v [dict get $stressed data] $t0 $t1]
