@@ -64,8 +64,12 @@ core: core-layout
 tests:
 	tclsh tests/all.tcl
 
+# Sign off both configurations; either one failing fails the target
 signoff: all core
-	signoff run signoff/stebra.toml
+	status=0; \
+	signoff run signoff/stebra_core.toml || status=1; \
+	signoff run signoff/stebra.toml || status=1; \
+	exit $$status
 
 # What CI runs
 check: all tests signoff
