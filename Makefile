@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl core-netlists core core-layout tests signoff check tb sweep-leads sweep-load crossings clean
+.PHONY: all netlists ctrl core-netlists core core-layout core-folded tests signoff check tb sweep-leads sweep-load crossings clean
 
 all: netlists ctrl core-netlists
 
@@ -55,16 +55,19 @@ core-layout: netlists core-netlists
 	$(MAGIC) layout/core.tcl < /dev/null > build/core.log 2>&1 || { tail -20 build/core.log; exit 1; }
 	@for cell in $(CORE); do test -s build/core/$$cell.mag || { echo "core: Magic wrote no $$cell"; exit 1; }; done
 
-core: core-layout
+core-folded: core-layout
 	signoff extract -D folded= signoff/stebra_core.toml $(CORE)
 	tclsh flow/fold.tcl pwr build/extracted/pwr.spice build/xschem/pwr.spice build/folded/pwr.spice
 	tclsh flow/fold.tcl omn_bank build/extracted/omn_bank.spice build/core/omn_bank.spice build/folded/omn_bank.spice
+
+# The picture needs KLayout's Python module, which $(PYTHON_EXE) has; sign-off does without it
+core: core-folded
 	$(PYTHON_EXE) flow/core_png.py doc/core.png build/extracted/pwr.gds build/extracted/omn_bank.gds
 
 tests:
 	tclsh tests/all.tcl
 
-signoff: all core
+signoff: all core-folded
 	signoff run signoff/stebra.toml
 
 # What CI runs
