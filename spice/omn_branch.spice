@@ -4,7 +4,9 @@
 * capacitance comes from the extraction only: the schematic bank runs without it.
 .subckt omn_branch BK CTL SB VDD VSSPA
 Xbank BK CTL SB VDD VSSPA pw1 dnw1 pw2 dnw2 omn_bank
-* p-well around 4 rows of 55 fingers with taps, 26.2 x 26.5 um
-XJ1 pw1 dnw1 sw_pw2dn area=694 perim=105
-XJ2 pw2 dnw2 sw_pw2dn area=694 perim=105
+* p-well inside each deep n-well's tap ring, as drawn by layout/core.tcl: 28.94 x 26.24 um
+* The extraction also holds about 95 fF from each p-well to its deep n-well, so that part of the
+* junction's capacitance is counted twice; the card stays for the junction's DC path.
+XJ1 pw1 dnw1 sw_pw2dn area=759 perim=110
+XJ2 pw2 dnw2 sw_pw2dn area=759 perim=110
 .ends omn_branch
