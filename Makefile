@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl tests signoff check tb sweep-leads sweep-load crossings clean
+.PHONY: all netlists ctrl tests signoff check tb sweep-leads sweep-load crossings supply-correlation clean
 
 all: netlists ctrl
 
@@ -58,6 +58,11 @@ sweep-load: all
 
 crossings: all
 	tclsh flow/crossings.tcl
+
+# Quiescent power of each supply over the 12 mismatch samples at tt, and their correlation
+supply-correlation: all
+	signoff sim signoff/stebra.toml quiescent --corner tt
+	tclsh flow/supply_correlation.tcl
 
 clean:
 	rm -rf build

@@ -12,6 +12,8 @@ Rload rfout 0 50
 .meas tran p_vdd avg par('-v(vdd)*i(vsvdd)') from=400n to=500n
 .meas tran p_vddpa avg par('-v(vddpa)*i(vsvddpa)') from=400n to=500n
 .meas tran pdiss_mw param='(p_vdd+p_vddpa)*1e3'
+.meas tran pvdd_mw param='p_vdd*1e3'
+.meas tran pvddpa_mw param='p_vddpa*1e3'
 .meas tran idd_ma param='p_vdd/vdd*1e3'
 .meas tran iddpa_ma param='p_vddpa/vddpa*1e3'
 .control

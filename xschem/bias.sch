@@ -26,15 +26,17 @@ C {devices/lab_pin.sym} 540 150 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 120 0 0 {name=l7 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 540 120 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {Set the reference current} 0 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 620 0 0 {name=MP1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 620 0 0 {name=MP1 W=96 L=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 650 0 0 {name=l9 sig_type=std_logic lab=ref_a_top}
 C {devices/lab_pin.sym} 20 590 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 620 0 0 {name=l11 sig_type=std_logic lab=ref_p}
 C {devices/lab_pin.sym} 20 620 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {unit source, 8/0.5: I0 about 12.8 uA.
-L = 0.5 keeps the gate load of REF_P small
-for start-up; the cascodes give the output resistance} -40 665 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 620 0 0 {name=MP2 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {core unit, 96/6 in six 16 um fingers: I0 about 13.6 uA.
+The loop turns each core source's threshold offset into
+1 to 3.5 times its own current error (MP2 the most),
+so the four core sources get 576 um2 each. W/L stays 16,
+which keeps the headroom of REF_P at VDD = 1.62 V} -40 665 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 620 0 0 {name=MP2 W=96 L=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 650 0 0 {name=l13 sig_type=std_logic lab=ref_p_top}
 C {devices/lab_pin.sym} 540 590 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 620 0 0 {name=l15 sig_type=std_logic lab=ref_p}
@@ -52,7 +54,7 @@ C {devices/lab_pin.sym} 1580 650 0 0 {name=l21 sig_type=std_logic lab=ref_p}
 C {devices/lab_pin.sym} 1580 590 0 0 {name=l22 sig_type=std_logic lab=ref_p_top}
 C {devices/lab_pin.sym} 1540 620 0 0 {name=l23 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1580 620 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 620 0 0 {name=MP3 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 620 0 0 {name=MP3 W=96 L=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 650 0 0 {name=l25 sig_type=std_logic lab=ref_b_top}
 C {devices/lab_pin.sym} 2100 590 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2060 620 0 0 {name=l27 sig_type=std_logic lab=ref_p}
@@ -81,20 +83,20 @@ C {devices/lab_pin.sym} 1020 880 0 0 {name=l43 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 1060 880 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {holds the drain of M2 near 0.2 V:
 DIBL of M2 made I0 rise 12% with VDD} 1000 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 880 0 0 {name=M4 W=4.55 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 880 0 0 {name=M4 W=18.3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 850 0 0 {name=l45 sig_type=std_logic lab=ref_s}
 C {devices/lab_pin.sym} 1580 910 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1540 880 0 0 {name=l47 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 1580 880 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {triode resistor, same L as M3
-so their thresholds cancel} 1520 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 880 0 0 {name=M3 W=1.8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+so their thresholds cancel; L = 8 for matching} 1520 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 880 0 0 {name=M3 W=7.2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 850 0 0 {name=l49 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 2100 910 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 880 0 0 {name=l51 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 2100 880 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {strong-inversion diode sets M4;
-1.8 um puts REF_B near 0.95 V,
+7.2/8 (58 um2, for matching) puts REF_B near 0.9 V,
 leaving room for MK3 at VDD = 1.62 V} 2040 925 0 0 0.15 0.15 {}
 T {Bias the cascodes} 0 1200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1380 0 0 {name=MPB W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -174,12 +176,12 @@ C {devices/lab_pin.sym} 2060 2380 0 0 {name=l97 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 2100 2380 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {PD clamp} 2040 2425 0 0 0.15 0.15 {}
 T {Bias the driver and the power stage} 0 2700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MPD W=328 L=0.5 nf=41 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MPD W=656 L=1 nf=41 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2910 0 0 {name=l99 sig_type=std_logic lab=vgd_top}
 C {devices/lab_pin.sym} 20 2850 0 0 {name=l100 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 2880 0 0 {name=l101 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} -20 2880 0 0 {name=l101 sig_type=std_logic lab=mirror_p}
 C {devices/lab_pin.sym} 20 2880 0 1 {name=l102 sig_type=std_logic lab=VDD}
-T {41 units, 525 uA: 50 uA/um in MRD} -40 2925 0 0 0.15 0.15 {}
+T {41 output units (16/1), 560 uA: 56 uA/um in MRD} -40 2925 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 2880 0 0 {name=MKD W=656 L=0.5 nf=41 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 2910 0 0 {name=l103 sig_type=std_logic lab=VGD}
 C {devices/lab_pin.sym} 540 2850 0 0 {name=l104 sig_type=std_logic lab=vgd_top}
@@ -193,23 +195,24 @@ C {devices/lab_pin.sym} 1060 2880 0 1 {name=l110 sig_type=std_logic lab=VSS}
 T {driver replica, two 5 um fingers (1:12).
 The kit's single-finger model differs from
 the multi-finger one by -15% to +33%} 1000 2925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 2880 0 0 {name=MPP W=64 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2880 0 0 {name=MPP W=384 L=1 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 2910 0 0 {name=l111 sig_type=std_logic lab=vgp_top}
 C {devices/lab_pin.sym} 1580 2850 0 0 {name=l112 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1540 2880 0 0 {name=l113 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 1540 2880 0 0 {name=l113 sig_type=std_logic lab=mirror_p}
 C {devices/lab_pin.sym} 1580 2880 0 1 {name=l114 sig_type=std_logic lab=VDD}
-T {8 units: 7 for the replica, so the power stage runs at 7/11 of 1:80 (about 9 mA at tt, near class AB's flat-gain point), 1 for the level shift} 1520 2925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 2880 0 0 {name=MKP W=128 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {24 units: 23 for the replica, 1 for the level shift} 1520 2925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 2880 0 0 {name=MKP W=384 L=0.5 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 2910 0 0 {name=l115 sig_type=std_logic lab=vgp_drain}
 C {devices/lab_pin.sym} 2100 2850 0 0 {name=l116 sig_type=std_logic lab=vgp_top}
 C {devices/lab_pin.sym} 2060 2880 0 0 {name=l117 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 2100 2880 0 1 {name=l118 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 2880 0 0 {name=MRP W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 2880 0 0 {name=MRP W=30 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 2850 0 0 {name=l119 sig_type=std_logic lab=vgp_drain}
 C {devices/lab_pin.sym} 2620 2910 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2580 2880 0 0 {name=l121 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 2620 2880 0 1 {name=l122 sig_type=std_logic lab=VSS}
-T {power stage replica, two 5 um fingers.
+T {power stage replica, six 5 um fingers (1:27).
+Three times the first width, for matching.
 Its drain sits near the mid node because the
 bottom device passes 30-40% more current at
 1.1 V of drain than at 0.7 V} 2560 2925 0 0 0.15 0.15 {}
@@ -218,7 +221,7 @@ C {devices/lab_pin.sym} 0 3110 0 0 {name=l123 sig_type=std_logic lab=vgp_drain}
 C {devices/lab_pin.sym} 0 3170 0 0 {name=l124 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} -20 3140 0 0 {name=l125 sig_type=std_logic lab=VSS}
 T {about 22 kohm at one unit: 0.3 V} -40 3185 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3140 0 0 {name=MGP W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3140 0 0 {name=MGP W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 3110 0 0 {name=l126 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 540 3170 0 0 {name=l127 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 3140 0 0 {name=l128 sig_type=std_logic lab=mirror_n}
@@ -245,12 +248,12 @@ C {devices/lab_pin.sym} 2600 3110 0 0 {name=l140 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 2600 3170 0 0 {name=l141 sig_type=std_logic lab=VSS}
 T {1.8 pF} 2560 3185 0 0 0.15 0.15 {}
 T {Supply the driver drain} 0 3460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3640 0 0 {name=MPR W=48 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3640 0 0 {name=MPR W=96 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3670 0 0 {name=l142 sig_type=std_logic lab=replica_drain}
 C {devices/lab_pin.sym} 20 3610 0 0 {name=l143 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 3640 0 0 {name=l144 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} -20 3640 0 0 {name=l144 sig_type=std_logic lab=mirror_p}
 C {devices/lab_pin.sym} 20 3640 0 1 {name=l145 sig_type=std_logic lab=VDD}
-T {6 units: 2 for the level shift,
+T {6 output units: 2 for the level shift,
 4 for the replica} -40 3685 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 520 3640 0 0 {name=RLS W=1 L=50 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 520 3610 0 0 {name=l146 sig_type=std_logic lab=replica_drain}
@@ -259,7 +262,7 @@ C {devices/lab_pin.sym} 500 3640 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {about 17 kohm at 25 uA: the replica drain sits
 0.45 V above its gate, so the native replica
 sees a drain voltage near the follower's} 480 3685 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 3640 0 0 {name=MGS W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3640 0 0 {name=MGS W=32 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 3610 0 0 {name=l149 sig_type=std_logic lab=follower_gate}
 C {devices/lab_pin.sym} 1060 3670 0 0 {name=l150 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 3640 0 0 {name=l151 sig_type=std_logic lab=mirror_n}
@@ -292,7 +295,7 @@ C {devices/lab_pin.sym} -20 3900 0 0 {name=l167 sig_type=std_logic lab=follower_
 C {devices/lab_pin.sym} 20 3900 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {follower, 50 x 100 um in weak inversion,
 about 6 ohm at 6 mA} -40 3945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3900 0 0 {name=MBL W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3900 0 0 {name=MBL W=32 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 3870 0 0 {name=l169 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 540 3930 0 0 {name=l170 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 3900 0 0 {name=l171 sig_type=std_logic lab=mirror_n}
@@ -327,23 +330,23 @@ C {devices/lab_pin.sym} -20 4160 0 0 {name=l186 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 20 4160 0 1 {name=l187 sig_type=std_logic lab=VSS}
 T {PD clamp} -40 4205 0 0 0.15 0.15 {}
 T {Mirror into the VDDPA domain} 0 4480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4660 0 0 {name=MPN W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4660 0 0 {name=MPN W=96 L=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 4690 0 0 {name=l188 sig_type=std_logic lab=mirror_top}
 C {devices/lab_pin.sym} 20 4630 0 0 {name=l189 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 4660 0 0 {name=l190 sig_type=std_logic lab=ref_p}
 C {devices/lab_pin.sym} 20 4660 0 1 {name=l191 sig_type=std_logic lab=VDD}
-T {unit copy for the VDDPA leg} -40 4705 0 0 0.15 0.15 {}
+T {core unit: copy for the NMOS mirror} -40 4705 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 4660 0 0 {name=MKM W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 4690 0 0 {name=l192 sig_type=std_logic lab=mirror_n}
 C {devices/lab_pin.sym} 540 4630 0 0 {name=l193 sig_type=std_logic lab=mirror_top}
 C {devices/lab_pin.sym} 500 4660 0 0 {name=l194 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 540 4660 0 1 {name=l195 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 4660 0 0 {name=MN0 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 4660 0 0 {name=MN0 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 4630 0 0 {name=l196 sig_type=std_logic lab=mirror_n}
 C {devices/lab_pin.sym} 1060 4690 0 0 {name=l197 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 4660 0 0 {name=l198 sig_type=std_logic lab=mirror_n}
 C {devices/lab_pin.sym} 1060 4660 0 1 {name=l199 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 4660 0 0 {name=MN1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 4660 0 0 {name=MN1 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 4630 0 0 {name=l200 sig_type=std_logic lab=cascode_n}
 C {devices/lab_pin.sym} 1580 4690 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1540 4660 0 0 {name=l202 sig_type=std_logic lab=mirror_n}
@@ -425,3 +428,33 @@ C {devices/lab_pin.sym} 2620 5950 0 0 {name=l247 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2580 5920 0 0 {name=l248 sig_type=std_logic lab=pa_off}
 C {devices/lab_pin.sym} 2620 5920 0 1 {name=l249 sig_type=std_logic lab=VSS}
 T {VCASC to 0} 2560 5965 0 0 0.15 0.15 {}
+T {NMOS unit, 16/4: 64 um2 for matching} 1000 4705 0 0 0.15 0.15 {}
+T {Copy the reference for the outputs} 0 6240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6420 0 0 {name=MNO W=128 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 6390 0 0 {name=l250 sig_type=std_logic lab=mirror_p}
+C {devices/lab_pin.sym} 20 6450 0 0 {name=l251 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 6420 0 0 {name=l252 sig_type=std_logic lab=mirror_n}
+C {devices/lab_pin.sym} 20 6420 0 1 {name=l253 sig_type=std_logic lab=VSS}
+T {8 NMOS units: the output sources take their
+gate from this copy, so only four core
+sources need the large area} -40 6465 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 6420 0 0 {name=MPO W=128 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 6450 0 0 {name=l254 sig_type=std_logic lab=mirror_p_top}
+C {devices/lab_pin.sym} 540 6390 0 0 {name=l255 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 6420 0 0 {name=l256 sig_type=std_logic lab=mirror_p}
+C {devices/lab_pin.sym} 540 6420 0 1 {name=l257 sig_type=std_logic lab=VDD}
+T {master of the output units,
+8 units of 16/1} 480 6465 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 6420 0 0 {name=MKO W=128 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 6450 0 0 {name=l258 sig_type=std_logic lab=mirror_p}
+C {devices/lab_pin.sym} 1060 6390 0 0 {name=l259 sig_type=std_logic lab=mirror_p_top}
+C {devices/lab_pin.sym} 1020 6420 0 0 {name=l260 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 1060 6420 0 1 {name=l261 sig_type=std_logic lab=VDD}
+T {cascode: same drain voltage
+as the output units} 1000 6465 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 6420 0 0 {name=MDO W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 6450 0 0 {name=l262 sig_type=std_logic lab=mirror_p}
+C {devices/lab_pin.sym} 1580 6390 0 0 {name=l263 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1540 6420 0 0 {name=l264 sig_type=std_logic lab=enable}
+C {devices/lab_pin.sym} 1580 6420 0 1 {name=l265 sig_type=std_logic lab=VDD}
+T {PD clamp} 1520 6465 0 0 0.15 0.15 {}
