@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl tests signoff check tb sweep-leads sweep-load crossings supply-correlation clean
+.PHONY: all netlists ctrl tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners clean
 
 all: netlists ctrl
 
@@ -58,6 +58,10 @@ sweep-load: all
 
 crossings: all
 	tclsh flow/crossings.tcl
+
+# Large-signal runs of the extreme mismatch seeds at ss_hot and ff_cold
+seed-corners: all
+	tclsh flow/seed_corners.tcl
 
 # Quiescent power of each supply over the 12 mismatch samples at tt, and their correlation
 supply-correlation: all

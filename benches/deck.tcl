@@ -167,8 +167,8 @@ proc deck::check_modes {log} {
 
 # Write the run's header from the kit's corner files, with the resistor and capacitor corners
 # chosen apart from the transistors' (rescap: {nom nom}, {low low}, {high high}, {low high} or
-# {high low}, resistors first)
-proc deck::corner_header {setup corner {rescap {nom nom}}} {
+# {high low}, resistors first); a seed turns on the devices' mismatch with that draw
+proc deck::corner_header {setup corner {rescap {nom nom}} {seed {}}} {
     variable pdk
     if {[info exists ::env(SIGNOFF_DIR)]} {
         error "deck: the sign-off tool writes the header of its own runs"
@@ -191,6 +191,9 @@ proc deck::corner_header {setup corner {rescap {nom nom}}} {
             error "deck: no resistor or capacitor corner '$value'"
         }
     }
+    if {$seed ne "" && ![regexp {^[1-9][0-9]*$} $seed]} {
+        error "deck: a mismatch seed is a whole number from 1, not '$seed'"
+    }
 
     # Pick the legacy rescap file (the kit pairs typical only with typical)
     if {($res eq "nom") != ($cap eq "nom")} {
@@ -207,7 +210,8 @@ proc deck::corner_header {setup corner {rescap {nom nom}}} {
     }
     lappend files corners/$process.spice corners/$process/specialized_cells.spice \
         rescap/$legacy.spice rescap/${legacy}__lin.spice
-    set lines [list "* $process, res $res, cap $cap, $temp C" ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" \
+    set mismatch [expr {$seed ne ""}]
+    set lines [list "* $process, res $res, cap $cap, $temp C" ".param MC_MM_SWITCH=$mismatch" ".param MC_PR_SWITCH=0" \
                    ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"]
     foreach name $files {
         set path [file join $kit $name]
@@ -216,7 +220,7 @@ proc deck::corner_header {setup corner {rescap {nom nom}}} {
         }
         lappend lines ".include $path"
     }
-    lappend lines ".option seed=1" ".temp $temp" ".param vdd=$vdd" ".param vddpa=$vddpa"
+    lappend lines ".option seed=[expr {$mismatch ? $seed : 1}]" ".temp $temp" ".param vdd=$vdd" ".param vddpa=$vddpa"
     write [dict get $setup header] [join $lines \n]
     return [dict get $setup header]
 }

@@ -8,7 +8,7 @@ source [file join $sweeps_here .. benches deck.tcl]
 namespace eval sweeps {
     variable root [file normalize [file join $::sweeps_here ..]]
     variable doc [file join $root doc sweeps.md]
-    variable sections {sweep_leads sweep_load crossings}
+    variable sections {sweep_leads sweep_load crossings seed_corners op_points}
 }
 
 # Read a SPICE number with its scale suffix (1n, 0.2, 2.5meg, 1e-9)
@@ -68,9 +68,10 @@ proc sweeps::record {path key text} {
     }
     if {![file exists $path]} {
         set page [join [list "# Sweeps" "" \
-            "The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl and flow/crossings.tcl write this page" \
-            "(\`make sweep-leads\`, \`make sweep-load\` and \`make crossings\`). Each run replaces its own" \
-            "section, so change the scripts rather than the page." "" ""] \n]
+            "The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl, flow/crossings.tcl, flow/seed_corners.tcl" \
+            "and flow/op_points.tcl write this page (\`make sweep-leads\`, \`make sweep-load\`, \`make crossings\`," \
+            "\`make seed-corners\` and \`make op-points\`). Each run replaces its own section, so change the" \
+            "scripts rather than the page." "" ""] \n]
         foreach name $sections {
             append page "<!-- $name -->\nNot run yet.\n<!-- $name end -->\n\n"
         }

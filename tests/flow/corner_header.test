@@ -47,6 +47,26 @@ test corner-1.4 {nominal passives take the typical legacy file} -body {
     list [includes $text parameters_res_nom.spice] [includes $text res_typical__cap_typical.spice] [includes $text res_typical__cap_typical__lin.spice]
 } -result {1 1 1}
 
+test corner-1.5 {no seed leaves mismatch off} -body {
+    set text [header {tt 27 1.8 3.3} {nom nom}]
+    list [regexp -line {^\.param MC_MM_SWITCH=0$} $text] [regexp -line {^\.option seed=1$} $text]
+} -result {1 1}
+
+test corner-1.6 {a seed turns mismatch on with its own draw} -body {
+    deck::corner_header $::setup {ss 85 1.62 3.0} {high high} 6
+    set text [deck::read_file [dict get $::setup header]]
+    list [regexp -line {^\.param MC_MM_SWITCH=1$} $text] [regexp -line {^\.option seed=6$} $text] \
+        [regexp -line {^\.param MC_PR_SWITCH=0$} $text] [includes $text parameters_fet_ss.spice]
+} -result {1 1 1 1}
+
+test corner-2.8 {a garbled seed} -body {
+    deck::corner_header $::setup {tt 27 1.8 3.3} {nom nom} 0x6
+} -returnCodes error -match glob -result {*mismatch seed*not '0x6'*}
+
+test corner-2.9 {a seed of zero} -body {
+    deck::corner_header $::setup {tt 27 1.8 3.3} {nom nom} 0
+} -returnCodes error -match glob -result {*mismatch seed*not '0'*}
+
 test corner-2.1 {a nominal resistor with a high capacitor has no legacy file} -body {
     header {tt 27 1.8 3.3} {nom high}
 } -returnCodes error -match glob -result {*no legacy rescap file*}

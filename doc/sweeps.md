@@ -1,8 +1,9 @@
 # Sweeps
 
-The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl and flow/crossings.tcl write this page
-(`make sweep-leads`, `make sweep-load` and `make crossings`). Each run replaces its own
-section, so change the scripts rather than the page.
+The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl, flow/crossings.tcl, flow/seed_corners.tcl
+and flow/op_points.tcl write this page (`make sweep-leads`, `make sweep-load`, `make crossings`,
+`make seed-corners` and `make op-points`). Each run replaces its own section, so change the
+scripts rather than the page.
 
 <!-- sweep_leads -->
 ## Package lead inductance
