@@ -55,7 +55,7 @@ proc seeds::start {setup band vdd} {
     set command [list env SIGNOFF_DIR=$folder SIGNOFF_HEADER=[dict get $setup header] \
                      SIGNOFF_NETLIST=[dict get $setup cells] SIGNOFF_VDD=$vdd \
                      [info nameofexecutable] [file join $sweeps::root benches ls.tcl] $band]
-    return [open [concat | $command [list > [file join $folder ls.out] 2>@1]] r]
+    return [open [concat | $command [list 2>@1]] r]
 }
 
 # Read the figures that the bench printed; fail on a missing one
@@ -85,8 +85,11 @@ proc seeds::main {arguments} {
             foreach band $option(-bands) {
                 set name ${corner}_seed${seed}_b$band
                 set setup [prepare $name $corner $seed]
-                set power [quiescent $setup]
-                puts [format "seed_corners: %s, seed %d: quiescent %.2f + %.2f mW" $corner $seed {*}$power]
+                if {![info exists idle($corner,$seed)]} {
+                    set idle($corner,$seed) [quiescent $setup]
+                    puts [format "seed_corners: %s, seed %d: quiescent %.2f + %.2f mW" $corner $seed {*}$idle($corner,$seed)]
+                }
+                set power $idle($corner,$seed)
                 lappend runs [list $name $corner $seed $band $setup $power]
             }
         }
@@ -104,7 +107,7 @@ proc seeds::main {arguments} {
             lappend channels [start $setup $band [lindex [dict get $corners $corner] 0 2]]
         }
         foreach channel $channels run $batch {
-            read $channel
+            deck::write [file join [dict get [lindex $run 4] folder] ls.out] [read $channel]
             if {[catch {close $channel} message]} {
                 lappend errors "[lindex $run 0]: $message"
             }

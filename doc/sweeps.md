@@ -104,3 +104,26 @@ Bands that miss: 0 of 16.
 | ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 0 | 22.44 | 17.54 | 8.64 | 41.75 | 48.135 | pass |
 | ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 1 | 24.44 | 18.33 | 7.43 | 49.16 | 31.274 | pass |
 <!-- crossings end -->
+
+<!-- seed_corners -->
+## Mismatch seeds at the corners
+
+The large-signal bench (`benches/ls.tcl`, as sign-off runs it) on chosen mismatch samples at
+sign-off corners, schematic. A seed is the sign-off tool's sample number: the kit's mismatch with
+`.option seed` set to it, the same draw as the quiescent row's sample of that number. Seeds 1 and 6
+gave the highest and the lowest quiescent power of the 12 samples at tt. The quiescent columns
+are the seed's own idle power at the corner; the DC columns are taken at 14 dBm output.
+
+Run: `tclsh flow/seed_corners.tcl -seeds "1 6" -corners "ss_hot ff_cold"` on commit 004bee9 with uncommitted changes, run on 2026-12-22.
+
+| Corner | Seed | Band | Quiescent VDD (mW) | Quiescent VDDPA (mW) | Run | Compression at 14 dBm (dB) | PAE (%) | Stress, 1.8 V (V) | P1dB out (dBm) | DC VDD at 14 dBm (mW) | DC VDDPA at 14 dBm (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 1 | 0 | 12.73 | 27.19 | ok | -0.456 | 24.25 | 1.6445 | 16.14 | 13.1 | 90.0 |
+| ss_hot | 1 | 1 | 12.73 | 27.19 | ok | -0.012 | 22.93 | 1.6405 | 15.78 | 12.5 | 96.7 |
+| ss_hot | 6 | 0 | 12.21 | 25.19 | ok | -0.669 | 24.53 | 1.6764 | 16.12 | 12.6 | 89.3 |
+| ss_hot | 6 | 1 | 12.21 | 25.19 | ok | -0.176 | 23.09 | 1.6421 | 15.87 | 12.0 | 96.3 |
+| ff_cold | 1 | 0 | 15.86 | 37.21 | ok | 0.206 | 20.91 | 1.9903 | 17.53 | 15.8 | 104.0 |
+| ff_cold | 1 | 1 | 15.86 | 37.21 | ok | 0.401 | 20.84 | 1.9886 | 17.35 | 15.5 | 104.7 |
+| ff_cold | 6 | 0 | 15.03 | 33.72 | ok | 0.017 | 21.22 | 1.9908 | 17.76 | 15.0 | 103.0 |
+| ff_cold | 6 | 1 | 15.03 | 33.72 | ok | 0.242 | 21.09 | 1.9909 | 17.78 | 14.7 | 104.0 |
+<!-- seed_corners end -->
