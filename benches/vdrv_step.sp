@@ -54,6 +54,10 @@ Ilow vdrv_low 0 2m
 .meas tran vdrv_v avg v(vdrv_step) from=3.5u to=3.99u
 .meas tran vdrv_low_v avg v(vdrv_step) from=1.5u to=1.99u
 
+* read the follower's gate drive at 12 mA: VDD less its gate, and less its replica's drain
+.meas tran gate_drive_v avg par('v(xhigh.vdd)-v(xhigh.xbias.follower_gate)') from=3.5u to=3.99u
+.meas tran replica_drive_v avg par('v(xhigh.vdd)-v(xhigh.xbias.replica_drain)') from=3.5u to=3.99u
+
 * take the largest departure from the settled 2 mA level
 .meas tran vdrv_dev_mv max par('1e3*abs(v(vdrv_step)-v(vdrv_low))') from=1.9u to=6u
 

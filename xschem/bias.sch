@@ -281,13 +281,14 @@ C {devices/lab_pin.sym} 2060 3640 0 0 {name=l159 sig_type=std_logic lab=replica_
 C {devices/lab_pin.sym} 2100 3640 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {sets VDRV near 0.79 V;
 L = 0.25 for the level} 2040 3685 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 3640 0 0 {name=MSW W=400 L=0.15 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 3640 0 0 {name=MSW W=1600 L=0.15 nf=320 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 3670 0 0 {name=l161 sig_type=std_logic lab=follower_drain}
 C {devices/lab_pin.sym} 2620 3610 0 0 {name=l162 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2580 3640 0 0 {name=l163 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2580 3640 0 0 {name=l163 sig_type=std_logic lab=pd_gate}
 C {devices/lab_pin.sym} 2620 3640 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {PD cuts the native path;
-400 um drops about 40 mV at 12 mA} 2560 3685 0 0 0.15 0.15 {}
+T {PD cuts the native path; 1600 um drops
+about 5 mV at 12 mA. Its gate swings the
+full VDD from PD_GATE, so it is off in PD at ff_cold} 2560 3685 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 3900 0 0 {name=MNF W=100 L=0.5 nf=10 mult=50 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3870 0 0 {name=l165 sig_type=std_logic lab=follower_drain}
 C {devices/lab_pin.sym} 20 3930 0 0 {name=l166 sig_type=std_logic lab=VDRV}
@@ -305,8 +306,9 @@ with no load} 480 3945 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 3900 0 0 {name=CFG W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 3870 0 0 {name=l173 sig_type=std_logic lab=follower_gate}
 C {devices/lab_pin.sym} 1040 3930 0 0 {name=l174 sig_type=std_logic lab=VSS}
-T {20 pF holds the follower gate
-against load steps} 1000 3945 0 0 0.15 0.15 {}
+T {60 pF with CFG2 and CFG3 holds the follower
+gate against load steps: the follower's own
+capacitance couples the step onto it} 1000 3945 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 3900 0 0 {name=RDR W=5.73 L=0.6 mult=200 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1560 3870 0 0 {name=l175 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 1560 3930 0 0 {name=l176 sig_type=std_logic lab=vdrv_cap}
@@ -458,3 +460,20 @@ C {devices/lab_pin.sym} 1580 6390 0 0 {name=l263 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1540 6420 0 0 {name=l264 sig_type=std_logic lab=enable}
 C {devices/lab_pin.sym} 1580 6420 0 1 {name=l265 sig_type=std_logic lab=VDD}
 T {PD clamp} 1520 6465 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 120 0 0 {name=MI3 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 150 0 0 {name=l266 sig_type=std_logic lab=pd_gate}
+C {devices/lab_pin.sym} 1060 90 0 0 {name=l267 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l268 sig_type=std_logic lab=enable}
+C {devices/lab_pin.sym} 1060 120 0 1 {name=l269 sig_type=std_logic lab=VDD}
+T {PD buffer at the full VDD level} 1000 165 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 120 0 0 {name=MI4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 90 0 0 {name=l270 sig_type=std_logic lab=pd_gate}
+C {devices/lab_pin.sym} 1580 150 0 0 {name=l271 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1540 120 0 0 {name=l272 sig_type=std_logic lab=enable}
+C {devices/lab_pin.sym} 1580 120 0 1 {name=l273 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 4160 0 0 {name=CFG2 W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 4130 0 0 {name=l274 sig_type=std_logic lab=follower_gate}
+C {devices/lab_pin.sym} 520 4190 0 0 {name=l275 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 4160 0 0 {name=CFG3 W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 4130 0 0 {name=l276 sig_type=std_logic lab=follower_gate}
+C {devices/lab_pin.sym} 1040 4190 0 0 {name=l277 sig_type=std_logic lab=VSS}
