@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners clean
+.PHONY: all netlists ctrl tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
 
 all: netlists ctrl
 
@@ -58,6 +58,10 @@ sweep-load: all
 
 crossings: all
 	tclsh flow/crossings.tcl
+
+# The whole amplifier from its own operating point: corners, bands and reactive port loads
+op-points: all
+	tclsh flow/op_points.tcl
 
 # Large-signal runs of the extreme mismatch seeds at ss_hot and ff_cold
 seed-corners: all

@@ -52,6 +52,13 @@ XCPA3 VDDPA npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 XCPA4 VDDPA npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 XRPA npa VSSPA VSSPA sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=40 m=40
 
+* DC returns at the RF pins, 10 kohm each
+* Both pins are DC-blocked inside, so a DC-blocked source or load leaves the pin, and at the output
+* the band-0 branch coil behind it, with no DC path: the operating point then meets a singular
+* matrix. At 50 ohm each costs about 0.02 dB.
+XRBI RFIN VSS VSS sky130_fd_pr__res_high_po W=1 L=29 mult=1 m=1
+XRBO RFOUT VSSPA VSSPA sky130_fd_pr__res_high_po W=1 L=29 mult=1 m=1
+
 * estimated wire loads, about 0.2 fF/um
 * drain strap to the output network, 300 um
 Cw_d2 d2 VSSPA 60f
