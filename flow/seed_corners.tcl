@@ -1,5 +1,5 @@
 # Large-signal runs of chosen mismatch seeds at chosen corners
-# Usage: tclsh flow/seed_corners.tcl [-seeds "1 6"] [-corners "ss_hot ff_cold"] [-bands "0 1"]
+# Usage: tclsh flow/seed_corners.tcl [-seeds "1 10"] [-corners "ss_hot ff_cold"] [-bands "0 1"] [-note "why these seeds"]
 set sweeps_here [file dirname [file normalize [info script]]]
 source [file join $sweeps_here sweep_leads.tcl]
 
@@ -74,7 +74,8 @@ proc seeds::figures {folder} {
 
 proc seeds::main {arguments} {
     variable corners
-    array set option {-seeds {1 6} -corners {ss_hot ff_cold} -bands {0 1} -jobs 2}
+    array set option {-seeds {1 10} -corners {ss_hot ff_cold} -bands {0 1} -jobs 2
+        -note "1 and 10 gave the highest and the lowest quiescent power of the 12 samples at tt."}
     array set option $arguments
     set stamp [sweeps::stamp]
 
@@ -133,9 +134,10 @@ proc seeds::main {arguments} {
     set text [join [list "## Mismatch seeds at the corners" "" \
         "The large-signal bench (\`benches/ls.tcl\`, as sign-off runs it) on chosen mismatch samples at" \
         "sign-off corners, schematic. A seed is the sign-off tool's sample number: the kit's mismatch with" \
-        "\`.option seed\` set to it, the same draw as the quiescent row's sample of that number. Seeds 1 and 6" \
-        "gave the highest and the lowest quiescent power of the 12 samples at tt. The quiescent columns" \
-        "are the seed's own idle power at the corner; the DC columns are taken at 14 dBm output." "" \
+        "\`.option seed\` set to it, the same draw as the quiescent row's sample of that number on the same" \
+        "circuit. The quiescent columns are the seed's own idle power at the corner; the DC columns are" \
+        "taken at 14 dBm output." "" \
+        "Seeds: $option(-note)" "" \
         "Run: \`tclsh flow/seed_corners.tcl -seeds \"$option(-seeds)\" -corners \"$option(-corners)\"\` on $stamp." "" \
         [sweeps::table {Corner Seed Band {Quiescent VDD (mW)} {Quiescent VDDPA (mW)} Run {Compression at 14 dBm (dB)} \
                             {PAE (%)} {Stress, 1.8 V (V)} {P1dB out (dBm)} {DC VDD at 14 dBm (mW)} {DC VDDPA at 14 dBm (mW)}} $rows]] \n]
