@@ -110,22 +110,24 @@ Bands that miss: 0 of 16.
 
 The large-signal bench (`benches/ls.tcl`, as sign-off runs it) on chosen mismatch samples at
 sign-off corners, schematic. A seed is the sign-off tool's sample number: the kit's mismatch with
-`.option seed` set to it, the same draw as the quiescent row's sample of that number. Seeds 1 and 6
-gave the highest and the lowest quiescent power of the 12 samples at tt. The quiescent columns
-are the seed's own idle power at the corner; the DC columns are taken at 14 dBm output.
+`.option seed` set to it, the same draw as the quiescent row's sample of that number on the same
+circuit. The quiescent columns are the seed's own idle power at the corner; the DC columns are
+taken at 14 dBm output.
 
-Run: `tclsh flow/seed_corners.tcl -seeds "1 6" -corners "ss_hot ff_cold"` on commit 004bee9 with uncommitted changes, run on 2026-12-22.
+Seeds: 1 and 10 gave the highest and the lowest quiescent power of the 12 samples at tt.
+
+Run: `tclsh flow/seed_corners.tcl -seeds "1 10" -corners "ss_hot ff_cold"` on commit 0b91397, run on 2026-12-22.
 
 | Corner | Seed | Band | Quiescent VDD (mW) | Quiescent VDDPA (mW) | Run | Compression at 14 dBm (dB) | PAE (%) | Stress, 1.8 V (V) | P1dB out (dBm) | DC VDD at 14 dBm (mW) | DC VDDPA at 14 dBm (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 1 | 0 | 12.73 | 27.19 | ok | -0.456 | 24.25 | 1.6445 | 16.14 | 13.1 | 90.0 |
-| ss_hot | 1 | 1 | 12.73 | 27.19 | ok | -0.012 | 22.93 | 1.6405 | 15.78 | 12.5 | 96.7 |
-| ss_hot | 6 | 0 | 12.21 | 25.19 | ok | -0.669 | 24.53 | 1.6764 | 16.12 | 12.6 | 89.3 |
-| ss_hot | 6 | 1 | 12.21 | 25.19 | ok | -0.176 | 23.09 | 1.6421 | 15.87 | 12.0 | 96.3 |
-| ff_cold | 1 | 0 | 15.86 | 37.21 | ok | 0.206 | 20.91 | 1.9903 | 17.53 | 15.8 | 104.0 |
-| ff_cold | 1 | 1 | 15.86 | 37.21 | ok | 0.401 | 20.84 | 1.9886 | 17.35 | 15.5 | 104.7 |
-| ff_cold | 6 | 0 | 15.03 | 33.72 | ok | 0.017 | 21.22 | 1.9908 | 17.76 | 15.0 | 103.0 |
-| ff_cold | 6 | 1 | 15.03 | 33.72 | ok | 0.242 | 21.09 | 1.9909 | 17.78 | 14.7 | 104.0 |
+| ss_hot | 1 | 0 | 12.73 | 27.45 | ok | -0.432 | 24.15 | 1.6485 | 16.13 | 13.1 | 90.4 |
+| ss_hot | 1 | 1 | 12.73 | 27.45 | ok | -0.002 | 22.86 | 1.6398 | 15.77 | 12.5 | 97.0 |
+| ss_hot | 10 | 0 | 12.32 | 25.28 | ok | -0.657 | 24.42 | 1.6839 | 16.11 | 12.7 | 89.6 |
+| ss_hot | 10 | 1 | 12.32 | 25.28 | ok | -0.164 | 23.02 | 1.6416 | 15.85 | 12.1 | 96.5 |
+| ff_cold | 1 | 0 | 15.88 | 37.67 | ok | 0.235 | 20.81 | 1.9785 | 17.45 | 15.8 | 104.6 |
+| ff_cold | 1 | 1 | 15.88 | 37.67 | ok | 0.431 | 20.75 | 1.9883 | 17.24 | 15.6 | 105.2 |
+| ff_cold | 10 | 0 | 15.17 | 33.87 | ok | 0.031 | 21.11 | 1.9792 | 17.78 | 15.1 | 103.4 |
+| ff_cold | 10 | 1 | 15.17 | 33.87 | ok | 0.253 | 21.01 | 1.9912 | 17.78 | 14.8 | 104.4 |
 <!-- seed_corners end -->
 
 <!-- op_points -->
