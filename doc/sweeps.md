@@ -139,12 +139,12 @@ bench fixture's leads and 50 ohm pin drives, PD low, -3 dBm available at the ban
 directly, or only by gmin stepping, source stepping or a transient operating point. The output's
 peak is taken over the last 5 ns of the run. Schematic, sign-off corners.
 
-Run: `tclsh flow/op_points.tcl` on commit d6935df, run on 2026-12-22, 20.0 ns a run.
+Run: `tclsh flow/op_points.tcl` on commit f30ded3, run on 2026-12-22, 20.0 ns a run.
 
 | Corner | Band | Load | Operating point | Transient | Output peak (V) |
 |---|---|---|---|---|---|
 | tt | 0 | 50 ohm | direct | ran | 2.290 |
-| tt | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.365 |
+| tt | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.364 |
 | tt | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.577 |
 | tt | 0 | 100 ohm // 2 pF | gmin stepping | ran | 3.381 |
 | tt | 0 | 500 ohm | gmin stepping | ran | 4.345 |
@@ -152,35 +152,35 @@ Run: `tclsh flow/op_points.tcl` on commit d6935df, run on 2026-12-22, 20.0 ns a 
 | tt | 1 | 19 ohm + 5 pF | gmin stepping | ran | 1.511 |
 | tt | 1 | 10 ohm + 2 nH | gmin stepping | ran | 2.000 |
 | tt | 1 | 100 ohm // 2 pF | direct | ran | 2.084 |
-| tt | 1 | 500 ohm | direct | ran | 4.448 |
-| ss_hot | 0 | 50 ohm | direct | ran | 2.036 |
-| ss_hot | 0 | 19 ohm + 5 pF | direct | ran | 2.048 |
-| ss_hot | 0 | 10 ohm + 2 nH | direct | ran | 1.298 |
+| tt | 1 | 500 ohm | direct | ran | 4.449 |
+| ss_hot | 0 | 50 ohm | direct | ran | 2.037 |
+| ss_hot | 0 | 19 ohm + 5 pF | direct | ran | 2.047 |
+| ss_hot | 0 | 10 ohm + 2 nH | direct | ran | 1.297 |
 | ss_hot | 0 | 100 ohm // 2 pF | direct | ran | 2.882 |
-| ss_hot | 0 | 500 ohm | direct | ran | 4.320 |
-| ss_hot | 1 | 50 ohm | direct | ran | 2.343 |
+| ss_hot | 0 | 500 ohm | direct | ran | 4.319 |
+| ss_hot | 1 | 50 ohm | direct | ran | 2.344 |
 | ss_hot | 1 | 19 ohm + 5 pF | direct | ran | 1.388 |
 | ss_hot | 1 | 10 ohm + 2 nH | direct | ran | 1.748 |
-| ss_hot | 1 | 100 ohm // 2 pF | direct | ran | 1.906 |
-| ss_hot | 1 | 500 ohm | direct | ran | 3.731 |
+| ss_hot | 1 | 100 ohm // 2 pF | direct | ran | 1.907 |
+| ss_hot | 1 | 500 ohm | direct | ran | 3.732 |
 | ss_cold | 0 | 50 ohm | gmin stepping | ran | 2.287 |
-| ss_cold | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.580 |
+| ss_cold | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.579 |
 | ss_cold | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.592 |
-| ss_cold | 0 | 100 ohm // 2 pF | direct | ran | 3.440 |
-| ss_cold | 0 | 500 ohm | gmin stepping | ran | 4.715 |
-| ss_cold | 1 | 50 ohm | direct | ran | 2.746 |
+| ss_cold | 0 | 100 ohm // 2 pF | direct | ran | 3.439 |
+| ss_cold | 0 | 500 ohm | gmin stepping | ran | 4.714 |
+| ss_cold | 1 | 50 ohm | direct | ran | 2.747 |
 | ss_cold | 1 | 19 ohm + 5 pF | direct | ran | 1.769 |
 | ss_cold | 1 | 10 ohm + 2 nH | direct | ran | 1.870 |
 | ss_cold | 1 | 100 ohm // 2 pF | direct | ran | 2.451 |
 | ss_cold | 1 | 500 ohm | direct | ran | 4.727 |
-| ff_cold | 0 | 50 ohm | gmin stepping | ran | 2.481 |
-| ff_cold | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.644 |
-| ff_cold | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.771 |
+| ff_cold | 0 | 50 ohm | gmin stepping | ran | 2.480 |
+| ff_cold | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.642 |
+| ff_cold | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.770 |
 | ff_cold | 0 | 100 ohm // 2 pF | gmin stepping | ran | 3.682 |
-| ff_cold | 0 | 500 ohm | gmin stepping | ran | 4.320 |
+| ff_cold | 0 | 500 ohm | gmin stepping | ran | 4.319 |
 | ff_cold | 1 | 50 ohm | direct | ran | 2.925 |
 | ff_cold | 1 | 19 ohm + 5 pF | gmin stepping | ran | 1.629 |
 | ff_cold | 1 | 10 ohm + 2 nH | gmin stepping | ran | 2.332 |
 | ff_cold | 1 | 100 ohm // 2 pF | gmin stepping | ran | 2.257 |
-| ff_cold | 1 | 500 ohm | gmin stepping | ran | 5.069 |
+| ff_cold | 1 | 500 ohm | gmin stepping | ran | 5.070 |
 <!-- op_points end -->
