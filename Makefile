@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl core-netlists core core-layout core-folded tests signoff check tb sweep-leads sweep-load crossings clean
+.PHONY: all netlists ctrl core-netlists core core-layout core-folded tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
 
 all: netlists ctrl core-netlists
 
@@ -90,6 +90,19 @@ sweep-load: all
 
 crossings: all
 	tclsh flow/crossings.tcl
+
+# The whole amplifier from its own operating point: corners, bands and reactive port loads
+op-points: all
+	tclsh flow/op_points.tcl
+
+# Large-signal runs of the extreme mismatch seeds at ss_hot and ff_cold
+seed-corners: all
+	tclsh flow/seed_corners.tcl
+
+# Quiescent power of each supply over the 12 mismatch samples at tt, and their correlation
+supply-correlation: all
+	signoff sim signoff/stebra.toml quiescent --corner tt
+	tclsh flow/supply_correlation.tcl
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 # Sweeps
 
-The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl and flow/crossings.tcl write this page
-(`make sweep-leads`, `make sweep-load` and `make crossings`). Each run replaces its own
-section, so change the scripts rather than the page.
+The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl, flow/crossings.tcl, flow/seed_corners.tcl
+and flow/op_points.tcl write this page (`make sweep-leads`, `make sweep-load`, `make crossings`,
+`make seed-corners` and `make op-points`). Each run replaces its own section, so change the
+scripts rather than the page.
 
 <!-- sweep_leads -->
 ## Package lead inductance
@@ -103,3 +104,83 @@ Bands that miss: 0 of 16.
 | ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 0 | 22.44 | 17.54 | 8.64 | 41.75 | 48.135 | pass |
 | ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 1 | 24.44 | 18.33 | 7.43 | 49.16 | 31.274 | pass |
 <!-- crossings end -->
+
+<!-- seed_corners -->
+## Mismatch seeds at the corners
+
+The large-signal bench (`benches/ls.tcl`, as sign-off runs it) on chosen mismatch samples at
+sign-off corners, schematic. A seed is the sign-off tool's sample number: the kit's mismatch with
+`.option seed` set to it, the same draw as the quiescent row's sample of that number on the same
+circuit. The quiescent columns are the seed's own idle power at the corner; the DC columns are
+taken at 14 dBm output.
+
+Seeds: 1 and 10 gave the highest and the lowest quiescent power of the 12 samples at tt.
+
+Run: `tclsh flow/seed_corners.tcl -seeds "1 10" -corners "ss_hot ff_cold"` on commit 0b91397, run on 2026-12-22.
+
+| Corner | Seed | Band | Quiescent VDD (mW) | Quiescent VDDPA (mW) | Run | Compression at 14 dBm (dB) | PAE (%) | Stress, 1.8 V (V) | P1dB out (dBm) | DC VDD at 14 dBm (mW) | DC VDDPA at 14 dBm (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 1 | 0 | 12.73 | 27.45 | ok | -0.432 | 24.15 | 1.6485 | 16.13 | 13.1 | 90.4 |
+| ss_hot | 1 | 1 | 12.73 | 27.45 | ok | -0.002 | 22.86 | 1.6398 | 15.77 | 12.5 | 97.0 |
+| ss_hot | 10 | 0 | 12.32 | 25.28 | ok | -0.657 | 24.42 | 1.6839 | 16.11 | 12.7 | 89.6 |
+| ss_hot | 10 | 1 | 12.32 | 25.28 | ok | -0.164 | 23.02 | 1.6416 | 15.85 | 12.1 | 96.5 |
+| ff_cold | 1 | 0 | 15.88 | 37.67 | ok | 0.235 | 20.81 | 1.9785 | 17.45 | 15.8 | 104.6 |
+| ff_cold | 1 | 1 | 15.88 | 37.67 | ok | 0.431 | 20.75 | 1.9883 | 17.24 | 15.6 | 105.2 |
+| ff_cold | 10 | 0 | 15.17 | 33.87 | ok | 0.031 | 21.11 | 1.9792 | 17.78 | 15.1 | 103.4 |
+| ff_cold | 10 | 1 | 15.17 | 33.87 | ok | 0.253 | 21.01 | 1.9912 | 17.78 | 14.8 | 104.4 |
+<!-- seed_corners end -->
+
+<!-- op_points -->
+## Operating point with reactive port loads
+
+The whole amplifier in a plain transient from its own operating point (no .ic, no uic), with the
+bench fixture's leads and 50 ohm pin drives, PD low, -3 dBm available at the band centre from
+50 ohm, and the load named at RFOUT. The operating point column says how ngspice found it:
+directly, or only by gmin stepping, source stepping or a transient operating point. The output's
+peak is taken over the last 5 ns of the run. Schematic, sign-off corners.
+
+Run: `tclsh flow/op_points.tcl` on commit f30ded3, run on 2026-12-22, 20.0 ns a run.
+
+| Corner | Band | Load | Operating point | Transient | Output peak (V) |
+|---|---|---|---|---|---|
+| tt | 0 | 50 ohm | direct | ran | 2.290 |
+| tt | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.364 |
+| tt | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.577 |
+| tt | 0 | 100 ohm // 2 pF | gmin stepping | ran | 3.381 |
+| tt | 0 | 500 ohm | gmin stepping | ran | 4.345 |
+| tt | 1 | 50 ohm | gmin stepping | ran | 2.656 |
+| tt | 1 | 19 ohm + 5 pF | gmin stepping | ran | 1.511 |
+| tt | 1 | 10 ohm + 2 nH | gmin stepping | ran | 2.000 |
+| tt | 1 | 100 ohm // 2 pF | direct | ran | 2.084 |
+| tt | 1 | 500 ohm | direct | ran | 4.449 |
+| ss_hot | 0 | 50 ohm | direct | ran | 2.037 |
+| ss_hot | 0 | 19 ohm + 5 pF | direct | ran | 2.047 |
+| ss_hot | 0 | 10 ohm + 2 nH | direct | ran | 1.297 |
+| ss_hot | 0 | 100 ohm // 2 pF | direct | ran | 2.882 |
+| ss_hot | 0 | 500 ohm | direct | ran | 4.319 |
+| ss_hot | 1 | 50 ohm | direct | ran | 2.344 |
+| ss_hot | 1 | 19 ohm + 5 pF | direct | ran | 1.388 |
+| ss_hot | 1 | 10 ohm + 2 nH | direct | ran | 1.748 |
+| ss_hot | 1 | 100 ohm // 2 pF | direct | ran | 1.907 |
+| ss_hot | 1 | 500 ohm | direct | ran | 3.732 |
+| ss_cold | 0 | 50 ohm | gmin stepping | ran | 2.287 |
+| ss_cold | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.579 |
+| ss_cold | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.592 |
+| ss_cold | 0 | 100 ohm // 2 pF | direct | ran | 3.439 |
+| ss_cold | 0 | 500 ohm | gmin stepping | ran | 4.714 |
+| ss_cold | 1 | 50 ohm | direct | ran | 2.747 |
+| ss_cold | 1 | 19 ohm + 5 pF | direct | ran | 1.769 |
+| ss_cold | 1 | 10 ohm + 2 nH | direct | ran | 1.870 |
+| ss_cold | 1 | 100 ohm // 2 pF | direct | ran | 2.451 |
+| ss_cold | 1 | 500 ohm | direct | ran | 4.727 |
+| ff_cold | 0 | 50 ohm | gmin stepping | ran | 2.480 |
+| ff_cold | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.642 |
+| ff_cold | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.770 |
+| ff_cold | 0 | 100 ohm // 2 pF | gmin stepping | ran | 3.682 |
+| ff_cold | 0 | 500 ohm | gmin stepping | ran | 4.319 |
+| ff_cold | 1 | 50 ohm | direct | ran | 2.925 |
+| ff_cold | 1 | 19 ohm + 5 pF | gmin stepping | ran | 1.629 |
+| ff_cold | 1 | 10 ohm + 2 nH | gmin stepping | ran | 2.332 |
+| ff_cold | 1 | 100 ohm // 2 pF | gmin stepping | ran | 2.257 |
+| ff_cold | 1 | 500 ohm | gmin stepping | ran | 5.070 |
+<!-- op_points end -->
