@@ -11,7 +11,8 @@ tank MIM resonated near 2.5 GHz and left about 100 ohm at the drain at 3.5 GHz, 
 peaks drove the drain into the cascode's knee. The port trap shorts 3.5 GHz at the port only,
 and the series coil stands between it and the drain.
 
-Fix: the drain tank MIM became a series trap at 3.5 GHz (0.51 pF with 4.05 nH). At 1750 MHz it
+Fix: the drain tank MIM became a series trap at 3.5 GHz (0.51 pF with 4.05 nH; 0.32 pF with
+6.5 nH since the top device grew, entry D1 of the review table). At 1750 MHz it
 still reads as 1.33 times its capacitance and takes part in the match; at 3.5 GHz the drain now
 sees about 12 ohm. Band 1 then gave 17.0 dBm at -3 dBm and a 1 dB point near 15.6 dBm in the same
 run.
@@ -105,6 +106,11 @@ Attempts: a follower of 80 units made both deviation and settling worse; an 800 
 gave 106 mV but let 3 uA flow in PD at ff_cold, because PD at 1.8 V does not fully turn off a
 PMOS whose source is at 1.98 V. Both were reverted. The row stays on the pending list.
 
+Third attempt (schematic, `signoff sim` at each corner): the PD switch grew to 1600 um with its
+gate driven at the full VDD level from a buffer of its own, which removes the 3 uA leak of the
+second attempt, and the follower's gate got 40 pF. The step now reads 94.7 mV at ss_hot and
+67-79 mV elsewhere, settling within 1.4 ns; PD current stays under 0.3 uA. The row is met.
+
 ## Ground bounce and RF on the switch lines took logic past 2.0 V
 
 At ff_cold, 3 dB beyond compression, the switch driver's output devices read 2.03 V. The bank
@@ -150,3 +156,57 @@ At ff_cold, 3 dB beyond compression, the control's input cell read a Vgs of 1.98
 logic, the switch drivers and the bias block through 20 kohm and 0.5 pF to VSS, so the gate
 follows the cell's own ground at RF. In the next sign-off run (schematic, ff_cold) the input cell
 no longer set the rail group's figure; the bias block's enable inverter still did (1.990 V).
+
+## The reference loop amplified the mismatch of its PMOS sources
+
+The locked `pq` row's 12 seeds at tt read 35.9 to 54.7 mW (sigma 13.6%). Runs with mismatch left
+on in one group at a time (40 seeds each, schematic, tt) gave 13.4% from the core's three PMOS
+sources and 11.6% from the one that was also the master of every output: the self-biased loop
+multiplies its offset about 3.5 times. The core sources are now 96/6 um in six fingers, and the
+outputs take their gate from a separate master fed by an NMOS copy of the core current. Giving
+every output the core's area instead would have put about 130 pF on the reference's gate. A first
+try at W/L 8 squeezed the NMOS cascode at ss_cold (Vds 0.091 V against Vdsat 0.093 V), so W/L
+stays 16. The 12 seeds now read 41.97 to 45.28 mW, sigma 2.41%, and the two supplies' currents
+correlate at 0.33 (`make supply-correlation`).
+
+## More gate capacitance on VDRV's follower slowed start-up
+
+60 pF on the follower's gate slowed VDRV's ramp, which reached the power stage's gate through the
+interstage DC block; the VDDPA current overshot to 12.6 mA against 8.9 mA final and `startup`
+read 2.4 us at ss_cold. 40 pF gives 1.96 us there.
+
+## The PD switch's gate at VSS still saw the rail
+
+With its gate tied low, the VDRV PD switch read a Vgs of 1.982 V at ff_cold, 3 dB beyond
+compression. Its gate now rides on VDD through about 20 kohm, with about 200 kohm to VDD holding it
+0.18 V above VSS (about 9 uA). The bias block's enable inverter, PD buffer and start-up pull-up
+moved to a filtered rail (about 5 kohm and 4 pF) and PD has its own RC inside the block.
+
+## A DC-blocked port load left a floating island
+
+A plain transient of `stebra` at ff_cold in band 1 with 19 ohm and 5 pF at the port failed with
+"Transient op failed, timestep too small". Both RF pins are DC-blocked inside, so with a
+DC-blocked load RFOUT, the band-0 branch coil's far node and the load's midpoint had no DC path,
+the matrix was singular and every stepping method failed. 10 kohm returns from RFIN to VSS and
+from RFOUT to VSSPA (about 0.02 dB) made that deck run with no stepping. `make op-points` records
+every corner, band and load; half of the operating points still need ngspice's gmin stepping,
+which the circuit needed before this change too, and no single device was found to cause it.
+
+## The cascode's drain coupled onto the mid node in the first drawn power stage
+
+The first extraction of `pwr` read 2.026 V in `pwr_stress` at tt, against 1.616 V on the schematic:
+0.54 pF from the drain to the mid node carried the drain's swing onto the mid node while the
+stage was off. Keeping metal 1 on each column's own strap half and moving the drain bars to metal
+4 cut it to 319 fF, and the figure to 1.777 V at tt (1.845 V at ss_cold).
+
+## Smaller failures in drawing the core
+
+- The VCASC feed resistor could not be drawn at L = 0.5 um: the generator draws the body 0.16 um
+  shorter than L and the body must be at least 0.35 um. It is 0.52 um now, with every row met.
+- The kit's generator places a device by its corner, and an old `.mag` in the folder was read back
+  empty. The script centres each device itself and deletes old views before drawing.
+- Via 3 stacked on via 2 passed Magic's DRC and failed KLayout's (via3.1_b, via3.2). Vias to metal
+  4 now sit only between the straps.
+- The first `swbank` read a 10% high port swing because its VDDPA had no decoupling, and a drain
+  current that started at its peak rang the leads and moved the floating wells. The bench carries
+  the macro's decoupling and ramps its current over 5 cycles.
