@@ -55,7 +55,6 @@ if {![string match "| Row |*" $table]} {
 }
 set commit [string trim [exec git rev-parse --short HEAD]]
 set stamp [clock format [file mtime $table_path] -format "%Y-%m-%d" -gmt 1]
-set source [expr {[regexp {extracted} $table] ? "extracted layout of the core" : "schematic"}]
 set readme [read_text $readme_path]
 
 if {[catch {
@@ -95,25 +94,27 @@ if {[catch {
 
     # Wall time of each bench at each corner, from its run folder's first and last log
     set rows {}
-    foreach folder [lsort [glob -nocomplain -directory [file join $run spec] -type d *]] {
-        set bench [file tail $folder]
-        set times {}
-        foreach corner [lsort [glob -nocomplain -directory $folder -type d *]] {
-            set starts [lmap path [glob -nocomplain -directory $corner *.log.cmd] {file mtime $path}]
-            set ends [lmap path [glob -nocomplain -directory $corner *.log] {file mtime $path}]
-            if {[llength $starts] && [llength $ends]} {
-                lappend times [expr {[tcl::mathfunc::max {*}$ends] - [tcl::mathfunc::min {*}$starts]}]
+    foreach configuration [list $run ${run}_core] {
+        foreach folder [lsort [glob -nocomplain -directory [file join $configuration spec] -type d *]] {
+            set bench [file tail $folder]
+            set times {}
+            foreach corner [lsort [glob -nocomplain -directory $folder -type d *]] {
+                set starts [lmap path [glob -nocomplain -directory $corner *.log.cmd] {file mtime $path}]
+                set ends [lmap path [glob -nocomplain -directory $corner *.log] {file mtime $path}]
+                if {[llength $starts] && [llength $ends]} {
+                    lappend times [expr {[tcl::mathfunc::max {*}$ends] - [tcl::mathfunc::min {*}$starts]}]
+                }
             }
+            if {![llength $times]} {
+                error "no timed run of $bench in $configuration"
+            }
+            lappend rows [format "| %s | \`%s\` | %d | %d | %d |" [file tail $configuration] $bench [llength $times] \
+                [tcl::mathfunc::max {*}$times] [::tcl::mathop::+ {*}$times]]
         }
-        if {![llength $times]} {
-            error "no timed run of $bench"
-        }
-        lappend rows [format "| \`%s\` | %d | %d | %d |" $bench [llength $times] \
-            [tcl::mathfunc::max {*}$times] [tcl::mathfunc::round [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$times]]}]]]
     }
     set readme [replace_block $readme time [join [list \
         "<!-- time: written by flow/readme_results.tcl from the run folders' log times -->" "" \
-        "| Bench | Runs (corners and samples) | Longest run (s) | Sum of runs (s) |" "|---|---|---|---|" {*}$rows "" \
+        "| Run | Bench | Runs (corners and samples) | Longest run (s) | Sum of runs (s) |" "|---|---|---|---|---|" {*}$rows "" \
         "<!-- time end -->"] \n]]
 } message]} {
     puts stderr "readme_results: $message"
@@ -123,4 +124,4 @@ if {[catch {
 set handle [open $readme_path w]
 puts -nonewline $handle $readme
 close $handle
-puts "readme_results: README.md results, stress, DC and time tables from $run ($source)"
+puts "readme_results: README.md results, stress, DC and time tables from $run and ${run}_core"

@@ -14,16 +14,16 @@ ground lead 0.1 nH + 0.05 ohm. Scale 0 shorts the inductances and keeps the resi
 S21 is taken at the band centre (915 or 1750 MHz), S11 is the worst in band, and K and mu are
 the least from 0.1 to 6 GHz.
 
-Run: `tclsh flow/sweep_leads.tcl` on commit ee0adb4, run on 2026-12-22.
+Run: `tclsh flow/sweep_leads.tcl` on commit 17680c9, run on 2026-12-22.
 
 | Lead scale | Band | S21 (dB) | S11 (dB) | K min | K at (GHz) | mu min | mu at (GHz) | Note |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 21.65 | -11.11 | 185.285 | 1.32 | 1.048 | 0.10 | under the 1.2 budget |
-| 0 | 1 | 24.21 | -13.85 | 52.441 | 1.61 | 1.056 | 0.10 | under the 1.2 budget |
-| 1 | 0 | 21.42 | -11.31 | 49.685 | 1.57 | 1.049 | 0.10 | under the 1.2 budget |
-| 1 | 1 | 23.79 | -12.55 | 27.469 | 2.21 | 1.057 | 0.10 | under the 1.2 budget |
-| 2 | 0 | 21.40 | -11.51 | 17.147 | 1.57 | 1.050 | 0.10 | under the 1.2 budget |
-| 2 | 1 | 23.42 | -11.49 | 7.380 | 2.23 | 1.058 | 0.10 | under the 1.2 budget |
+| 0 | 0 | 22.74 | -11.16 | 162.928 | 1.32 | 1.055 | 0.10 | under the 1.2 budget |
+| 0 | 1 | 25.27 | -13.89 | 48.685 | 1.61 | 1.064 | 0.10 | under the 1.2 budget |
+| 1 | 0 | 22.53 | -11.36 | 44.605 | 1.58 | 1.056 | 0.10 | under the 1.2 budget |
+| 1 | 1 | 24.81 | -12.56 | 26.076 | 2.24 | 1.065 | 0.10 | under the 1.2 budget |
+| 2 | 0 | 22.49 | -11.57 | 15.477 | 1.57 | 1.057 | 0.10 | under the 1.2 budget |
+| 2 | 1 | 24.39 | -11.51 | 7.019 | 2.25 | 1.066 | 0.10 | under the 1.2 budget |
 <!-- sweep_leads end -->
 
 <!-- sweep_load -->
@@ -40,35 +40,35 @@ around the compression. Current, efficiency, feed-coil drop and drain peak are i
 to that drive. The target at ss is 16.0 dBm, 15.5 dBm at the port plus 0.5 dB of output
 network loss.
 
-Run: `tclsh flow/sweep_load.tcl` on commit ee0adb4 with uncommitted changes, run on 2026-12-22.
+Run: `tclsh flow/sweep_load.tcl` on commit 17680c9 with uncommitted changes, run on 2026-12-22.
 
 The largest load swept, 50 ohm, reaches 16.0 dBm at ss, 85 C, so the limit lies above the sweep.
 
 ### ss, 85 C, VDD 1.62 V, VDDPA 3.0 V
 
-Without a load the drain reads 8.1+52.2j ohm (-18.69 mS of susceptance), which an ideal 3.25 pF capacitor cancels.
+Without a load the drain reads 8.1+52.3j ohm (-18.66 mS of susceptance), which an ideal 3.25 pF capacitor cancels.
 
 | Load (ohm) | Gain (dB) | P1dB (dBm) | Pin at P1dB (dBm) | IDDPA (mA) | Drain efficiency (%) | Feed-coil drop (V) | Drain peak (V) |
 |---|---|---|---|---|---|---|---|
-| 25 | 15.49 | 19.11 | 4.63 | 59.1 | 46.0 | 0.156 | 4.67 |
-| 30 | 16.16 | 18.91 | 3.75 | 53.6 | 48.3 | 0.141 | 4.86 |
-| 35 | 16.71 | 18.65 | 2.93 | 49.0 | 49.8 | 0.129 | 5.01 |
-| 40 | 17.18 | 18.37 | 2.19 | 45.1 | 50.7 | 0.119 | 5.12 |
-| 45 | 17.58 | 18.09 | 1.51 | 41.9 | 51.3 | 0.110 | 5.22 |
-| 50 | 17.92 | 17.81 | 0.89 | 39.1 | 51.5 | 0.103 | 5.29 |
+| 25 | 15.84 | 19.32 | 4.49 | 60.9 | 46.8 | 0.160 | 4.72 |
+| 30 | 16.51 | 19.09 | 3.57 | 55.1 | 49.0 | 0.145 | 4.91 |
+| 35 | 17.07 | 18.81 | 2.74 | 50.3 | 50.4 | 0.132 | 5.05 |
+| 40 | 17.53 | 18.53 | 1.99 | 46.3 | 51.3 | 0.122 | 5.17 |
+| 45 | 17.93 | 18.24 | 1.31 | 43.0 | 51.8 | 0.113 | 5.26 |
+| 50 | 18.28 | 17.97 | 0.69 | 40.1 | 52.0 | 0.106 | 5.34 |
 
 ### tt, 27 C, VDD 1.8 V, VDDPA 3.3 V
 
-Without a load the drain reads 8.1+51.8j ohm (-18.83 mS of susceptance), which an ideal 3.28 pF capacitor cancels.
+Without a load the drain reads 8.1+51.9j ohm (-18.79 mS of susceptance), which an ideal 3.27 pF capacitor cancels.
 
 | Load (ohm) | Gain (dB) | P1dB (dBm) | Pin at P1dB (dBm) | IDDPA (mA) | Drain efficiency (%) | Feed-coil drop (V) | Drain peak (V) |
 |---|---|---|---|---|---|---|---|
-| 25 | 16.15 | 20.68 | 5.53 | 71.2 | 49.9 | 0.188 | 5.32 |
-| 30 | 16.82 | 20.43 | 4.61 | 64.2 | 52.2 | 0.169 | 5.54 |
-| 35 | 17.37 | 20.14 | 3.76 | 58.3 | 53.6 | 0.154 | 5.70 |
-| 40 | 17.84 | 19.82 | 2.99 | 53.5 | 54.4 | 0.141 | 5.83 |
-| 45 | 18.24 | 19.52 | 2.28 | 49.4 | 54.9 | 0.130 | 5.93 |
-| 50 | 18.58 | 19.22 | 1.64 | 45.9 | 55.1 | 0.121 | 6.01 |
+| 25 | 16.86 | 20.66 | 4.80 | 70.7 | 49.9 | 0.186 | 5.31 |
+| 30 | 17.53 | 20.36 | 3.83 | 63.4 | 51.9 | 0.167 | 5.52 |
+| 35 | 18.08 | 20.04 | 2.96 | 57.5 | 53.2 | 0.151 | 5.67 |
+| 40 | 18.54 | 19.71 | 2.17 | 52.6 | 53.9 | 0.139 | 5.79 |
+| 45 | 18.94 | 19.40 | 1.46 | 48.6 | 54.3 | 0.128 | 5.89 |
+| 50 | 19.28 | 19.09 | 0.81 | 45.2 | 54.4 | 0.119 | 5.97 |
 <!-- sweep_load end -->
 
 <!-- crossings -->
