@@ -1,8 +1,9 @@
 Stebra design review
 ====================
 
-The plan was reviewed three times before any circuit existed, and once more while the first cut
-was built. Every finding below changed the plan or the circuit. The last column names the test or
+The plan was reviewed three times before any circuit existed, once more while the first cut
+was built, twice on the first cut and its layout core (F and G), and once on the changes that
+repaired the first cut and drew the core (H). Every finding below changed the plan or the circuit. The last column names the test or
 run that shows that the fix holds, or the part that it waits for. Rows of the sign-off
 configuration are named as ``bench.figure``; ``signoff/pending`` lists every row that is not met
 yet.
@@ -57,15 +58,22 @@ honestly; minor ones cost margin or clarity.
    * - R6
      - The switch-bias fault moves no gating row.
      - serious
-     - A ``swbank`` bench on the real network carries the drawn bank's row.
-     - Waits for the drawn bank (``core`` and ``fault_switch`` in ``signoff/pending``).
+     - A ``swbank`` bench on the real network carries the drawn bank's row, with project rows on
+       the off stack's S/D level and the power the off branch takes.
+     - ``swbank.vstress_v``, ``swbank.sd_dc_low_b1_v`` and ``swbank.p_bank_b1_mw`` on the
+       extraction at every corner; the planted fault ``switch_sd_zero`` (S/D returned to 0 V in
+       ``swdrv``) turns ``bank_sd_off`` from 0.63-0.83 V to below 0 V and is caught.
    * - R7
      - ``vstress`` measured to ground gives false fails and silent partial figures.
      - serious
      - The device list comes from the netlist that runs; per-device differences; an empty list
        or a missing node fails.
-     - ``tests/measure/stress.test``; ``ls_b0/1.vstress_v`` reads 92 devices at every corner. The
-       extraction comparison waits for the drawn core.
+     - ``tests/measure/stress.test``. ``ls_b1`` at ff_cold finds 92 devices of 1.8 V on both the
+       schematic and the extraction, and 87 agree within 50 mV. The five drawn devices differ by
+       60-176 mV (``pwr`` M1 Vds 1.532 V extracted against 1.398 V; the top bank switch Vgd 1.703
+       V against 1.585 V), from the extracted drain-to-mid-node coupling and the wells'
+       capacitance to the substrate. The 50 mV agreement is not met and stands in
+       ``signoff/pending`` (``r7_agreement``).
    * - R8
      - ``startup`` could pass on a block that does not start.
      - serious
@@ -105,8 +113,9 @@ honestly; minor ones cost margin or clarity.
    * - M4
      - ``pq`` must run on the extraction once the core is drawn.
      - minor
-     - Its figure will say so.
-     - Waits for the drawn core.
+     - It runs with ``pwr`` and ``omn_bank`` from their extraction.
+     - ``quiescent.pdiss_mw``: 12 seeds 41.97-48.47 mW, sigma 4.18% of the mean
+       (``make supply-correlation``), with the core extracted.
    * - M5
      - V_ON of 1.9 V contradicted the 1.85 V device budget.
      - minor
@@ -155,12 +164,14 @@ honestly; minor ones cost margin or clarity.
      - Band 1's 2f0 lands on the off band-0 stack.
      - serious
      - Port trap at 3.5 GHz; the bank is budgeted for 0.97 of the port swing plus the residual.
-     - ``ls_b1.vstress_v``; ``swbank`` waits for the drawn bank.
+     - ``ls_b1.vstress_v``; ``swbank.vstress_v`` (1.48-1.79 V extracted over the corners).
    * - T3
      - ``swbank`` drove the bank without its coil.
      - serious
-     - ``swbank`` includes ``omn`` and drives the drain.
-     - Waits for the drawn bank.
+     - ``swbank`` includes ``omn``, the wells' junctions and ``swdrv``, and drives the drain with
+       the power stage's current from ``ls`` (f0 and 2f0 at eight phases).
+     - ``swbank`` against ``ls_b1`` at ff_cold (schematic): each device's larger of |Vgs| and
+       |Vds| within 50 mV, band 0 within 5 mV; one |Vds| in band 1 is 101 mV high (see H7).
    * - T4
      - With a sequencer, reference decks measure the muted state.
      - serious
@@ -205,3 +216,130 @@ honestly; minor ones cost margin or clarity.
      - Filtered logic supply (100 ohm, 20 pF), 2 pF on each switch line to VSS, 60 pF at the
        interstage coil's cold end, 80 pF on VDD with half behind 5 ohm.
      - ``ls_b0/1.vstress_v`` at ff_cold (1.990 V).
+   * - F1
+     - ff_cold, P1dB + 3 dB: devices across the full VDD rail set the 1.8 V stress at 1.990 V, with
+       17 mV of ripple and 12 mV of bounce.
+     - serious
+     - BAND and PD pass 20 kohm and 0.5 pF to VSS at the pins; inside ``bias`` the enable
+       inverter, PD buffer and start-up pull-up sit on a filtered rail, PD has its own RC, and the
+       VDRV PD switch's gate rides on VDD. ``ls`` prints the RF and rail groups apart, VDD's
+       ripple and VSS's and VSSPA's bounce.
+     - ``ls_b0/1.vstress_rail_v`` at ff_cold on the extracted core: 1.977 and 1.980 V; project
+       rows ``vstress_rail_b0/b1`` hold 1.99 V at every corner.
+   * - F2
+     - The 12 seeds' quiescent power spread -18% to +25%, set by the shared reference.
+     - serious
+     - Reference core sources 96/6 um, outputs from a separate master fed by an NMOS copy,
+       larger triode pair and power-stage replica; the bias block takes 2.5 mW at tt.
+     - ``pq`` seeds 41.97-48.47 mW, sigma 4.18% (extracted core; 2.41% on the schematic);
+       ``make seed-corners`` records ``ls`` with the extreme seeds at ss_hot and ff_cold
+       (``doc/sweeps.md``).
+   * - F3
+     - Runs outside sign-off did not load the kit's init and read 1.2 dB less S21 in band 1.
+     - serious
+     - Every run goes through ``deck::ngspice``, which lays the kit's spinit as ``.spiceinit``
+       and fails on a log without "Compatibility modes selected: hs a".
+     - ``tests/flow/spiceinit.test``; ``make tb BAND=1`` at tt reads 24.969 dB, as ``signoff
+       sim`` does; the lead, load-line, crossing and switch figures were run again.
+   * - F4
+     - The 5 V cascode's peaks were neither budgeted nor printed.
+     - serious
+     - ``ls`` prints every nfet_g5v0d10v5's Vds, Vgs and Vdg; the README states them against the
+       kit's documented ranges.
+     - ``ls_b0/1.vstress_5v_vds_v`` (5.04 V worst, ff_cold, band 0, against 11.0 V),
+       ``vstress_5v_vgs_v`` (3.91 V against 5.5 V), ``vstress_5v_vdg_v``.
+   * - F5
+     - VDRV's step missed by 13 mV at ss_hot after two attempts.
+     - minor
+     - Third attempt: a 1600 um PD switch driven at the full VDD level and 40 pF on the
+       follower's gate.
+     - ``vdrv_step.vdrv_dev_mv``: 66.7-94.7 mV over the corners; the row is met.
+   * - F6
+     - Project files named an issue's cases.
+     - minor
+     - The review's own case names are used.
+     - This table and ``signoff/pending``.
+   * - F7
+     - HD2 in band 0 is -18 dBc against the -30 dBc stretch row.
+     - minor
+     - None in this round: the branch's coil loss sets the port short, and its C is fixed by
+       band 0's match.
+     - ``ls_b0.hd2_dbc`` (stretch row, printed).
+   * - F8
+     - A plain transient from the operating point failed with a DC-blocked port load.
+     - serious
+     - 10 kohm DC returns from RFIN to VSS and RFOUT to VSSPA: a DC-blocked load had left an
+       island with no DC path.
+     - ``make op-points`` (``doc/sweeps.md``): four corners, two bands, five loads; every run
+       goes through, and half of the operating points still need ngspice's gmin stepping.
+   * - G1
+     - The switch's well junctions cannot pass LVS and the extraction loses them.
+     - serious
+     - ``sw``'s p-well and deep n-well are ports; the p-well junction sits in ``imn`` and in the
+       ``omn_branch`` wrapper at the drawn wells' area.
+     - ``lvs:omn_bank`` passes; ``swbank`` on the extraction. The extraction also holds about
+       95 fF from each p-well to its deep n-well, counted a second time by the card (H3).
+   * - G2
+     - Magic clamps a MIM side at 30 um.
+     - serious
+     - Every MIM of ``pwr`` and ``omn_bank`` is units of at most 30 um, in the schematic too.
+     - ``lvs:pwr`` and ``lvs:omn_bank`` pass.
+   * - G3
+     - Command benches would simulate the schematic bank after it is drawn.
+     - serious
+     - Every command bench lists both drawn cells, and ``deck::check_drawn`` fails a run that
+       read a drawn cell elsewhere.
+     - ``tests/benches/deck_drawn.test``; the sign-off run's notes.
+   * - G4
+     - A finger-by-finger extraction would take CI near an hour.
+     - serious
+     - ``flow/fold.tcl`` folds the fingers into one instance per transistor with its whole W and
+       ``nf``, given to signoff by ``extracted``.
+     - ``tests/flow/fold.test``; ``function_switch`` at tt takes 454 s on the extraction.
+   * - G5
+     - F2 first named the replicas.
+     - minor
+     - F2 names the shared reference.
+     - As F2.
+   * - H1
+     - An input or logic device at the full rail with its gate low still sees VDD against VSS.
+     - serious
+     - None needed in this round: the logic and switch drivers already run from the filtered
+       logic rail, and the bias block's input devices from its own filtered rail.
+     - ``ls_b0/1.vstress_rail_v`` at ff_cold, extracted: 1.977 and 1.980 V, rows at 1.99 V.
+   * - H2
+     - The VDRV PD switch's buffer would sit across the raw rail.
+     - serious
+     - The buffer is on the bias block's filtered rail.
+     - As H1.
+   * - H3
+     - The drawn bank's p-well junction capacitance is counted twice (card and extraction).
+     - minor
+     - Not fixed yet; listed in ``signoff/pending`` (``bank_junction``).
+     - To come: an AC run of ``omn_branch`` reading the junction's capacitance once.
+   * - H4
+     - The pin and bias RCs (about 80 ns) make the 20 ns PD pulse of ``startup`` test nothing.
+     - minor
+     - Not fixed yet; listed in ``signoff/pending`` (``pd_pulses``).
+     - To come: ``startup`` pulses of 50-80 ns and the enable's minimum printed.
+   * - H5
+     - ``pwr_stress`` runs without ``imn`` and is driven 0.1-0.7 dB short of the amplifier's
+       P1dB + 3 dB; 1.845 V at ss_cold is at the 1.85 V budget.
+     - minor
+     - Not fixed yet; listed in ``signoff/pending`` (``pwr_stress_drive``).
+     - ``pwr_stress`` against ``ls_b0/1`` at ss_cold, extracted.
+   * - H6
+     - Bias and switch drivers take about 2.9 mW at ff_cold against the 2 mW budget.
+     - minor
+     - Recorded; it costs about 0.15 points of PAE.
+     - ``ls_b0/1.p_vdd_mw`` in the README's DC table.
+   * - H7
+     - The 50 mV agreements of R7 and T3 fail and nothing bounds them.
+     - minor
+     - Not fixed yet; listed in ``signoff/pending`` (``r7_agreement``).
+     - As R7 and T3.
+   * - H8
+     - ``imn``'s switch would have no deep-n-well capacitance to the substrate.
+     - minor
+     - None needed: ``imn`` carries the kit's ps2dn card beside its switch.
+     - ``spice/imn.spice``.
