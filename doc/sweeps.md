@@ -81,28 +81,28 @@ from 0.1 to 6 GHz and is shown for information. A band misses when S21 is under 
 output power is under 14 dBm. The header of each run is written from the kit's continuous
 model files with the resistor and capacitor corners given.
 
-Run: `tclsh flow/crossings.tcl` on commit ee0adb4 with uncommitted changes, run on 2026-12-22.
+Run: `tclsh flow/crossings.tcl` on commit 38ec2c9, run on 2026-12-22.
 
 Bands that miss: 0 of 16.
 
 | Crossing | Case | Devices | VDD / VDDPA (V) | Res / cap | Band | S21 (dB) | Pout (dBm) | IDD (mA) | IDDPA (mA) | K min | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 0 | 21.42 | 17.60 | 8.26 | 41.91 | 49.685 | pass |
-| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 1 | 23.79 | 18.36 | 6.78 | 49.32 | 27.469 | pass |
-| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 0 | 23.06 | 17.65 | 8.67 | 42.79 | 41.043 | pass |
-| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 1 | 25.43 | 18.68 | 7.10 | 52.61 | 22.672 | pass |
-| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 0 | 23.37 | 18.84 | 8.82 | 48.32 | 38.163 | pass |
-| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 1 | 25.75 | 19.65 | 7.21 | 57.11 | 20.924 | pass |
-| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 0 | 19.18 | 15.81 | 7.67 | 34.39 | 70.882 | pass |
-| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 1 | 21.37 | 16.45 | 6.44 | 39.88 | 39.110 | pass |
-| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 0 | 20.29 | 16.93 | 8.22 | 38.80 | 51.613 | pass |
-| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 1 | 23.03 | 17.47 | 6.89 | 44.59 | 28.783 | pass |
-| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 0 | 25.67 | 19.38 | 8.69 | 53.12 | 32.101 | pass |
-| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 1 | 27.36 | 20.48 | 6.51 | 66.02 | 16.233 | pass |
-| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 0 | 19.43 | 15.77 | 8.08 | 34.15 | 65.692 | pass |
-| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 1 | 21.78 | 16.42 | 7.08 | 38.99 | 42.784 | pass |
-| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 0 | 22.44 | 17.54 | 8.64 | 41.75 | 48.135 | pass |
-| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 1 | 24.44 | 18.33 | 7.43 | 49.16 | 31.274 | pass |
+| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 0 | 22.53 | 17.83 | 8.55 | 43.33 | 44.605 | pass |
+| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 1 | 24.81 | 18.70 | 7.04 | 51.42 | 26.076 | pass |
+| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 0 | 23.74 | 17.69 | 8.71 | 43.16 | 37.539 | pass |
+| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 1 | 26.12 | 18.75 | 7.12 | 53.23 | 22.245 | pass |
+| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 0 | 24.13 | 18.93 | 8.95 | 49.01 | 34.615 | pass |
+| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 1 | 26.51 | 19.82 | 7.31 | 58.20 | 20.339 | pass |
+| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 0 | 19.60 | 15.62 | 7.85 | 33.99 | 69.559 | pass |
+| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 1 | 21.54 | 16.32 | 6.74 | 39.31 | 41.201 | pass |
+| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 0 | 21.42 | 17.46 | 8.57 | 41.40 | 44.288 | pass |
+| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 1 | 24.15 | 18.15 | 7.16 | 48.03 | 27.095 | pass |
+| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 0 | 25.54 | 19.06 | 8.59 | 51.35 | 33.108 | pass |
+| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 1 | 27.06 | 20.02 | 6.72 | 62.08 | 18.475 | pass |
+| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 0 | 20.46 | 16.25 | 8.37 | 36.23 | 57.559 | pass |
+| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 1 | 22.81 | 17.00 | 7.29 | 41.85 | 37.834 | pass |
+| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 0 | 23.11 | 17.59 | 8.66 | 42.19 | 44.498 | pass |
+| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 1 | 25.09 | 18.43 | 7.42 | 49.89 | 27.668 | pass |
 <!-- crossings end -->
 
 <!-- seed_corners -->
@@ -139,48 +139,48 @@ bench fixture's leads and 50 ohm pin drives, PD low, -3 dBm available at the ban
 directly, or only by gmin stepping, source stepping or a transient operating point. The output's
 peak is taken over the last 5 ns of the run. Schematic, sign-off corners.
 
-Run: `tclsh flow/op_points.tcl` on commit f30ded3, run on 2026-12-22, 20.0 ns a run.
+Run: `tclsh flow/op_points.tcl` on commit 38ec2c9, run on 2026-12-22, 20.0 ns a run.
 
 | Corner | Band | Load | Operating point | Transient | Output peak (V) |
 |---|---|---|---|---|---|
-| tt | 0 | 50 ohm | direct | ran | 2.290 |
-| tt | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.364 |
-| tt | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.577 |
-| tt | 0 | 100 ohm // 2 pF | gmin stepping | ran | 3.381 |
-| tt | 0 | 500 ohm | gmin stepping | ran | 4.345 |
-| tt | 1 | 50 ohm | gmin stepping | ran | 2.656 |
-| tt | 1 | 19 ohm + 5 pF | gmin stepping | ran | 1.511 |
-| tt | 1 | 10 ohm + 2 nH | gmin stepping | ran | 2.000 |
-| tt | 1 | 100 ohm // 2 pF | direct | ran | 2.084 |
-| tt | 1 | 500 ohm | direct | ran | 4.449 |
-| ss_hot | 0 | 50 ohm | direct | ran | 2.037 |
-| ss_hot | 0 | 19 ohm + 5 pF | direct | ran | 2.047 |
-| ss_hot | 0 | 10 ohm + 2 nH | direct | ran | 1.297 |
+| tt | 0 | 50 ohm | gmin stepping | ran | 2.288 |
+| tt | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.363 |
+| tt | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.580 |
+| tt | 0 | 100 ohm // 2 pF | gmin stepping | ran | 3.379 |
+| tt | 0 | 500 ohm | gmin stepping | ran | 4.340 |
+| tt | 1 | 50 ohm | direct | ran | 2.676 |
+| tt | 1 | 19 ohm + 5 pF | direct | ran | 1.523 |
+| tt | 1 | 10 ohm + 2 nH | direct | ran | 1.961 |
+| tt | 1 | 100 ohm // 2 pF | direct | ran | 2.102 |
+| tt | 1 | 500 ohm | direct | ran | 4.485 |
+| ss_hot | 0 | 50 ohm | direct | ran | 2.038 |
+| ss_hot | 0 | 19 ohm + 5 pF | direct | ran | 2.048 |
+| ss_hot | 0 | 10 ohm + 2 nH | direct | ran | 1.296 |
 | ss_hot | 0 | 100 ohm // 2 pF | direct | ran | 2.882 |
-| ss_hot | 0 | 500 ohm | direct | ran | 4.319 |
-| ss_hot | 1 | 50 ohm | direct | ran | 2.344 |
-| ss_hot | 1 | 19 ohm + 5 pF | direct | ran | 1.388 |
-| ss_hot | 1 | 10 ohm + 2 nH | direct | ran | 1.748 |
-| ss_hot | 1 | 100 ohm // 2 pF | direct | ran | 1.907 |
-| ss_hot | 1 | 500 ohm | direct | ran | 3.732 |
-| ss_cold | 0 | 50 ohm | gmin stepping | ran | 2.287 |
-| ss_cold | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.579 |
-| ss_cold | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.592 |
-| ss_cold | 0 | 100 ohm // 2 pF | direct | ran | 3.439 |
-| ss_cold | 0 | 500 ohm | gmin stepping | ran | 4.714 |
-| ss_cold | 1 | 50 ohm | direct | ran | 2.747 |
-| ss_cold | 1 | 19 ohm + 5 pF | direct | ran | 1.769 |
-| ss_cold | 1 | 10 ohm + 2 nH | direct | ran | 1.870 |
-| ss_cold | 1 | 100 ohm // 2 pF | direct | ran | 2.451 |
-| ss_cold | 1 | 500 ohm | direct | ran | 4.727 |
-| ff_cold | 0 | 50 ohm | gmin stepping | ran | 2.480 |
-| ff_cold | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.642 |
-| ff_cold | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.770 |
-| ff_cold | 0 | 100 ohm // 2 pF | gmin stepping | ran | 3.682 |
-| ff_cold | 0 | 500 ohm | gmin stepping | ran | 4.319 |
-| ff_cold | 1 | 50 ohm | direct | ran | 2.925 |
-| ff_cold | 1 | 19 ohm + 5 pF | gmin stepping | ran | 1.629 |
-| ff_cold | 1 | 10 ohm + 2 nH | gmin stepping | ran | 2.332 |
-| ff_cold | 1 | 100 ohm // 2 pF | gmin stepping | ran | 2.257 |
-| ff_cold | 1 | 500 ohm | gmin stepping | ran | 5.070 |
+| ss_hot | 0 | 500 ohm | direct | ran | 4.323 |
+| ss_hot | 1 | 50 ohm | direct | ran | 2.368 |
+| ss_hot | 1 | 19 ohm + 5 pF | direct | ran | 1.402 |
+| ss_hot | 1 | 10 ohm + 2 nH | direct | ran | 1.695 |
+| ss_hot | 1 | 100 ohm // 2 pF | direct | ran | 1.928 |
+| ss_hot | 1 | 500 ohm | direct | ran | 3.790 |
+| ss_cold | 0 | 50 ohm | direct | ran | 2.288 |
+| ss_cold | 0 | 19 ohm + 5 pF | direct | ran | 2.580 |
+| ss_cold | 0 | 10 ohm + 2 nH | direct | ran | 1.590 |
+| ss_cold | 0 | 100 ohm // 2 pF | direct | ran | 3.440 |
+| ss_cold | 0 | 500 ohm | direct | ran | 4.718 |
+| ss_cold | 1 | 50 ohm | direct | ran | 2.771 |
+| ss_cold | 1 | 19 ohm + 5 pF | gmin stepping | ran | 1.788 |
+| ss_cold | 1 | 10 ohm + 2 nH | direct | ran | 1.813 |
+| ss_cold | 1 | 100 ohm // 2 pF | gmin stepping | ran | 2.478 |
+| ss_cold | 1 | 500 ohm | direct | ran | 4.764 |
+| ff_cold | 0 | 50 ohm | gmin stepping | ran | 2.476 |
+| ff_cold | 0 | 19 ohm + 5 pF | gmin stepping | ran | 2.643 |
+| ff_cold | 0 | 10 ohm + 2 nH | gmin stepping | ran | 1.774 |
+| ff_cold | 0 | 100 ohm // 2 pF | gmin stepping | ran | 3.679 |
+| ff_cold | 0 | 500 ohm | gmin stepping | ran | 4.320 |
+| ff_cold | 1 | 50 ohm | gmin stepping | ran | 2.940 |
+| ff_cold | 1 | 19 ohm + 5 pF | gmin stepping | ran | 1.639 |
+| ff_cold | 1 | 10 ohm + 2 nH | gmin stepping | ran | 2.309 |
+| ff_cold | 1 | 100 ohm // 2 pF | gmin stepping | ran | 2.269 |
+| ff_cold | 1 | 500 ohm | gmin stepping | ran | 5.085 |
 <!-- op_points end -->
