@@ -49,23 +49,14 @@ proc circuit {band} {
     }
     lappend lines \
         ".include $root/spice/coil.spice" ".include $root/spice/ism.spice" ".include $root/spice/omn.spice" \
-        ".include $root/spice/omn_branch.spice" ".include $root/spice/sw_pw2dn.spice" \
+        ".include $root/spice/omn_branch.spice" ".include $root/spice/sw_pw2dn.spice" ".include $root/spice/decoupling.spice" \
         "* supplies, 1 nH + 0.2 ohm, and grounds, 0.1 nH + 0.05 ohm" \
         "Vsvdd vdd_s 0 {vdd}" "Lvdd vdd_s vdd_l 1n" "Rvdd vdd_l vdd 0.2" \
         "Vsvddpa vddpa_s 0 {vddpa}" "Lvddpa vddpa_s vddpa_l 1n" "Rvddpa vddpa_l vddpa 0.2" \
         "Lvss vss vss_l 0.1n" "Rvss vss_l 0 0.05" \
         "Lvsspa vsspa vsspa_l 0.1n" "Rvsspa vsspa_l 0 0.05" \
         "* supply decoupling as in stebra" \
-        "XCDD1 vdd vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCDD2 vdd vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCDD3 vdd ndd sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCDD4 vdd ndd sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XRDD ndd vss vss sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=24 m=24" \
-        "XCPA1 vddpa vsspa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCPA2 vddpa vsspa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCPA3 vddpa npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCPA4 vddpa npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XRPA npa vsspa vsspa sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=40 m=40" \
+        "Xdecoupling vdd vddpa vss vsspa decoupling" \
         "* bias block and switch driver, as in stebra" \
         "Vpd pd 0 0" \
         "Xbias vdd vddpa vss pd vgd vgp vcasc vdrv bias" \

@@ -64,7 +64,7 @@ proc circuit {band} {
         ".include $root/spice/coil.spice" \
         ".include $root/spice/omn.spice" \
         ".include $root/spice/omn_branch.spice" \
-        ".include $root/spice/sw_pw2dn.spice" \
+        ".include $root/spice/sw_pw2dn.spice" ".include $root/spice/decoupling.spice" \
         ".param f0=$f0 i1=[expr {1e-3 * $i1}] i2=[expr {1e-3 * $i2}] phase2=$phase2 band_on=[expr {$band == 0}]" \
         ".subckt rig ref phase=0" \
         "* supplies, 1 nH + 0.2 ohm, and grounds, 0.1 nH + 0.05 ohm" \
@@ -80,16 +80,7 @@ proc circuit {band} {
         "XCG g_out vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1" \
         "XCSB sb_out vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1" \
         "* supply decoupling as in stebra: the feed coil returns through VDDPA's" \
-        "XCDD1 vdd vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCDD2 vdd vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCDD3 vdd ndd sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCDD4 vdd ndd sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XRDD ndd vss vss sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=24 m=24" \
-        "XCPA1 vddpa vsspa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCPA2 vddpa vsspa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCPA3 vddpa npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XCPA4 vddpa npa sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1" \
-        "XRPA npa vsspa vsspa sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=40 m=40" \
+        "Xdecoupling vdd vddpa vss vsspa decoupling" \
         "* output network, bank and load" \
         "Xomn d rfout bk vddpa vsspa omn" \
         "Xbranch bk g_out sb_out vdd vsspa omn_branch" \
