@@ -13,7 +13,7 @@ set setup [deck::setup startup [list $option(-corner) $option(-temp) $option(-vd
 # Minimum supplies: t0 is the later supply's crossing of its minimum
 set vdd_min 1.62
 set vddpa_min 3.0
-set probes {i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(xdut.vcasc) v(xdut.vdrv)}
+set probes {i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(xdut.vcasc) v(xdut.vdrv) v(xdut.xbias.enable)}
 
 # Run one transient and return its waveforms; sources are PWL lists of time-value pairs
 proc transient {name vdd_pwl vddpa_pwl pd_pwl stop tmax {start {}}} {
@@ -86,11 +86,16 @@ foreach ramp {1e-6 1e-3} {
 }
 
 # Pulse PD from the running state
-foreach width {20e-9 200e-9 2e-6} {
+# The pins' and the bias block's PD filters (about 80 ns together) swallow a 20 ns pulse, so the
+# 50 and 80 ns pulses catch the reference half discharged, where it could stay at zero.
+foreach width {20e-9 50e-9 80e-9 200e-9 2e-6} {
     set rise 1e-6
     set fall [expr {$rise + $width}]
     set pd "0 0 $rise 0 [expr {$rise + 1e-10}] $vdd $fall $vdd [expr {$fall + 1e-10}] 0"
     set data [transient pd_$width $on $on_pa $pd [expr {$fall + 10e-6}] 10n]
+    set enable [lindex [measure::clip [dict get $data time] [measure::vector $data v(xdut.xbias.enable)] $rise [expr {$fall + 1e-6}]] 1]
+    puts [format "startup: PD pulse %s s: bias enable between %.3f and %.3f V" $width \
+              [tcl::mathfunc::min {*}$enable] [tcl::mathfunc::max {*}$enable]]
     judge "PD pulse $width s" $data [expr {$fall + 1e-10}]
 }
 

@@ -271,7 +271,7 @@ honestly; minor ones cost margin or clarity.
      - 10 kohm DC returns from RFIN to VSS and RFOUT to VSSPA: a DC-blocked load had left an
        island with no DC path.
      - ``make op-points`` (``doc/sweeps.md``): four corners, two bands, five loads; every run
-       goes through, and half of the operating points still need ngspice's gmin stepping.
+       goes through, and 17 of 40 operating points still need ngspice's gmin stepping (``op_plain`` in ``signoff/pending``).
    * - G1
      - The switch's well junctions cannot pass LVS and the extraction loses them.
      - serious
@@ -320,8 +320,11 @@ honestly; minor ones cost margin or clarity.
    * - H4
      - The pin and bias RCs (about 80 ns) make the 20 ns PD pulse of ``startup`` test nothing.
      - minor
-     - Not fixed yet; listed in ``signoff/pending`` (``pd_pulses``).
-     - To come: ``startup`` pulses of 50-80 ns and the enable's minimum printed.
+     - ``startup`` adds PD pulses of 50 and 80 ns, and prints the range of the bias enable in
+       each pulse.
+     - ``startup`` at ss_cold: the 50 ns pulse leaves the enable high but disturbs the current
+       (t90 0.86 us), the 80 ns pulse turns it off; at ff_cold the 50 ns pulse already turns it
+       off. Every pulse ends within 0.01% of the forced point.
    * - H5
      - ``pwr_stress`` runs without ``imn`` and is driven 0.1-0.7 dB short of the amplifier's
        P1dB + 3 dB; 1.845 V at ss_cold is at the 1.85 V budget.
