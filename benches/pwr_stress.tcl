@@ -36,7 +36,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 
 # Take the neighbours that are not drawn from their schematics
-set leaves [lmap name {bias drv swdrv} {deck::leaf $name $folder}]
+set leaves [lmap name {bias drv swdrv sw} {deck::leaf $name $folder}]
 
 # Write the circuit: the driver, interstage and bias of the amplifier, the power stage, and the
 # output network with the bank in the band's state
@@ -48,7 +48,7 @@ proc circuit {band} {
         lappend lines ".include $path"
     }
     lappend lines \
-        ".include $root/spice/coil.spice" ".include $root/spice/ism.spice" ".include $root/spice/omn.spice" \
+        ".include $root/spice/coil.spice" ".include $root/spice/imn.spice" ".include $root/spice/ism.spice" ".include $root/spice/omn.spice" \
         ".include $root/spice/omn_branch.spice" ".include $root/spice/sw_pw2dn.spice" ".include $root/spice/decoupling.spice" \
         "* supplies, 1 nH + 0.2 ohm, and grounds, 0.1 nH + 0.05 ohm" \
         "Vsvdd vdd_s 0 {vdd}" "Lvdd vdd_s vdd_l 1n" "Rvdd vdd_l vdd 0.2" \
@@ -66,9 +66,11 @@ proc circuit {band} {
         "Xswdrv on pd g_out sb_out vddl vss swdrv" \
         "XCG g_out vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1" \
         "XCSB sb_out vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1" \
-        "* the driver, fed as by imn: DC block and 90 ohm gate shunt to its AC ground" \
-        "XCIN rfin g1 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1" \
-        "XRSH g1 gb1 vss sky130_fd_pr__res_high_po W=5.73 L=1.96 mult=2 m=2" \
+        "* the input match with its switch and driver, and the driver, as in stebra" \
+        "Xswdrv_in on pd g_in sb_in vddl vss swdrv" \
+        "XCG_IN g_in vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1" \
+        "XCSB_IN sb_in vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1" \
+        "Ximn rfin g1 gb1 g_in sb_in vdd vss imn" \
         "Xdrv d1 g1 gb1 vgd vss drv" \
         "* interstage, power stage, output network and bank" \
         "Xism d1 g2 vdrv vgp vss vsspa ism" \
@@ -76,7 +78,7 @@ proc circuit {band} {
         "Xomn d2 rfout bk vddpa vsspa omn" \
         "Xbranch bk g_out sb_out vdd vsspa omn_branch" \
         "* estimated wire loads of stebra" \
-        "Cw_d2 d2 vsspa 60f" "Cw_g2 g2 vsspa 30f" "Cw_d1 d1 vss 20f" "Cw_rfout rfout vsspa 60f" \
+        "Cw_d2 d2 vsspa 60f" "Cw_g2 g2 vsspa 30f" "Cw_d1 d1 vss 20f" "Cw_rfin rfin vss 40f" "Cw_rfout rfout vsspa 60f" \
         "Rload rfout 0 50"
     return $lines
 }

@@ -329,8 +329,10 @@ honestly; minor ones cost margin or clarity.
      - ``pwr_stress`` runs without ``imn`` and is driven 0.1-0.7 dB short of the amplifier's
        P1dB + 3 dB; 1.845 V at ss_cold is at the 1.85 V budget.
      - minor
-     - Not fixed yet; listed in ``signoff/pending`` (``pwr_stress_drive``).
-     - ``pwr_stress`` against ``ls_b0/1`` at ss_cold, extracted.
+     - ``pwr_stress`` now holds the real ``imn`` with its switch and switch driver, so its
+       P1dB lands within 0.3 dB of ``ls``'s.
+     - ``pwr_stress`` against ``ls_b0`` on the extracted core: M1's peak 1.844 V against
+       1.841 V at ss_cold and 1.680 V against 1.676 V at ff_cold.
    * - H6
      - Bias and switch drivers take about 2.9 mW at ff_cold against the 2 mW budget.
      - minor

@@ -28,9 +28,9 @@ Every binding row that this stage of the design can run is met at all four corne
 power stage `pwr` and the output bank `omn_bank` simulated from their drawn and extracted layout
 and every other block from its schematic. signoff labels such a mixed run "on the schematic";
 the notes of its run name the cells taken from the layout. The model, the clocked sequencer, the
-datasheet and two planted faults are not built yet. Four review cases stay open: the drawn
-devices' agreement with the schematic within 50 mV, the bank's well junction counted twice,
-`pwr_stress`'s own drive level, and the operating points that need ngspice's gmin stepping.
+datasheet and two planted faults are not built yet. Three review cases stay open: the drawn
+devices' agreement with the schematic within 50 mV, the bank's well junction counted twice, and
+the operating points that need ngspice's gmin stepping.
 `signoff/pending` lists each with its reason. Both configurations run in CI, whose wall time on
 8 cores was about 15 minutes.
 
