@@ -36,7 +36,7 @@ the operating points that need ngspice's gmin stepping.
 
 <!-- results: written by flow/readme_results.tcl from build/signoff/stebra/spec/table.md -->
 
-Run: `signoff run signoff/stebra.toml` on commit 17680c9, 2026-12-22. The last column says whether each figure comes from the schematic, an extracted layout or the model.
+Run: `signoff run signoff/stebra.toml` on commit 02445dd, 2026-12-23. The last column says whether each figure comes from the schematic, an extracted layout or the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,13 +71,15 @@ Run: `signoff run signoff/stebra.toml` on commit 17680c9, 2026-12-22. The last c
 | Control logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Control logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Control logic: routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.0011591 | % | ss_cold | 0.00014845 | 0.0011591 | met on the schematic |
+| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.0011591 | % | ss_cold | 0.00044866 | 0.0011591 | met on the schematic |
 | Supply current of both supplies with PD held high and both supplies up | at most 10 | 0.29564 | uA | ss_hot | 0.00016364 | 0.29564 | met on the schematic |
 | VCASC with PD held high | at most 0.1 | 2.0161e-08 | V | ss_hot | 3.3564e-09 | 2.0161e-08 | met on the schematic |
 | Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.058686 | V | ff_cold | 0.042011 | 0.058686 | met on the schematic |
 | VDRV sourcing 12 mA | at least 0.7, at most 0.9 | 0.75233 | V | ss_hot | 0.75233 | 0.79998 | met on the schematic |
 | Largest deviation of VDRV for a 2 to 12 mA load step with 1 ns edges | at most 100 | 94.712 | mV | ss_hot | 66.71 | 94.712 | met on the schematic |
 | Settling of VDRV to within 10 mV after the load step | at most 100 | 1.3666 | ns | ss_hot | 1.0581 | 1.3666 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 915 MHz | at most 1.99 | 1.9773 | V | ff_cold | 1.6156 | 1.9773 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 1750 MHz | at most 1.99 | 1.9798 | V | ff_cold | 1.6197 | 1.9798 | met on the schematic |
 
 <!-- results end -->
 
@@ -178,17 +180,17 @@ so CI's wall time is set by the longest bench (`function_switch`) rather than by
 
 | Run | Bench | Runs (corners and samples) | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|---|
-| stebra | `function` | 4 | 9 | 33 |
-| stebra | `function_switch` | 1 | 454 | 454 |
-| stebra | `ls_b0` | 4 | 80 | 312 |
-| stebra | `ls_b1` | 4 | 79 | 293 |
-| stebra | `quiescent` | 12 | 1 | 12 |
-| stebra | `sp_b0` | 16 | 2 | 18 |
-| stebra | `sp_b1` | 16 | 1 | 16 |
-| stebra | `startup` | 4 | 188 | 746 |
-| stebra | `vdrv_step` | 4 | 74 | 289 |
-| stebra_core | `pwr_stress` | 4 | 78 | 274 |
-| stebra_core | `swbank` | 4 | 29 | 108 |
+| stebra | `function` | 4 | 7 | 28 |
+| stebra | `function_switch` | 1 | 473 | 473 |
+| stebra | `ls_b0` | 4 | 66 | 252 |
+| stebra | `ls_b1` | 4 | 67 | 240 |
+| stebra | `quiescent` | 12 | 1 | 10 |
+| stebra | `sp_b0` | 16 | 1 | 13 |
+| stebra | `sp_b1` | 16 | 1 | 14 |
+| stebra | `startup` | 4 | 193 | 764 |
+| stebra | `vdrv_step` | 4 | 69 | 267 |
+| stebra_core | `pwr_stress` | 4 | 97 | 326 |
+| stebra_core | `swbank` | 4 | 24 | 94 |
 
 <!-- time end -->
 
