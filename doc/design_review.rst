@@ -225,7 +225,9 @@ honestly; minor ones cost margin or clarity.
        VDRV PD switch's gate rides on VDD. ``ls`` prints the RF and rail groups apart, VDD's
        ripple and VSS's and VSSPA's bounce.
      - ``ls_b0/1.vstress_rail_v`` at ff_cold on the extracted core: 1.977 and 1.980 V; project
-       rows ``vstress_rail_b0/b1`` hold 1.99 V at every corner.
+       rows ``vstress_rail_b0/b1`` hold 1.99 V at every corner. VDD's ripple reads 26.5 mV peak
+       to peak at ff_cold in band 1 (42 mV at tt), above the 20 mV budget; the filtered rails
+       keep the devices 20 mV from the limit all the same.
    * - F2
      - The 12 seeds' quiescent power spread -18% to +25%, set by the shared reference.
      - serious
