@@ -32,7 +32,7 @@ datasheet and two planted faults are not built yet. Three review cases stay open
 devices' agreement with the schematic within 50 mV, the bank's well junction counted twice, and
 the operating points that need ngspice's gmin stepping.
 `signoff/pending` lists each with its reason. Both configurations run in CI, whose wall time on
-8 cores was about 15 minutes.
+8 cores was 709 s for `.ci/run` on a clean clone of this stage.
 
 <!-- results: written by flow/readme_results.tcl from build/signoff/stebra/spec/table.md -->
 
