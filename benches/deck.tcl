@@ -4,6 +4,13 @@ namespace eval deck {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable config [file join $root signoff stebra.toml]
+    # sign-off corners: process, temperature, VDD, VDDPA
+    variable corners {
+        tt      {tt 27 1.8 3.3}
+        ss_hot  {ss 85 1.62 3.0}
+        ss_cold {ss -20 1.62 3.0}
+        ff_cold {ff -20 1.98 3.6}
+    }
 }
 
 # Set up the run folder, header and cells: from signoff when it runs the bench, else from build/

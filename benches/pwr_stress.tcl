@@ -4,12 +4,7 @@ set here [file dirname [info script]]
 source [file join $here measure measure.tcl]
 source [file join $here deck.tcl]
 
-set corners {
-    tt      {tt 27 1.8 3.3}
-    ss_hot  {ss 85 1.62 3.0}
-    ss_cold {ss -20 1.62 3.0}
-    ff_cold {ff -20 1.98 3.6}
-}
+set corners $deck::corners
 set bands {0 915e6 1 1750e6}
 
 # Runs are 80 cycles from the operating point, as in ls.tcl; figures from the last windows of 10

@@ -14,7 +14,7 @@ namespace eval seeds {
     variable figures {comp_db pae_pct vstress_v p1db_out_dbm p_vdd_mw p_vddpa_mw}
 }
 
-# Lay out one run's folder: header with the seed's draw, leaf netlists and the kit's init
+# Lay out one run's folder: header with the seed's draw, leaf netlists, the bank and the kit's init
 proc seeds::prepare {name corner seed} {
     variable corners
     if {![dict exists $corners $corner]} {
@@ -26,7 +26,9 @@ proc seeds::prepare {name corner seed} {
     file mkdir $folder
     set setup [dict create folder $folder header [file join $folder header.spice] cells [file join $folder cells.spice]]
     deck::corner_header $setup $values $rescap $seed
-    deck::write [dict get $setup cells] [deck::leaf_netlists]
+    # The drawn bank goes in with the leaves, so that every drawn cell is its schematic
+    set bank [deck::read_file [file join $sweeps::root spice omn_bank.spice]]
+    deck::write [dict get $setup cells] [join [list [deck::leaf_netlists] $bank] \n]
     deck::spiceinit $folder
     return $setup
 }

@@ -71,7 +71,9 @@ proc sweeps::record {path key text} {
             "The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl, flow/crossings.tcl, flow/seed_corners.tcl" \
             "and flow/op_points.tcl write this page (\`make sweep-leads\`, \`make sweep-load\`, \`make crossings\`," \
             "\`make seed-corners\` and \`make op-points\`). Each run replaces its own section, so change the" \
-            "scripts rather than the page." "" ""] \n]
+            "scripts rather than the page." "" \
+            "Every figure on this page is schematic: outside sign-off the scripts read the xschem leaves and" \
+            "\`spice/\`, so \`pwr\` and \`omn_bank\` run as their schematics, not as the drawn core's extraction." "" ""] \n]
         foreach name $sections {
             append page "<!-- $name -->\nNot run yet.\n<!-- $name end -->\n\n"
         }

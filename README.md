@@ -32,7 +32,7 @@ datasheet and two planted faults are not built yet. Three review cases stay open
 devices' agreement with the schematic within 50 mV, the bank's well junction counted twice, and
 the operating points that need ngspice's gmin stepping.
 `signoff/pending` lists each with its reason. Both configurations run in CI, whose wall time on
-8 cores was 709 s for `.ci/run` on a clean clone of this stage.
+8 cores was 700-709 s in clean-clone runs of `.ci/run` at this stage.
 
 <!-- results: written by flow/readme_results.tcl from build/signoff/stebra/spec/table.md -->
 
@@ -116,16 +116,19 @@ DRC, LVS and the two drawn blocks' own rows on that extraction, and both blocks 
 | `omn_bank` | 23,954 | two mirrored 1100 um switches, each in its own deep n-well with its five resistors; branch and blocking MIM units |
 | core | 44,890 | |
 
-The areas are `CELL.area_um2` of the sign-off run named in the results. The drain and source
-metal of `pwr` carries the average current at 14 dBm (about 30 mA at ff_cold) within current
+The areas are `CELL.area_um2` of `signoff run signoff/stebra_core.toml` on the commit named in
+the results, where the analog configuration passed whole. The drain and source
+metal of `pwr` carries the average current at 14 dBm (about 30 mA at ff_cold, from `ls` on the
+extraction while the core was drawn) within current
 densities estimated from other aluminium processes (0.65 mA/um on metal 1 and 2, 1.5 on metal 3
 and 4, 2.3 on metal 5), because the kit gives none. At 3 dB beyond compression the average
-reaches 51-54 mA, above those estimates, so that drive is for short test only.
+reaches 51-54 mA in the same runs, above those estimates, so that drive is for short test only.
 
 ## Device stress
 
 `ls_b0` and `ls_b1` drive the amplifier 3 dB beyond its 1 dB compression point and take the
-peak voltages of every device from the netlist that runs. The 1.8 V devices fall in two groups:
+peak voltages of every device from the netlist that runs. The table comes from the sign-off run
+named in the results, with `pwr` and `omn_bank` extracted and every other block schematic. The 1.8 V devices fall in two groups:
 the RF path (`imn`, `drv`, `pwr`, `omn_bank`) and the devices across the VDD rail (bias, switch
 drivers, control), whose peaks ride on VDD's ripple and VSS's bounce. The 5 V devices are every
 nfet_g5v0d10v5: the power stage's cascode and the VCASC leg of `bias`.
@@ -153,7 +156,8 @@ that it gives for Vgs. Every 5 V peak above lies inside those ranges.
 
 ## DC by supply
 
-Supply power at 14 dBm output from `ls_b0` and `ls_b1` in the same run. VDD carries the driver
+Supply power at 14 dBm output from `ls_b0` and `ls_b1` in the same run (`pwr` and `omn_bank`
+extracted, every other block schematic). VDD carries the driver
 (through VDRV), the bias block and the switch drivers; VDDPA the power stage and the VCASC leg.
 
 <!-- dc: written by flow/readme_results.tcl from the ls_b0 and ls_b1 logs of the same run -->
@@ -173,7 +177,7 @@ Supply power at 14 dBm output from `ls_b0` and `ls_b1` in the same run. VDD carr
 
 ## Time budget
 
-Each run is one ngspice thread. signoff runs the corners and samples side by side on 8 cores,
+Wall times of the same sign-off runs, read from their run folders. Each run is one ngspice thread. signoff runs the corners and samples side by side on 8 cores,
 so CI's wall time is set by the longest bench (`function_switch`) rather than by the sum.
 
 <!-- time: written by flow/readme_results.tcl from the run folders' log times -->

@@ -210,3 +210,16 @@ stage was off. Keeping metal 1 on each column's own strap half and moving the dr
 - The first `swbank` read a 10% high port swing because its VDDPA had no decoupling, and a drain
   current that started at its peak rang the leads and moved the floating wells. The bench carries
   the macro's decoupling and ramps its current over 5 cycles.
+
+## Smaller failures in the benches and scripts of this round
+
+- `sw_branch.test` stopped with "timestep too small" once the junction cards moved beside the
+  switch: the kit's ps2dn card sat on the stand-ins' 1 kohm wells. The stand-ins have no wells,
+  so the test drops the junction cards.
+- signoff read the PD current of 0.1-0.2 nA at the cold corners (`startup.ipd_ua` about 1e-4)
+  as a figure missing its unit prefix and reported the row as not measured. The figure is true,
+  in uA, so the bench lists it in `as_printed`.
+- Tcl's `string is double` accepts "nan", so the supply-correlation script let a NaN through;
+  it now checks each number itself.
+- The first seed script read the bench's output through a pipe that cannot redirect stdout, and
+  stopped; it now reads the pipe and writes the output itself.

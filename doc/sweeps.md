@@ -5,6 +5,9 @@ and flow/op_points.tcl write this page (`make sweep-leads`, `make sweep-load`, `
 `make seed-corners` and `make op-points`). Each run replaces its own section, so change the
 scripts rather than the page.
 
+Every figure on this page is schematic: outside sign-off the scripts read the xschem leaves and
+`spice/`, so `pwr` and `omn_bank` run as their schematics, not as the drawn core's extraction.
+
 <!-- sweep_leads -->
 ## Package lead inductance
 
