@@ -1,5 +1,5 @@
 # Large-signal runs of chosen mismatch seeds at chosen corners
-# Usage: tclsh flow/seed_corners.tcl [-seeds "1 10"] [-corners "ss_hot ff_cold"] [-bands "0 1"] [-note "why these seeds"]
+# Usage: tclsh flow/seed_corners.tcl [-seeds "2 5"] [-corners "ss_hot ff_cold"] [-bands "0 1"] [-note "why these seeds"]
 set sweeps_here [file dirname [file normalize [info script]]]
 source [file join $sweeps_here sweep_leads.tcl]
 
@@ -76,8 +76,8 @@ proc seeds::figures {folder} {
 
 proc seeds::main {arguments} {
     variable corners
-    array set option {-seeds {1 10} -corners {ss_hot ff_cold} -bands {0 1} -jobs 2
-        -note "1 and 10 gave the highest and the lowest quiescent power of the 12 samples at tt."}
+    array set option {-seeds {2 5} -corners {ss_hot ff_cold} -bands {0 1} -jobs 2
+        -note "2 and 5 gave the highest and the lowest quiescent power of the 12 samples at tt (schematic), 48.00 and 41.61 mW."}
     array set option $arguments
     set stamp [sweeps::stamp]
 
