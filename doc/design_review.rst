@@ -233,7 +233,8 @@ honestly; minor ones cost margin or clarity.
      - serious
      - Reference core sources 96/6 um, outputs from a separate master fed by an NMOS copy,
        larger triode pair and power-stage replica; the bias block takes 2.5 mW at tt.
-     - ``pq`` seeds 41.97-48.47 mW, sigma 4.18% (extracted core; 2.41% on the schematic);
+     - ``pq`` seeds 41.97-48.47 mW, sigma 4.18% (extracted core; 4.2% on the final schematic,
+       2.41% right after the F2 change, the growth not traced);
        ``make seed-corners`` records ``ls`` with the extreme seeds at ss_hot and ff_cold
        (``doc/sweeps.md``).
    * - F3

@@ -166,8 +166,12 @@ multiplies its offset about 3.5 times. The core sources are now 96/6 um in six f
 outputs take their gate from a separate master fed by an NMOS copy of the core current. Giving
 every output the core's area instead would have put about 130 pF on the reference's gate. A first
 try at W/L 8 squeezed the NMOS cascode at ss_cold (Vds 0.091 V against Vdsat 0.093 V), so W/L
-stays 16. The 12 seeds now read 41.97 to 45.28 mW, sigma 2.41%, and the two supplies' currents
-correlate at 0.33 (`make supply-correlation`).
+stays 16. Right after this change the 12 seeds read 41.97 to 45.28 mW, sigma 2.41%, and the two
+supplies' currents correlated at 0.33 (schematic, `make supply-correlation`). On the final
+circuit, after the VDRV and PD changes and the merge with the drawn core, the schematic reads
+41.61 to 48.00 mW (sigma 1.83 mW, 4.2%, `signoff sim ... quiescent --corner tt --schematic`) and
+the extraction 41.97 to 48.47 mW (4.18%): still under 5%, but the growth since the first
+figure, mostly in VDDPA's share, has not been traced.
 
 ## More gate capacitance on VDRV's follower slowed start-up
 

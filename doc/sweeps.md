@@ -117,20 +117,20 @@ sign-off corners, schematic. A seed is the sign-off tool's sample number: the ki
 circuit. The quiescent columns are the seed's own idle power at the corner; the DC columns are
 taken at 14 dBm output.
 
-Seeds: 1 and 10 gave the highest and the lowest quiescent power of the 12 samples at tt.
+Seeds: 2 and 5 gave the highest and the lowest quiescent power of the 12 samples at tt (schematic), 48.00 and 41.61 mW.
 
-Run: `tclsh flow/seed_corners.tcl -seeds "1 10" -corners "ss_hot ff_cold"` on commit 0b91397, run on 2026-12-22.
+Run: `tclsh flow/seed_corners.tcl -seeds "2 5" -corners "ss_hot ff_cold"` on commit f04befc, run on 2026-12-23.
 
 | Corner | Seed | Band | Quiescent VDD (mW) | Quiescent VDDPA (mW) | Run | Compression at 14 dBm (dB) | PAE (%) | Stress, 1.8 V (V) | P1dB out (dBm) | DC VDD at 14 dBm (mW) | DC VDDPA at 14 dBm (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 1 | 0 | 12.73 | 27.45 | ok | -0.432 | 24.15 | 1.6485 | 16.13 | 13.1 | 90.4 |
-| ss_hot | 1 | 1 | 12.73 | 27.45 | ok | -0.002 | 22.86 | 1.6398 | 15.77 | 12.5 | 97.0 |
-| ss_hot | 10 | 0 | 12.32 | 25.28 | ok | -0.657 | 24.42 | 1.6839 | 16.11 | 12.7 | 89.6 |
-| ss_hot | 10 | 1 | 12.32 | 25.28 | ok | -0.164 | 23.02 | 1.6416 | 15.85 | 12.1 | 96.5 |
-| ff_cold | 1 | 0 | 15.88 | 37.67 | ok | 0.235 | 20.81 | 1.9785 | 17.45 | 15.8 | 104.6 |
-| ff_cold | 1 | 1 | 15.88 | 37.67 | ok | 0.431 | 20.75 | 1.9883 | 17.24 | 15.6 | 105.2 |
-| ff_cold | 10 | 0 | 15.17 | 33.87 | ok | 0.031 | 21.11 | 1.9792 | 17.78 | 15.1 | 103.4 |
-| ff_cold | 10 | 1 | 15.17 | 33.87 | ok | 0.253 | 21.01 | 1.9912 | 17.78 | 14.8 | 104.4 |
+| ss_hot | 2 | 0 | 13.09 | 29.38 | ok | -0.248 | 23.90 | 1.6155 | 16.09 | 13.4 | 90.9 |
+| ss_hot | 2 | 1 | 13.09 | 29.38 | ok | 0.142 | 22.92 | 1.6197 | 15.65 | 12.9 | 96.5 |
+| ss_hot | 5 | 0 | 11.59 | 25.70 | ok | -0.581 | 24.58 | 1.6768 | 16.03 | 12.1 | 89.5 |
+| ss_hot | 5 | 1 | 11.59 | 25.70 | ok | -0.169 | 23.28 | 1.6197 | 15.89 | 11.5 | 95.9 |
+| ff_cold | 2 | 0 | 16.38 | 40.87 | ok | 0.395 | 20.58 | 1.9768 | 17.06 | 16.3 | 105.4 |
+| ff_cold | 2 | 1 | 16.38 | 40.87 | ok | 0.571 | 20.64 | 1.9797 | 16.66 | 16.1 | 105.3 |
+| ff_cold | 5 | 0 | 14.16 | 34.57 | ok | 0.138 | 21.28 | 1.9770 | 17.40 | 14.2 | 103.4 |
+| ff_cold | 5 | 1 | 14.16 | 34.57 | ok | 0.359 | 21.20 | 1.9798 | 17.24 | 13.9 | 104.3 |
 <!-- seed_corners end -->
 
 <!-- op_points -->
