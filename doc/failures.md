@@ -227,3 +227,7 @@ stage was off. Keeping metal 1 on each column's own strap half and moving the dr
   it now checks each number itself.
 - The first seed script read the bench's output through a pipe that cannot redirect stdout, and
   stopped; it now reads the pipe and writes the output itself.
+- `swbank` driven with the drain currents of the final extracted core (up to 57 mA of 2f0 in
+  band 0, against 50 mA before) stopped at tt with "timestep too small" at 87 ns, on the VSS node
+  of one phase copy, in a clean-clone CI run; ss_hot and ff_cold ran. The bench went back to the
+  currents of the earlier schematic, and the new ones stand in `signoff/pending` (`swbank_drive`).
