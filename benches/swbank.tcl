@@ -10,15 +10,13 @@ set corners $deck::corners
 
 # Current that the power stage and its wiring sink from the output network at P1dB + 3 dB, per
 # corner and band: fundamental and 2f0 in mA peak, and the 2f0 phase in degrees against twice
-# the fundamental's. They are ls.tcl's idrain figures from `signoff sim signoff/stebra.toml ls_b0`
-# and `ls_b1` at each corner, on the schematic of commit 78cb717 (switch wells as ports).
-# The extracted core's figures of the final circuit (up to 57 mA of 2f0 in band 0) stopped the
-# tt run with "timestep too small" at 87 ns, so these stay until that is mended.
+# the fundamental's. They are ls.tcl's idrain figures from `signoff run signoff/stebra.toml` on
+# commit 02445dd, with pwr and omn_bank extracted and every other block from its schematic.
 set drive {
-    tt      {0 {73.981 49.564 9.9228} 1 {78.741 26.295 13.657}}
-    ss_hot  {0 {64.334 46.197 7.9621} 1 {68.258 31.095 13.375}}
-    ss_cold {0 {72.929 47.626 5.3119} 1 {79.908 33.129 7.7453}}
-    ff_cold {0 {80.977 48.046 11.091} 1 {80.023 18.904 5.3319}}
+    tt      {0 {75.0572 57.2895 14.8692} 1 {81.376 26.4934 15.2199}}
+    ss_hot  {0 {63.9519 54.3191 11.3736} 1 {69.9341 34.234 10.951}}
+    ss_cold {0 {71.5979 56.649 8.93292} 1 {82.6952 36.6099 4.62289}}
+    ff_cold {0 {83.9695 55.2056 16.691} 1 {84.834 16.924 7.97658}}
 }
 set bands {0 915e6 1 1750e6}
 
