@@ -323,7 +323,9 @@ proc deck::spiceinit {folder} {
 }
 
 # Run ngspice in batch on NAME.sp in the folder; fail on an error or a log without the kit's modes
-proc deck::ngspice {folder name} {
+# With paused set, the deck ends its transient with a `stop when time > T` line, and the run must
+# pause there: an interrupted run passes only when the log shows that condition met.
+proc deck::ngspice {folder name {paused 0}} {
     spiceinit $folder
     set log [file join $folder $name.log]
     set here [pwd]
@@ -331,8 +333,15 @@ proc deck::ngspice {folder name} {
     set status [catch {exec ngspice -b $name.sp > $log 2>@1} message]
     cd $here
     set output [read_file $log]
-    if {$status || [regexp -line {^(Error|ERROR)\M.*$} $output line] || [regexp {simulation(s)? (aborted|interrupted)} $output line]} {
+    set stopped [regexp -line {^\s*\d+\s*:\s*condition met: stop\s+when\s} $output]
+    if {$status || [regexp -line {^(Error|ERROR)\M.*$} $output line] || [regexp {simulation(s)? aborted} $output line]} {
         error "deck: ngspice failed on $name ([expr {$status ? $message : $line}]); see $log"
+    }
+    if {[regexp {simulation(s)? interrupted} $output line] && !($paused && $stopped)} {
+        error "deck: ngspice failed on $name ($line); see $log"
+    }
+    if {$paused && !$stopped} {
+        error "deck: $name never met its stop condition; see $log"
     }
     check_modes $log
     return $log

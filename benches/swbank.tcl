@@ -117,17 +117,26 @@ proc run_band {band} {
     set vectors [lsort -unique $vectors]
 
     # Run all phases in one transient
+    # The run pauses at its first time point past the last cycle, read from a node that carries the
+    # time, and its stop time lies a cycle later. ngspice forces a step onto the stop time (and onto
+    # the time of a `stop when time` condition): when its grid lands a few fs short of that time,
+    # that last step does not converge ("timestep too small" at tt, band 0).
     set step [expr {1.0 / ($f0 * 64)}]
     set stop [expr {$cycles / $f0}]
     set lines [concat [list "Stebra $name" ".include [dict get $setup header]" ".include [dict get $setup cells]"] $body \
-                   [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save [join $vectors]" \
-                        "tran $step $stop 0 $step" "wrdata $name.txt [join $vectors]" .endc .end]]
+                   [list "Bclock clock 0 v=time" \
+                        .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save [join $vectors] v(clock)" \
+                        "stop when v(clock) > $stop" "tran $step [expr {$stop + 1.0 / $f0}] 0 $step" \
+                        "wrdata $name.txt [join $vectors]" .endc .end]]
     deck::write [file join $folder $name.sp] [join $lines \n]
     puts "swbank: band $band at $corner, [llength [lindex $copies 0]] devices a copy, $phases phases of 2f0"
     flush stdout
-    deck::ngspice $folder $name
+    deck::ngspice $folder $name 1
     set data [measure::read_wrdata [file join $folder $name.txt]]
     set time [measure::vector $data time]
+    if {[lindex $time end] < $stop || [lindex $time end] > $stop + $step} {
+        error "swbank: band $band paused at [lindex $time end] s, not within a step after $stop s"
+    }
     lassign [measure::window $time $f0 $window] t0 t1
     set ones [lrepeat [llength $time] 1.0]
 
