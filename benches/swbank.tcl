@@ -117,10 +117,10 @@ proc run_band {band} {
     set vectors [lsort -unique $vectors]
 
     # Run all phases in one transient
-    # The run pauses at its first time point past the last cycle, read from a node that carries the
-    # time, and its stop time lies a cycle later. ngspice forces a step onto the stop time (and onto
-    # the time of a `stop when time` condition): when its grid lands a few fs short of that time,
-    # that last step does not converge ("timestep too small" at tt, band 0).
+    # The run pauses at the first time point past its last cycle, read from a node that carries the
+    # time, with the stop time a cycle later. ngspice forces a step onto the stop time (and onto the
+    # time of a `stop when time` condition), and when its grid lands a few fs short of that time the
+    # step does not converge ("timestep too small" at tt, band 0).
     set step [expr {1.0 / ($f0 * 64)}]
     set stop [expr {$cycles / $f0}]
     set lines [concat [list "Stebra $name" ".include [dict get $setup header]" ".include [dict get $setup cells]"] $body \
