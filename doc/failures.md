@@ -229,5 +229,9 @@ stage was off. Keeping metal 1 on each column's own strap half and moving the dr
   stopped; it now reads the pipe and writes the output itself.
 - `swbank` driven with the drain currents of the final extracted core (up to 57 mA of 2f0 in
   band 0, against 50 mA before) stopped at tt with "timestep too small" at 87 ns, on the VSS node
-  of one phase copy, in a clean-clone CI run; ss_hot and ff_cold ran. The bench went back to the
-  currents of the earlier schematic, and the new ones stand in `signoff/pending` (`swbank_drive`).
+  of one phase copy; ss_hot and ff_cold ran. The circuit was not the cause. The run ended exactly
+  on its 80th cycle, ngspice's last regular point fell 10 fs short of it, and a step of 20 fs or
+  less does not converge there (the same deck ran with the end 50 fs or more past that point).
+  The bench now runs on and pauses at the first point past the last cycle (`stop when` on a node
+  that carries the time), and `deck::ngspice` passes such a run only when it was told to expect
+  the pause and the log shows it.
