@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl core-netlists core core-layout core-folded tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
+.PHONY: all netlists ctrl core-netlists core core-layout core-folded junction-ac tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
 
 all: netlists ctrl core-netlists
 
@@ -46,7 +46,8 @@ build/ctrl/stebra_ctrl.spice: build/ctrl/stebra_ctrl.json flow/ctrl_spice.tcl
 	tclsh flow/ctrl_spice.tcl $< $(HD_SPICE) $@
 
 # The layout core: draw with Magic, extract (Magic's fingers, with the folded netlist set aside),
-# fold the fingers into one instance per schematic transistor
+# fold the fingers into one instance per schematic transistor. The bank's p-well to deep n-well
+# capacitors are left out because omn_branch's junction cards carry that capacitance.
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE  := pwr omn_bank
@@ -58,11 +59,16 @@ core-layout: netlists core-netlists
 core-folded: core-layout
 	signoff extract -D folded= signoff/stebra_core.toml $(CORE)
 	tclsh flow/fold.tcl pwr build/extracted/pwr.spice build/xschem/pwr.spice build/folded/pwr.spice
-	tclsh flow/fold.tcl omn_bank build/extracted/omn_bank.spice build/core/omn_bank.spice build/folded/omn_bank.spice
+	tclsh flow/fold.tcl omn_bank build/extracted/omn_bank.spice build/core/omn_bank.spice build/folded/omn_bank.spice \
+	    PW1:DNW1 PW2:DNW2
 
 # The picture needs KLayout's Python module, which $(PYTHON_EXE) has; sign-off does without it
 core: core-folded
 	$(PYTHON_EXE) flow/core_png.py doc/core.png build/extracted/pwr.gds build/extracted/omn_bank.gds
+
+# Switch 1's p-well to deep n-well capacitance in omn_branch against its junction card alone
+junction-ac: core-folded
+	tclsh flow/junction_ac.tcl tt ss_hot ss_cold ff_cold
 
 tests:
 	tclsh tests/all.tcl

@@ -1,5 +1,5 @@
 # Folded extraction
-# Usage: tclsh flow/fold.tcl CELL EXTRACTED SCHEMATIC OUT
+# Usage: tclsh flow/fold.tcl CELL EXTRACTED SCHEMATIC OUT ?PWELL:DNWELL ...?
 
 namespace eval fold {
     variable here [file dirname [file normalize [info script]]]
@@ -167,9 +167,63 @@ proc fold::key {model l w g b d s} {
     list $model [format %.4f $l] [format %.4f $w] [string tolower $g] [string tolower $b] {*}$pair
 }
 
-proc fold::fold {cell extracted schematic} {
+# Split PWELL:DNWELL pairs, each p-well the body of a schematic transistor
+proc fold::junction_pairs {junctions devices} {
+    set bodies [lsort -unique [lmap device $devices {string tolower [dict get $device b]}]]
+    set pairs {}
+    foreach junction $junctions {
+        if {![regexp {^([^:\s]+):([^:\s]+)$} $junction -> well deep]} {
+            fail "junction '$junction' is not PWELL:DNWELL"
+        }
+        if {[string tolower $well] ni $bodies} {
+            fail "junction $junction: $well is the body of no transistor"
+        }
+        lappend pairs [list $well $deep]
+    }
+    return $pairs
+}
+
+# Take out the capacitors between each p-well and its own deep n-well; returns the lines kept,
+# the count taken out and their sum in farad
+proc fold::drop_junctions {others pairs path} {
+    set kept {}
+    set found [dict create]
+    set total 0.0
+    foreach line $others {
+        set words [regexp -all -inline {\S+} $line]
+        set pair [lsort [string tolower [lrange $words 1 2]]]
+        set match {}
+        if {[string match -nocase c* [lindex $words 0]]} {
+            foreach candidate $pairs {
+                if {$pair eq [lsort [string tolower $candidate]]} {
+                    set match $candidate
+                }
+            }
+        }
+        if {$match eq {}} {
+            lappend kept $line
+            continue
+        }
+        set value [number [lindex $words 3] "$path: [lindex $words 0]"]
+        set total [expr {$total + $value}]
+        dict incr found $match
+    }
+    foreach pair $pairs {
+        if {![dict exists $found $pair]} {
+            fail "$path: no capacitor between [join $pair { and }]"
+        }
+    }
+    return [list $kept [tcl::mathop::+ 0 {*}[dict values $found]] $total]
+}
+
+proc fold::fold {cell extracted schematic {junctions {}}} {
     lassign [read_extraction $extracted $cell] header fingers others
     set devices [read_schematic $schematic $cell]
+
+    # The junction cards one level up carry the wells' capacitance, bias-dependent and with the
+    # kit's corners, so Magic's fixed p-well over deep n-well term must go or it counts twice
+    set pairs [junction_pairs $junctions $devices]
+    lassign [drop_junctions $others $pairs $extracted] others dropped dropped_farad
 
     # Group the fingers
     set groups [dict create]
@@ -242,25 +296,35 @@ proc fold::fold {cell extracted schematic} {
             lappend apart [dict get $finger line]
         }
     }
-    set lines [list "* $cell, extracted by Magic, fingers folded by flow/fold.tcl" $header {*}$folded {*}$apart {*}$others ".ends $cell"]
+    set lines [list "* $cell, extracted by Magic, fingers folded by flow/fold.tcl"]
+    if {$dropped} {
+        lappend lines [format "* %d p-well to deep n-well capacitors left out (%.1f fF), in the junction cards instead" \
+                           $dropped [expr {1e15 * $dropped_farad}]]
+    }
+    lappend lines $header {*}$folded {*}$apart {*}$others ".ends $cell"
     set capacitors [llength [lsearch -all -regexp $others {^[Cc]}]]
     return [dict create text [join $lines \n]\n fingers [llength $fingers] devices [llength $folded] \
-                apart [llength $apart] capacitors $capacitors]
+                apart [llength $apart] capacitors $capacitors dropped $dropped dropped_farad $dropped_farad]
 }
 
 proc fold::main {arguments} {
-    if {[llength $arguments] != 4} {
-        fail "usage: tclsh flow/fold.tcl CELL EXTRACTED SCHEMATIC OUT"
+    if {[llength $arguments] < 4} {
+        fail "usage: tclsh flow/fold.tcl CELL EXTRACTED SCHEMATIC OUT ?PWELL:DNWELL ...?"
     }
     lassign $arguments cell extracted schematic out
-    set result [fold $cell $extracted $schematic]
+    set result [fold $cell $extracted $schematic [lrange $arguments 4 end]]
     file mkdir [file dirname $out]
     set channel [open $out w]
     puts -nonewline $channel [dict get $result text]
     close $channel
-    puts [format "fold: %s: %d fingers into %d transistors, %d fingers apart, %d capacitors kept; wrote %s" \
+    set wells {}
+    if {[dict get $result dropped]} {
+        set wells [format ", %d left out between p-well and deep n-well (%.1f fF, in the junction cards)" \
+                       [dict get $result dropped] [expr {1e15 * [dict get $result dropped_farad]}]]
+    }
+    puts [format "fold: %s: %d fingers into %d transistors, %d fingers apart, %d capacitors kept%s; wrote %s" \
               $cell [dict get $result fingers] [dict get $result devices] [dict get $result apart] \
-              [dict get $result capacitors] $out]
+              [dict get $result capacitors] $wells $out]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

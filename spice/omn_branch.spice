@@ -5,8 +5,8 @@
 .subckt omn_branch BK CTL SB VDD VSSPA
 Xbank BK CTL SB VDD VSSPA pw1 dnw1 pw2 dnw2 omn_bank
 * p-well inside each deep n-well's tap ring, as drawn by layout/core.tcl: 28.94 x 26.24 um
-* The extraction also holds about 95 fF from each p-well to its deep n-well, so that part of the
-* junction's capacitance is counted twice; the card stays for the junction's DC path.
+* flow/fold.tcl leaves Magic's fixed p-well to deep n-well capacitor (about 95 fF a switch) out of
+* the folded bank, so these cards alone carry the junction, with its bias and the kit's corners.
 XJ1 pw1 dnw1 sw_pw2dn area=759 perim=110
 XJ2 pw2 dnw2 sw_pw2dn area=759 perim=110
 .ends omn_branch

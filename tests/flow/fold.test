@@ -151,12 +151,68 @@ test fold-4.6 {a schematic transistor with m fails} -body {
     fold::fold amp $extracted $copies
 } -returnCodes error -match glob -result {*xm1 has m=2; repeat the instance instead}
 
+# A switch in its own wells, as the bank draws it: the p-well to deep n-well term goes
+set switch [write switch.spice [join {
+    ".subckt switch D S G PW DNW VSS"
+    "XM1 D G S PW sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2"
+    ".ends"} \n]]
+set switch_ext [write switch_ext.spice [join {
+    ".subckt switch D S G PW DNW VSS"
+    "X0 D G S PW sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=5 l=0.15"
+    "X1 S G D PW sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=5 l=0.15"
+    "Cw0 DNW PW 9.5e-14"
+    "Cw1 DNW VSS 1.15e-13"
+    "Cw2 D PW 1e-14"
+    ".ends"} \n]]
+
+test fold-6.1 {the capacitor between a p-well and its deep n-well is left out, the others kept} -body {
+    puts "fold.test: leaving out the p-well to deep n-well capacitor"
+    set result [fold::fold switch $switch_ext $switch {pw:dnw}]
+    set text [dict get $result text]
+    list [dict get $result capacitors] [dict get $result dropped] [format %.3g [dict get $result dropped_farad]] \
+        [regexp -line {^Cw0 } $text] [regexp -line {^Cw1 DNW VSS 1.15e-13$} $text] [regexp -line {^Cw2 D PW 1e-14$} $text]
+} -result {2 1 9.5e-14 0 1 1}
+
+test fold-6.2 {without a junction every capacitor stays} -body {
+    set result [fold::fold switch $switch_ext $switch]
+    list [dict get $result capacitors] [dict get $result dropped]
+} -result {3 0}
+
+test fold-6.3 {a junction with no capacitor fails} -body {
+    fold::fold switch $switch_ext $switch {PW:VSS2}
+} -returnCodes error -match glob -result {*switch_ext.spice: no capacitor between PW and VSS2}
+
+test fold-6.4 {a junction whose p-well is no transistor's body fails} -body {
+    fold::fold switch $switch_ext $switch {DNW:PW}
+} -returnCodes error -match glob -result {fold: junction DNW:PW: DNW is the body of no transistor}
+
+test fold-6.5 {a junction that is not a pair of nets fails} -body {
+    fold::fold switch $switch_ext $switch {PW}
+} -returnCodes error -result {fold: junction 'PW' is not PWELL:DNWELL}
+
+test fold-6.6 {a garbled capacitor value on a junction fails} -body {
+    set garbled [write garbled_cap_ext.spice [join {
+        ".subckt switch D S G PW DNW VSS"
+        "X0 D G S PW sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=5 l=0.15"
+        "X1 S G D PW sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=5 l=0.15"
+        "Cw0 DNW PW 95fF"
+        ".ends"} \n]]
+    fold::fold switch $garbled $switch {PW:DNW}
+} -returnCodes error -match glob -result {*Cw0: '95fF' is not a number}
+
 test fold-5.1 {the command writes the folded netlist and reports it} -body {
     puts "fold.test: running flow/fold.tcl as a command"
     set out [file join $work out amp.spice]
     set report [exec [info nameofexecutable] [file join $root flow fold.tcl] amp $extracted $schematic $out]
     list $report [llength [split [string trim [fold::read_file $out]] \n]]
 } -match glob -result {{fold: amp: 3 fingers into 1 transistors, 0 fingers apart, 2 capacitors kept; wrote *amp.spice} 7}
+
+test fold-5.3 {the command reports the capacitors it leaves out} -body {
+    puts "fold.test: running flow/fold.tcl with a junction"
+    set out [file join $work out switch.spice]
+    set report [exec [info nameofexecutable] [file join $root flow fold.tcl] switch $switch_ext $switch $out PW:DNW]
+    list $report [regexp -line {^\* 1 p-well to deep n-well capacitors left out \(95.0 fF\)} [fold::read_file $out]]
+} -match glob -result {{fold: switch: 2 fingers into 1 transistors, 0 fingers apart, 2 capacitors kept, 1 left out between p-well and deep n-well (95.0 fF, in the junction cards); wrote *switch.spice} 1}
 
 test fold-5.2 {the command fails on a missing file} -body {
     exec [info nameofexecutable] [file join $root flow fold.tcl] amp [file join $work none.spice] $schematic [file join $work out x.spice]

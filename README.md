@@ -28,9 +28,9 @@ Every binding row that this stage of the design can run is met at all four corne
 power stage `pwr` and the output bank `omn_bank` simulated from their drawn and extracted layout
 and every other block from its schematic. signoff labels such a mixed run "on the schematic";
 the notes of its run name the cells taken from the layout. The model, the clocked sequencer, the
-datasheet and two planted faults are not built yet. Three review cases stay open: the drawn
-devices' agreement with the schematic within 50 mV, the bank's well junction counted twice, and
-the operating points that need ngspice's gmin stepping.
+datasheet and two planted faults are not built yet. Two review cases stay open: the drawn
+devices' agreement with the schematic within 50 mV, and the operating points that need ngspice's
+gmin stepping.
 `signoff/pending` lists each with its reason. Both configurations run in CI, whose wall time on
 8 cores was 700-709 s in clean-clone runs of `.ci/run` at this stage.
 
@@ -104,7 +104,20 @@ ss_cold, and 1.24 ohm and 0.17 pF with peaks of 1.83 V and 1.83 V at ff_cold.
 
 `make core` draws `pwr` and `omn_bank` with one Magic script (`layout/core.tcl`), extracts them
 through signoff, folds each transistor's fingers back into one instance with its whole width and
-`nf` (`flow/fold.tcl`), and draws `doc/core.png`. `signoff run signoff/stebra_core.toml` checks
+`nf` (`flow/fold.tcl`), and draws `doc/core.png`. The fold leaves out the bank's capacitor from
+each p-well to its own deep n-well, because `omn_branch` carries that junction as the kit's card,
+which follows the bias and the corners. `make junction-ac` reads the junction of one switch at
+915 MHz with its wells at 0 V and VDD (folded extraction inside `omn_branch`, against the card
+alone):
+
+| Corner | In `omn_branch` (fF) | Card alone (fF) | Before the fold left it out (fF) |
+|---|---|---|---|
+| tt | 212.2 | 209.4 | 307.6 |
+| ss_hot | 267.1 | 264.2 | 362.6 |
+| ss_cold | 254.9 | 252.0 | 350.4 |
+| ff_cold | 159.2 | 156.6 | 254.6 |
+
+The remaining 2.6-2.9 fF is wiring between the two wells through the switch's other nets. `signoff run signoff/stebra_core.toml` checks
 DRC, LVS and the two drawn blocks' own rows on that extraction, and both blocks run from it in
 `signoff/stebra.toml`.
 
@@ -206,6 +219,7 @@ so CI's wall time is set by the longest bench (`function_switch`) rather than by
 | `make core` | draws, extracts and folds the layout core and writes `doc/core.png` |
 | `make check` | builds everything from source, runs the unit tests and both sign-off configurations; `.ci/run` calls it |
 | `make sweep-leads`, `make sweep-load`, `make crossings`, `make op-points`, `make seed-corners` | longer runs outside CI, each recorded in `doc/sweeps.md` |
+| `make junction-ac` | one switch's p-well to deep n-well capacitance in `omn_branch` against its junction card, four corners |
 | `make supply-correlation` | the two supplies' quiescent power over the mismatch seeds of the last `quiescent` run |
 
 `make netlists` writes the xschem leaves to `build/xschem/`, and `make ctrl` synthesises the band
