@@ -214,11 +214,14 @@ proc draw_pwr {} {
     # Its current peaks near 150 mA; it averages about 30 mA at 14 dBm out and 54 mA at 3 dB
     # beyond compression (ls_b1, ff_cold, extracted). Metal carries the 14 dBm average at
     # 1.5 mA/um on metal 3 and 4, an estimate from other aluminium processes, since the kit gives
-    # no limit. A finger's current runs at most 2 um along its strap to a bar of the comb: 10 bars
-    # a net of 1.2 um on metal 3 and 4 (36 mA) here, and in the cascode 13 MID bars of 1.6 um on
-    # metal 3 and 13 D bars of 1.6 um on metal 4 (31 mA each). The D and VSS buses are landed up
-    # to metal 5 across their width. In the cascode D and MID bars lie on different metals and
-    # the straps stop 0.6 um short of the row's centre, both to keep D to MID coupling down.
+    # no limit. Here a finger's current runs at most 2 um along its strap to a bar of the comb:
+    # 10 bars a net of 1.2 um on metal 3 and 4 (36 mA). The D and VSS buses are landed up to
+    # metal 5 across their width.
+    # In the cascode D and MID bars lie on different metals and the straps stop 0.6 um short of
+    # the row's centre, both to keep D to MID coupling down. Its comb has 5 MID bars of 4.4 um on
+    # metal 3 (33 mA) and 5 D bars of 4.2 um on metal 4 (31 mA), and a finger's current runs at
+    # most 3 um along its strap. Each bar crossing a strap of the other net and each bar edge adds
+    # coupling: 13 narrower pairs of the same metal width gave 319 fF from D to MID, these 255 fF.
     set m1_straps [transistor nfet_01v8 M1 0 0 160 2 VSS MID MID]
 
     # Tie the guard ring to the VSS bus along its lower edge
@@ -243,7 +246,7 @@ proc draw_pwr {} {
     rect metal1 24.77 10.15 25.57 61.31
     rect metal3 -26 62.5 26 66.5
     stack 3 5 -25.5 62.56 25.5 66.44
-    comb -23.7 23.7 MID 9.6 D 62.5 $cascode_straps {1.6 3 0.8 pads}
+    comb -23.7 23.7 MID 9.6 D 62.5 $cascode_straps {4.4 3 3.4 pads}
 
     # VCASC's RF short C1-C11 beside the top devices; CG reaches it from the right spine
     mim_array C 11 43.93 0
