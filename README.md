@@ -28,9 +28,9 @@ Every binding row that this stage of the design can run is met at all four corne
 power stage `pwr` and the output bank `omn_bank` simulated from their drawn and extracted layout
 and every other block from its schematic. signoff labels such a mixed run "on the schematic";
 the notes of its run name the cells taken from the layout. The model, the clocked sequencer, the
-datasheet and two planted faults are not built yet. Three review cases stay open: the drawn
-devices' agreement with the schematic within 50 mV, the bank's well junction counted twice, and
-the operating points that need ngspice's gmin stepping.
+datasheet and two planted faults are not built yet. Two review cases stay open: the drawn
+devices' agreement with the schematic within 50 mV, and the operating points that need ngspice's
+gmin stepping.
 `signoff/pending` lists each with its reason. Both configurations run in CI, whose wall time on
 8 cores was 700-709 s in clean-clone runs of `.ci/run` at this stage.
 
@@ -104,7 +104,22 @@ ss_cold, and 1.24 ohm and 0.17 pF with peaks of 1.83 V and 1.83 V at ff_cold.
 
 `make core` draws `pwr` and `omn_bank` with one Magic script (`layout/core.tcl`), extracts them
 through signoff, folds each transistor's fingers back into one instance with its whole width and
-`nf` (`flow/fold.tcl`), and draws `doc/core.png`. `signoff run signoff/stebra_core.toml` checks
+`nf` (`flow/fold.tcl`), and draws `doc/core.png`. The fold leaves out the bank's capacitors from
+each p-well to its own deep n-well and from each deep n-well to the substrate, because
+`omn_branch` carries both junctions as the kit's cards, which follow the bias and the corners.
+The schematic bank and the extracted one thus hold the same junctions. `make junction-ac` reads
+the p-well junction of one switch at
+915 MHz with its wells at 0 V and VDD (folded extraction inside `omn_branch`, against the card
+alone):
+
+| Corner | In `omn_branch` (fF) | Card alone (fF) | Before the fold left it out (fF) |
+|---|---|---|---|
+| tt | 212.2 | 209.4 | 307.6 |
+| ss_hot | 267.1 | 264.2 | 362.6 |
+| ss_cold | 254.9 | 252.0 | 350.4 |
+| ff_cold | 159.2 | 156.6 | 254.6 |
+
+The remaining 2.6-2.9 fF is wiring between the two wells through the switch's other nets. `signoff run signoff/stebra_core.toml` checks
 DRC, LVS and the two drawn blocks' own rows on that extraction, and both blocks run from it in
 `signoff/stebra.toml`.
 
@@ -206,6 +221,7 @@ so CI's wall time is set by the longest bench (`function_switch`) rather than by
 | `make core` | draws, extracts and folds the layout core and writes `doc/core.png` |
 | `make check` | builds everything from source, runs the unit tests and both sign-off configurations; `.ci/run` calls it |
 | `make sweep-leads`, `make sweep-load`, `make crossings`, `make op-points`, `make seed-corners` | longer runs outside CI, each recorded in `doc/sweeps.md` |
+| `make junction-ac` | one switch's p-well to deep n-well capacitance in `omn_branch` against its junction card, four corners |
 | `make supply-correlation` | the two supplies' quiescent power over the mismatch seeds of the last `quiescent` run |
 
 `make netlists` writes the xschem leaves to `build/xschem/`, and `make ctrl` synthesises the band
@@ -230,7 +246,7 @@ The benches feed each supply through 1 nH + 0.2 ohm and each ground through 0.1 
 
 | Block | File | Content |
 |---|---|---|
-| `sw` | `xschem/sw.sch` | nfet_01v8, 1100 um, in a deep n-well; 20 kohm gate feed, body, deep n-well and S/D resistors; p-well and deep n-well are ports, and the p-well junction sits one level up |
+| `sw` | `xschem/sw.sch` | nfet_01v8, 1100 um, in a deep n-well; 20 kohm gate feed, body, deep n-well and S/D resistors; p-well and deep n-well are ports, and both well junctions sit one level up |
 | `swdrv` | `xschem/swdrv.sch` | gate level 0.89 VDD (on) and S/D level 0.45 VDD (off) from switched dividers; off in PD |
 | `imn` | `spice/imn.spice` | L-section with one switched branch and a 90 ohm gate shunt |
 | `drv` | `xschem/drv.sch` | common-source nfet_01v8, 120 um, and its gate feed |
@@ -239,7 +255,7 @@ The benches feed each supply through 1 nH + 0.2 ohm and each ground through 0.1 
 | `bias` | `xschem/bias.sch` | replica bias of both stages from a reference sized for matching, with a separate output master; VCASC from 5 V devices on VDDPA; VDRV from a native follower; enable and PD logic on a filtered rail |
 | `omn` | `spice/omn.spice` | 7 nH feed coil, 3.5 GHz drain trap, series coil, port trap, the band-0 branch's coil |
 | `omn_bank` | `spice/omn_bank.spice`, drawn | band-0 branch: 1.92 pF in two MIM units and two stacked `sw` to VSSPA, 20 pF blocking in 11 units |
-| `omn_branch` | `spice/omn_branch.spice` | `omn_bank` with its switches' p-well junctions at the drawn wells' area |
+| `omn_branch` | `spice/omn_branch.spice` | `omn_bank` with its switches' well junctions (p-well to deep n-well, deep n-well to substrate) at the drawn wells' areas |
 | `coil` | `spice/coil.spice` | lumped coil with Q 10 at both bands |
 | `stebra` | `spice/stebra.spice` | the blocks, supply decoupling and estimated wire loads |
 | `stebra_ctrl` | `rtl/stebra_ctrl.sv` | band decode, synthesised to sky130_fd_sc_hd by `flow/synth_ctrl.tcl` |
