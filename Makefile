@@ -46,8 +46,8 @@ build/ctrl/stebra_ctrl.spice: build/ctrl/stebra_ctrl.json flow/ctrl_spice.tcl
 	tclsh flow/ctrl_spice.tcl $< $(HD_SPICE) $@
 
 # The layout core: draw with Magic, extract (Magic's fingers, with the folded netlist set aside),
-# fold the fingers into one instance per schematic transistor. The bank's well junction
-# capacitors are left out because omn_branch's junction cards carry them.
+# fold the fingers into one instance per schematic transistor. The bank's p-well to deep n-well
+# capacitors are left out because omn_branch's junction cards carry that capacitance.
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE  := pwr omn_bank
@@ -60,7 +60,7 @@ core-folded: core-layout
 	signoff extract -D folded= signoff/stebra_core.toml $(CORE)
 	tclsh flow/fold.tcl pwr build/extracted/pwr.spice build/xschem/pwr.spice build/folded/pwr.spice
 	tclsh flow/fold.tcl omn_bank build/extracted/omn_bank.spice build/core/omn_bank.spice build/folded/omn_bank.spice \
-	    PW1:DNW1 PW2:DNW2 VSSPA:DNW1 VSSPA:DNW2
+	    PW1:DNW1 PW2:DNW2
 
 # The picture needs KLayout's Python module, which $(PYTHON_EXE) has; sign-off does without it
 core: core-folded

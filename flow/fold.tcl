@@ -1,5 +1,5 @@
 # Folded extraction
-# Usage: tclsh flow/fold.tcl CELL EXTRACTED SCHEMATIC OUT ?WELL:DNWELL ...?
+# Usage: tclsh flow/fold.tcl CELL EXTRACTED SCHEMATIC OUT ?PWELL:DNWELL ...?
 
 namespace eval fold {
     variable here [file dirname [file normalize [info script]]]
@@ -167,25 +167,23 @@ proc fold::key {model l w g b d s} {
     list $model [format %.4f $l] [format %.4f $w] [string tolower $g] [string tolower $b] {*}$pair
 }
 
-# Split WELL:DNWELL pairs of the cell's ports
-proc fold::junction_pairs {junctions header} {
-    set ports [lmap port [lrange [regexp -all -inline {\S+} $header] 2 end] {string tolower $port}]
+# Split PWELL:DNWELL pairs, each p-well the body of a schematic transistor
+proc fold::junction_pairs {junctions devices} {
+    set bodies [lsort -unique [lmap device $devices {string tolower [dict get $device b]}]]
     set pairs {}
     foreach junction $junctions {
         if {![regexp {^([^:\s]+):([^:\s]+)$} $junction -> well deep]} {
-            fail "junction '$junction' is not WELL:DNWELL"
+            fail "junction '$junction' is not PWELL:DNWELL"
         }
-        foreach net [list $well $deep] {
-            if {[string tolower $net] ni $ports} {
-                fail "junction $junction: $net is no port of the cell"
-            }
+        if {[string tolower $well] ni $bodies} {
+            fail "junction $junction: $well is the body of no transistor"
         }
         lappend pairs [list $well $deep]
     }
     return $pairs
 }
 
-# Take out the capacitors between the nets of each pair; returns the lines kept,
+# Take out the capacitors between each p-well and its own deep n-well; returns the lines kept,
 # the count taken out and their sum in farad
 proc fold::drop_junctions {others pairs path} {
     set kept {}
@@ -223,8 +221,8 @@ proc fold::fold {cell extracted schematic {junctions {}}} {
     set devices [read_schematic $schematic $cell]
 
     # The junction cards one level up carry the wells' capacitance, bias-dependent and with the
-    # kit's corners, so Magic's fixed well terms must go or they count twice
-    set pairs [junction_pairs $junctions $header]
+    # kit's corners, so Magic's fixed p-well over deep n-well term must go or it counts twice
+    set pairs [junction_pairs $junctions $devices]
     lassign [drop_junctions $others $pairs $extracted] others dropped dropped_farad
 
     # Group the fingers
@@ -300,7 +298,7 @@ proc fold::fold {cell extracted schematic {junctions {}}} {
     }
     set lines [list "* $cell, extracted by Magic, fingers folded by flow/fold.tcl"]
     if {$dropped} {
-        lappend lines [format "* %d well junction capacitors left out (%.1f fF), in the junction cards instead" \
+        lappend lines [format "* %d p-well to deep n-well capacitors left out (%.1f fF), in the junction cards instead" \
                            $dropped [expr {1e15 * $dropped_farad}]]
     }
     lappend lines $header {*}$folded {*}$apart {*}$others ".ends $cell"
@@ -311,7 +309,7 @@ proc fold::fold {cell extracted schematic {junctions {}}} {
 
 proc fold::main {arguments} {
     if {[llength $arguments] < 4} {
-        fail "usage: tclsh flow/fold.tcl CELL EXTRACTED SCHEMATIC OUT ?WELL:DNWELL ...?"
+        fail "usage: tclsh flow/fold.tcl CELL EXTRACTED SCHEMATIC OUT ?PWELL:DNWELL ...?"
     }
     lassign $arguments cell extracted schematic out
     set result [fold $cell $extracted $schematic [lrange $arguments 4 end]]
@@ -321,7 +319,7 @@ proc fold::main {arguments} {
     close $channel
     set wells {}
     if {[dict get $result dropped]} {
-        set wells [format ", %d left out on well junctions (%.1f fF, in the junction cards)" \
+        set wells [format ", %d left out between p-well and deep n-well (%.1f fF, in the junction cards)" \
                        [dict get $result dropped] [expr {1e15 * [dict get $result dropped_farad]}]]
     }
     puts [format "fold: %s: %d fingers into %d transistors, %d fingers apart, %d capacitors kept%s; wrote %s" \

@@ -48,4 +48,4 @@ C {devices/lab_pin.sym} 500 270 0 0 {name=l5P lab=VDD}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l5M lab=DNW}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l5B lab=VSS}
 T {deep n-well to VDD, 20 kohm: keeps both well junctions reverse biased and floats them at RF} 440 350 0 0 0.15 0.15 {}
-T {PW and DNW are ports because Magic extracts neither well junction: the level above adds both junctions as the kit's cards} 440 400 0 0 0.15 0.15 {}
+T {PW and DNW are ports because Magic extracts neither well junction: the level above adds the p-well to deep n-well junction, and the extraction gives the deep n-well to substrate capacitance} 440 400 0 0 0.15 0.15 {}

@@ -151,7 +151,7 @@ test fold-4.6 {a schematic transistor with m fails} -body {
     fold::fold amp $extracted $copies
 } -returnCodes error -match glob -result {*xm1 has m=2; repeat the instance instead}
 
-# A switch in its own wells, as the bank draws it: the well junction terms go
+# A switch in its own wells, as the bank draws it: the p-well to deep n-well term goes
 set switch [write switch.spice [join {
     ".subckt switch D S G PW DNW VSS"
     "XM1 D G S PW sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2"
@@ -173,28 +173,22 @@ test fold-6.1 {the capacitor between a p-well and its deep n-well is left out, t
         [regexp -line {^Cw0 } $text] [regexp -line {^Cw1 DNW VSS 1.15e-13$} $text] [regexp -line {^Cw2 D PW 1e-14$} $text]
 } -result {2 1 9.5e-14 0 1 1}
 
-test fold-6.7 {both well junctions go, in either order of their nets} -body {
-    set result [fold::fold switch $switch_ext $switch {PW:DNW VSS:DNW}]
-    list [dict get $result capacitors] [dict get $result dropped] [format %.3g [dict get $result dropped_farad]] \
-        [regexp -line {^Cw2 D PW 1e-14$} [dict get $result text]]
-} -result {1 2 2.1e-13 1}
-
 test fold-6.2 {without a junction every capacitor stays} -body {
     set result [fold::fold switch $switch_ext $switch]
     list [dict get $result capacitors] [dict get $result dropped]
 } -result {3 0}
 
 test fold-6.3 {a junction with no capacitor fails} -body {
-    fold::fold switch $switch_ext $switch {D:S}
-} -returnCodes error -match glob -result {*switch_ext.spice: no capacitor between D and S}
+    fold::fold switch $switch_ext $switch {PW:VSS2}
+} -returnCodes error -match glob -result {*switch_ext.spice: no capacitor between PW and VSS2}
 
-test fold-6.4 {a junction on a net that is no port fails} -body {
-    fold::fold switch $switch_ext $switch {PW:x1_dnw}
-} -returnCodes error -match glob -result {fold: junction PW:x1_dnw: x1_dnw is no port of the cell}
+test fold-6.4 {a junction whose p-well is no transistor's body fails} -body {
+    fold::fold switch $switch_ext $switch {DNW:PW}
+} -returnCodes error -match glob -result {fold: junction DNW:PW: DNW is the body of no transistor}
 
 test fold-6.5 {a junction that is not a pair of nets fails} -body {
     fold::fold switch $switch_ext $switch {PW}
-} -returnCodes error -result {fold: junction 'PW' is not WELL:DNWELL}
+} -returnCodes error -result {fold: junction 'PW' is not PWELL:DNWELL}
 
 test fold-6.6 {a garbled capacitor value on a junction fails} -body {
     set garbled [write garbled_cap_ext.spice [join {
@@ -217,8 +211,8 @@ test fold-5.3 {the command reports the capacitors it leaves out} -body {
     puts "fold.test: running flow/fold.tcl with a junction"
     set out [file join $work out switch.spice]
     set report [exec [info nameofexecutable] [file join $root flow fold.tcl] switch $switch_ext $switch $out PW:DNW]
-    list $report [regexp -line {^\* 1 well junction capacitors left out \(95.0 fF\)} [fold::read_file $out]]
-} -match glob -result {{fold: switch: 2 fingers into 1 transistors, 0 fingers apart, 2 capacitors kept, 1 left out on well junctions (95.0 fF, in the junction cards); wrote *switch.spice} 1}
+    list $report [regexp -line {^\* 1 p-well to deep n-well capacitors left out \(95.0 fF\)} [fold::read_file $out]]
+} -match glob -result {{fold: switch: 2 fingers into 1 transistors, 0 fingers apart, 2 capacitors kept, 1 left out between p-well and deep n-well (95.0 fF, in the junction cards); wrote *switch.spice} 1}
 
 test fold-5.2 {the command fails on a missing file} -body {
     exec [info nameofexecutable] [file join $root flow fold.tcl] amp [file join $work none.spice] $schematic [file join $work out x.spice]

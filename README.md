@@ -104,11 +104,9 @@ ss_cold, and 1.24 ohm and 0.17 pF with peaks of 1.83 V and 1.83 V at ff_cold.
 
 `make core` draws `pwr` and `omn_bank` with one Magic script (`layout/core.tcl`), extracts them
 through signoff, folds each transistor's fingers back into one instance with its whole width and
-`nf` (`flow/fold.tcl`), and draws `doc/core.png`. The fold leaves out the bank's capacitors from
-each p-well to its own deep n-well and from each deep n-well to the substrate, because
-`omn_branch` carries both junctions as the kit's cards, which follow the bias and the corners.
-The schematic bank and the extracted one thus hold the same junctions. `make junction-ac` reads
-the p-well junction of one switch at
+`nf` (`flow/fold.tcl`), and draws `doc/core.png`. The fold leaves out the bank's capacitor from
+each p-well to its own deep n-well, because `omn_branch` carries that junction as the kit's card,
+which follows the bias and the corners. `make junction-ac` reads the junction of one switch at
 915 MHz with its wells at 0 V and VDD (folded extraction inside `omn_branch`, against the card
 alone):
 
@@ -246,7 +244,7 @@ The benches feed each supply through 1 nH + 0.2 ohm and each ground through 0.1 
 
 | Block | File | Content |
 |---|---|---|
-| `sw` | `xschem/sw.sch` | nfet_01v8, 1100 um, in a deep n-well; 20 kohm gate feed, body, deep n-well and S/D resistors; p-well and deep n-well are ports, and both well junctions sit one level up |
+| `sw` | `xschem/sw.sch` | nfet_01v8, 1100 um, in a deep n-well; 20 kohm gate feed, body, deep n-well and S/D resistors; p-well and deep n-well are ports, and the p-well junction sits one level up |
 | `swdrv` | `xschem/swdrv.sch` | gate level 0.89 VDD (on) and S/D level 0.45 VDD (off) from switched dividers; off in PD |
 | `imn` | `spice/imn.spice` | L-section with one switched branch and a 90 ohm gate shunt |
 | `drv` | `xschem/drv.sch` | common-source nfet_01v8, 120 um, and its gate feed |
@@ -255,7 +253,7 @@ The benches feed each supply through 1 nH + 0.2 ohm and each ground through 0.1 
 | `bias` | `xschem/bias.sch` | replica bias of both stages from a reference sized for matching, with a separate output master; VCASC from 5 V devices on VDDPA; VDRV from a native follower; enable and PD logic on a filtered rail |
 | `omn` | `spice/omn.spice` | 7 nH feed coil, 3.5 GHz drain trap, series coil, port trap, the band-0 branch's coil |
 | `omn_bank` | `spice/omn_bank.spice`, drawn | band-0 branch: 1.92 pF in two MIM units and two stacked `sw` to VSSPA, 20 pF blocking in 11 units |
-| `omn_branch` | `spice/omn_branch.spice` | `omn_bank` with its switches' well junctions (p-well to deep n-well, deep n-well to substrate) at the drawn wells' areas |
+| `omn_branch` | `spice/omn_branch.spice` | `omn_bank` with its switches' p-well junctions at the drawn wells' area |
 | `coil` | `spice/coil.spice` | lumped coil with Q 10 at both bands |
 | `stebra` | `spice/stebra.spice` | the blocks, supply decoupling and estimated wire loads |
 | `stebra_ctrl` | `rtl/stebra_ctrl.sv` | band decode, synthesised to sky130_fd_sc_hd by `flow/synth_ctrl.tcl` |
