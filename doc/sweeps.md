@@ -142,7 +142,7 @@ bench fixture's leads and 50 ohm pin drives, PD low, -3 dBm available at the ban
 directly, or only by gmin stepping, source stepping or a transient operating point. The output's
 peak is taken over the last 5 ns of the run. Schematic, sign-off corners.
 
-Run: `tclsh flow/op_points.tcl` on commit 38ec2c9, run on 2026-12-22, 20.0 ns a run.
+Run: `tclsh flow/op_points.tcl` on commit 33f910e, run on 2026-12-23, 20.0 ns a run.
 
 | Corner | Band | Load | Operating point | Transient | Output peak (V) |
 |---|---|---|---|---|---|
