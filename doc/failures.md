@@ -196,12 +196,63 @@ from RFOUT to VSSPA (about 0.02 dB) made that deck run with no stepping. `make o
 every corner, band and load; half of the operating points still need ngspice's gmin stepping,
 which the circuit needed before this change too, and no single device was found to cause it.
 
+## The bias block's operating point needs gmin stepping
+
+After the DC returns, 17 of the 40 runs of `make op-points` still find their operating point only
+by gmin stepping (every band-0 run at tt, every run at ff_cold, two band-1 loads at ss_cold). A
+plain `.op` with every stepping method turned off reproduces the pattern, and `bias` alone, with
+every other block cut away, needs 151 Newton iterations at tt and does not converge in 3000 at
+ff_cold. The circuit has one solution (guesses at the reference's off and on states reach the same
+point), and every node of the solution sees less than 41 kohm except the stacked PMOS node of each
+switch driver. The trouble is on the way: the iterates leave the cascode mid points (ref_m, ref_s,
+vgp_top, mirror_p_top) held only by junction leakage, so they run to thousands of volts, and at
+ff_cold they lock into a two-point cycle in the VCASC leg (MN1 under MC1 into MQ0). Three attempts
+were screened on the eight corner and band runs into 50 ohm (5 of 8 direct before):
+
+| Attempt | Change | Direct |
+|---|---|---|
+| 1 | start-up pull-down MS3 at L = 4 um | 5 of 8, tt band 1 fails in place of band 0 |
+| 2 | MQ0 at L = 2 um, then MC1 at L = 1 um as well | 4 of 8, then 2 of 8; the cycle moves to the VGD leg |
+| 3 | 1 Mohm from ref_m and ref_s to VSS | 6 of 8, both ff_cold runs still fail |
+
+None was kept. The product runs are not affected, because every bench forces its operating
+point, and every plain run of `make op-points` goes through. The row `op_plain` stays in
+`signoff/pending`; a bias whose inner nodes keep a DC path in every state is the likely way.
+
+## The drawn bank's p-well junction was counted twice
+
+The extraction of `omn_bank` holds Magic's fixed capacitor from each p-well to its deep n-well
+(about 95 fF, 120 aF/um2), and `omn_branch` carries the kit's junction card for the same
+junction. `flow/fold.tcl` now leaves Magic's capacitor out for the named well pairs and says so in
+its report, since the card follows the bias and the corners. `make junction-ac` reads 212 fF at
+tt inside `omn_branch` against 209 fF from the card alone (308 fF before).
+
 ## The cascode's drain coupled onto the mid node in the first drawn power stage
 
 The first extraction of `pwr` read 2.026 V in `pwr_stress` at tt, against 1.616 V on the schematic:
 0.54 pF from the drain to the mid node carried the drain's swing onto the mid node while the
 stage was off. Keeping metal 1 on each column's own strap half and moving the drain bars to metal
 4 cut it to 319 fF, and the figure to 1.777 V at tt (1.845 V at ss_cold).
+
+## The drawn devices' stress still differs from the schematic
+
+`ls_b1` at ff_cold reads pwr M1's |Vds| 0.12 V higher on the extraction than on the schematic, and
+the upper bank switch's |Vds| and |Vgd| about 0.1 V higher, against 50 mV of agreement. Three
+attempts are recorded:
+
+| Attempt | Change | D to MID | Result |
+|---|---|---|---|
+| 1 | drain bars on metal 4, metal 1 on each column's own strap half | 540 to 319 fF | above |
+| 2 | the cascode's comb as 5 bar pairs of 4.4 um (MID, metal 3) and 4.2 um (D, metal 4) in place of 13 | 319 to 255 fF | M1 +87 mV in \|Vds\|, kept |
+| 3 | the kit's deep n-well to substrate card in `omn_branch`, with Magic's 115 fF left out | | upper switch within 9 mV, lower switch +134 mV in \|Vds\|; reverted |
+
+Attempt 3 moved the mismatch from one switch to the other and put the well to substrate
+capacitance on the schematic side, where the layout core's plan has it in the extraction, so it
+was reverted. Two diagnostic runs name the cause: with the 255 fF from D to MID taken out of the
+extraction M1 agrees within 23 mV, and with the 247 fF across each switch and 33 fF from each gate
+to its S and D taken out the bank agrees within 26 mV. About 150 fF of the D to MID capacitance
+lies in the cascode's own fingers and straps. On the row's own figure (the larger of |Vgs| and
+|Vds|) both bank switches now agree within 25 mV and only M1 misses.
 
 ## Smaller failures in drawing the core
 
@@ -217,6 +268,8 @@ stage was off. Keeping metal 1 on each column's own strap half and moving the dr
 
 ## Smaller failures in the benches and scripts of this round
 
+- ngspice 45 does not read `ii()` in `.meas ac` ("can't parse 'ii'"), so the junction deck reads
+  `imag(i(...))` in its control block.
 - `sw_branch.test` stopped with "timestep too small" once the junction cards moved beside the
   switch: the kit's ps2dn card sat on the stand-ins' 1 kohm wells. The stand-ins have no wells,
   so the test drops the junction cards.
