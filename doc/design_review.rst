@@ -274,14 +274,17 @@ honestly; minor ones cost margin or clarity.
      - 10 kohm DC returns from RFIN to VSS and RFOUT to VSSPA: a DC-blocked load had left an
        island with no DC path.
      - ``make op-points`` (``doc/sweeps.md``): four corners, two bands, five loads; every run
-       goes through, and 17 of 40 operating points still need ngspice's gmin stepping (``op_plain`` in ``signoff/pending``).
+       goes through, and 17 of 40 operating points still need ngspice's gmin stepping. The
+       cause lies in ``bias`` alone (its Newton iterates leave cascode mid points on junction
+       leakage and cycle in the VCASC leg at ff_cold); three resizings did not lower the count
+       (``doc/failures.md``), and ``op_plain`` stays in ``signoff/pending``.
    * - G1
      - The switch's well junctions cannot pass LVS and the extraction loses them.
      - serious
      - ``sw``'s p-well and deep n-well are ports; the p-well junction sits in ``imn`` and in the
        ``omn_branch`` wrapper at the drawn wells' area.
-     - ``lvs:omn_bank`` passes; ``swbank`` on the extraction. The extraction also holds about
-       95 fF from each p-well to its deep n-well, counted a second time by the card (H3).
+     - ``lvs:omn_bank`` passes; ``swbank`` on the extraction. The fold leaves Magic's fixed
+       p-well to deep n-well capacitor out, so the card carries that junction once (H3).
    * - G2
      - Magic clamps a MIM side at 30 um.
      - serious
@@ -318,8 +321,11 @@ honestly; minor ones cost margin or clarity.
    * - H3
      - The drawn bank's p-well junction capacitance is counted twice (card and extraction).
      - minor
-     - Not fixed yet; listed in ``signoff/pending`` (``bank_junction``).
-     - To come: an AC run of ``omn_branch`` reading the junction's capacitance once.
+     - ``flow/fold.tcl`` leaves out Magic's capacitor between each named p-well and its deep
+       n-well (about 95 fF each) and reports it; the kit's card in ``omn_branch`` carries the
+       junction with its bias and corners.
+     - ``tests/flow/fold.test``; ``make junction-ac``: 212.2 fF inside ``omn_branch`` against
+       209.4 fF from the card alone at tt (307.6 fF before), folded extraction.
    * - H4
      - The pin and bias RCs (about 80 ns) make the 20 ns PD pulse of ``startup`` test nothing.
      - minor
