@@ -26,6 +26,11 @@ set cycles 80
 set window 20
 set phases 8
 
+# Largest change of an S/D level between the last two windows, in mV
+# In a 480-cycle run at ff_cold the S/D nodes moved on after cycle 80 by about seven times their
+# change over the last window, so 5 mV leaves about 40 mV unread, under a tenth of bank_sd_off.
+set drift_limit_mv 5.0
+
 array set option {-corner tt}
 array set option $argv
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : $option(-corner)}]
@@ -123,7 +128,13 @@ proc run_band {band} {
     # step does not converge ("timestep too small" at tt, band 0).
     set step [expr {1.0 / ($f0 * 64)}]
     set stop [expr {$cycles / $f0}]
-    set lines [concat [list "Stebra $name" ".include [dict get $setup header]" ".include [dict get $setup cells]"] $body \
+    # Tighten reltol from the configuration's 1e-3 to 1e-5 for this deck alone. At 1e-3 the
+    # floating p-wells charged by 0.2 V and the off S/D nodes sank by 0.1 V within 80 cycles at
+    # ff_cold; at 1e-5, and in ls_b1's whole amplifier, both stay within 10 mV of their bias.
+    # abstol goes from 1 pA to 0.1 nA, far under those errors: with 1 pA the first step at 1e-5
+    # does not converge ("timestep too small" at 0.2 ps).
+    set lines [concat [list "Stebra $name" ".include [dict get $setup header]" ".include [dict get $setup cells]" \
+                           ".options reltol=1e-5 abstol=1e-10"] $body \
                    [list "Bclock clock 0 v=time" \
                         .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save [join $vectors] v(clock)" \
                         "stop when v(clock) > $stop" "tran $step [expr {$stop + 1.0 / $f0}] 0 $step" \
@@ -138,10 +149,10 @@ proc run_band {band} {
         error "swbank: band $band paused at [lindex $time end] s, not within a step after $stop s"
     }
     lassign [measure::window $time $f0 $window] t0 t1
-    set ones [lrepeat [llength $time] 1.0]
+    lassign [measure::window $time $f0 $window $t0] before0 before1
 
     # Take each copy's peaks, levels, bank power and port swing
-    set result [dict create vstress 0.0 power 0.0 port 0.0 levels {}]
+    set result [dict create vstress 0.0 power 0.0 port 0.0 levels {} earlier {}]
     for {set k 0} {$k < $phases} {incr k} {
         set copy xcopy$k
         set devices [lindex $copies $k]
@@ -155,6 +166,7 @@ proc run_band {band} {
         set swing [lindex [measure::clip $time [measure::vector $data v($copy.rfout)] $t0 $t1] 1]
         set port [expr {max([tcl::mathfunc::max {*}$swing], -[tcl::mathfunc::min {*}$swing])}]
         dict lappend result levels {*}[measure::device_levels $devices $data $t0 $t1]
+        dict lappend result earlier {*}[measure::device_levels $devices $data $before0 $before1]
         puts [format "swbank: band %d, 2f0 at %+6.1f deg: worst %.4f V (%s, %s), bank takes %.3f mW, port %.3f V peak" \
                   $band [expr {[lindex [dict get $drive $corner $band] 2] + $k * 360.0 / $phases}] [dict get $worst value] \
                   [dict get $worst path] [dict get $worst kind] [expr {1e3 * $power}] $port]
@@ -175,6 +187,7 @@ proc run_band {band} {
 }
 
 set results {}
+set drifts {}
 foreach band {0 1} {
     dict set results $band [run_band $band]
 }
@@ -190,5 +203,16 @@ foreach band {0 1} {
         lassign [measure::level_range [dict get $result levels] $terminals] low high
         measure::figure ${what}_dc_low_b${band}_v $low
         measure::figure ${what}_dc_high_b${band}_v $high
+    }
+    dict set drifts $band [expr {1e3 * [measure::level_drift [dict get $result earlier] [dict get $result levels] {d s}]}]
+    measure::figure sd_drift_b${band}_mv [dict get $drifts $band]
+}
+
+# Fail when the S/D levels have not settled: the rows read them as steady
+dict for {band drift} $drifts {
+    if {abs($drift) > $drift_limit_mv} {
+        puts stderr [format "swbank: band %d: an S/D level moved %+.2f mV between the last two windows of %d cycles, more than %g mV: not settled" \
+                         $band $drift $window $drift_limit_mv]
+        exit 1
     }
 }

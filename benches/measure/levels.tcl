@@ -54,10 +54,46 @@ proc measure::level_range {rows terminals} {
             if {![dict exists $row $terminal]} {
                 fail "[dict get $row path]: no level for terminal '$terminal'"
             }
-            lappend values [dict get $row $terminal]
+            lappend values [number [dict get $row $terminal] "[dict get $row path] $terminal level"]
         }
     }
     return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
+# Largest change, with its sign, of any terminal's mean level between two windows over the same
+# devices. Every node counts, not only the lowest: a node still falling can become the lowest.
+proc measure::level_drift {earlier later terminals} {
+    if {![llength $earlier] || ![llength $later]} {
+        fail "no device levels"
+    }
+    set before [dict create]
+    foreach row $earlier {
+        dict set before [dict get $row path] $row
+    }
+    if {[dict size $before] != [llength $later]} {
+        fail "the two windows hold different devices"
+    }
+    set worst {}
+    foreach row $later {
+        set path [dict get $row path]
+        if {![dict exists $before $path]} {
+            fail "the two windows hold different devices"
+        }
+        foreach terminal $terminals {
+            set levels {}
+            foreach side [list [dict get $before $path] $row] {
+                if {![dict exists $side $terminal]} {
+                    fail "$path: no level for terminal '$terminal'"
+                }
+                lappend levels [number [dict get $side $terminal] "$path $terminal level"]
+            }
+            set change [expr {[lindex $levels 1] - [lindex $levels 0]}]
+            if {$worst eq {} || abs($change) > abs($worst)} {
+                set worst $change
+            }
+        }
+    }
+    return $worst
 }
 
 # Phase of harmonic h against h times the fundamental's (radians in, degrees in [0, 360) out)

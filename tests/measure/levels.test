@@ -43,6 +43,28 @@ test levels-1.4 {unequal rows give the same range both ways} -body {
     list [measure::level_range [list $a $b] {d s}] [measure::level_range [list $b $a] {d s}] [measure::level_range [list $b $a] d]
 } -result {{-0.1 0.7} {-0.1 0.7} {0.2 0.7}}
 
+test levels-1.6 {largest level change between windows, in either row order and window order} -body {
+    set earlier [list [dict create path a d 0.80 s 0.85] [dict create path b d 0.83 s 0.90]]
+    set later [list [dict create path a d 0.81 s 0.85] [dict create path b d 0.77 s 0.90]]
+    list [near [measure::level_drift $earlier $later {d s}] -0.06 1e-12] \
+        [near [measure::level_drift [lreverse $earlier] $later {d s}] -0.06 1e-12] \
+        [near [measure::level_drift $later $earlier {d s}] 0.06 1e-12] \
+        [near [measure::level_drift $earlier $later {s d}] -0.06 1e-12] \
+        [near [measure::level_drift $earlier $later s] 0.0 1e-12]
+} -result {ok ok ok ok ok}
+
+test levels-1.7 {a node falling above a still lowest node counts} -body {
+    set earlier [list [dict create path a d 0.80 s 0.90]]
+    set later [list [dict create path a d 0.80 s 0.82]]
+    near [measure::level_drift $earlier $later {d s}] -0.08 1e-12
+} -result ok
+
+test levels-1.8 {drift between two windows of the stress case} -body {
+    set earlier [measure::device_levels $devices $data 0 10e-9]
+    set later [measure::device_levels $devices $data 10e-9 20e-9]
+    near [measure::level_drift $earlier $later {d s}] 0.0 1e-3
+} -result ok
+
 test levels-1.5 {2f0 phase against twice the fundamental's, from a sampled wave} -body {
     set f0 1e9
     set w [expr {2 * acos(-1) * $f0}]
@@ -73,6 +95,16 @@ test levels-2.3 {a missing terminal and no rows fail} -body {
     list [catch {measure::level_range [list [dict create path a d 0.2]] {d s}} message] $message \
         [catch {measure::level_range {} d} message] $message
 } -result {1 {a: no level for terminal 's'} 1 {no device levels}}
+
+test levels-2.5 {drift over different devices, a garbled or missing level and no rows fail} -body {
+    set a [dict create path a d 0.2 s 0.3]
+    set b [dict create path b d 0.7 s -0.1]
+    list [catch {measure::level_drift [list $a] [list $b] {d s}} message] $message \
+        [catch {measure::level_drift [list $a] [list $a $b] {d s}} message] $message \
+        [catch {measure::level_drift [list $a] [list [dict create path a d 0.2 s garbled]] {d s}} message] $message \
+        [catch {measure::level_drift [list $a] [list [dict create path a d 0.2]] {d s}} message] $message \
+        [catch {measure::level_drift {} {} d} message] $message
+} -result {1 {the two windows hold different devices} 1 {the two windows hold different devices} 1 {a s level: 'garbled' is not a finite number} 1 {a: no level for terminal 's'} 1 {no device levels}}
 
 test levels-2.4 {a phase that is not a number fails} -body {
     measure::relative_phase_deg 0.1 garbled 2
