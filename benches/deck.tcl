@@ -115,11 +115,23 @@ proc deck::write {path text} {
 }
 
 # Run one transient with the given sources and read back the vectors it wrote (needs measure)
-proc deck::transient {setup name sources vectors analysis {before {}}} {
+# With a pause time, the analysis must run past it: the run pauses at its first point after that
+# time, read from a node that carries the time, and its vectors are cut there.
+proc deck::transient {setup name sources vectors analysis {before {}} {pause {}}} {
+    set saved $vectors
+    if {$pause ne {}} {
+        lappend sources "Bclock clock 0 v=time"
+        lappend before "stop when v(clock) > $pause"
+        lappend saved v(clock)
+    }
     set lines [concat $sources [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"] \
-        $before [list "save [join $vectors]" $analysis "wrdata $name.txt [join $vectors]" .endc]]
-    run $setup $name [join $lines \n]
-    return [measure::read_wrdata [file join [dict get $setup folder] $name.txt]]
+        $before [list "save [join $saved]" $analysis "wrdata $name.txt [join $vectors]" .endc]]
+    run $setup $name [join $lines \n] [expr {$pause ne {}}]
+    set data [measure::read_wrdata [file join [dict get $setup folder] $name.txt]]
+    if {$pause ne {}} {
+        set data [measure::cut $data $pause]
+    }
+    return $data
 }
 
 # Write the circuit without models, for reading its devices
@@ -144,7 +156,7 @@ proc deck::standard_cells_file {setup} {
 }
 
 # Write the deck NAME.sp in the folder and run ngspice on it; fail on any ngspice error
-proc deck::run {setup name body} {
+proc deck::run {setup name body {paused 0}} {
     variable root
     set folder [dict get $setup folder]
     set cells [standard_cells_file $setup]
@@ -157,7 +169,7 @@ proc deck::run {setup name body} {
         $body ".end"] \n]
     write [file join $folder $name.sp] $text
     check_drawn $setup [file join $folder $name.sp]
-    ngspice $folder $name
+    ngspice $folder $name $paused
     return [file join $folder $name.sp]
 }
 

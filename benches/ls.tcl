@@ -18,6 +18,8 @@ set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : $option(-vdd
 set setup [deck::setup ls_b$band [list $option(-corner) $option(-temp) $option(-vdd) $option(-vddpa)]]
 
 # Runs are 80 cycles from the operating point; figures come from the last windows of 10 cycles
+# Each run pauses just past its 80th cycle and is cut there: a run that ends on its last cycle can
+# end on a femtosecond step that does not converge.
 set cycles 80
 set window 10
 set step [expr {1.0 / ($f0 * 64)}]
@@ -41,7 +43,7 @@ proc cw {pin {extra {}}} {
     }
     set sources [list "Vband band_s 0 [expr {$band * $vdd}]" "Vpd pd_s 0 0" \
         "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" "Rsource rfin_s rfin 50" "Rload rfout 0 50"]
-    set data [deck::transient $setup $name $sources $vectors "tran $step $stop 0 $step"]
+    set data [deck::transient $setup $name $sources $vectors "tran $step [expr {$stop + 1.0 / $f0}] 0 $step" {} $stop]
     set time [measure::vector $data time]
     set out [measure::vector $data v(rfout)]
     set result [dict create pin $pin data $data time $time]

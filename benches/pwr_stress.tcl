@@ -86,14 +86,18 @@ proc cw {band pin {extra {}}} {
     set name b${band}_cw[incr count]
     set vectors [lsort -unique [concat v(rfout) $extra]]
     set step [expr {1.0 / ($f0 * 64)}]
+    set stop [expr {$cycles / $f0}]
+
+    # Pause just past the last cycle and cut there, as swbank does
     set lines [concat [list "Stebra pwr_stress $name" ".include [dict get $setup header]" ".include [dict get $setup cells]"] \
-                   [circuit $band] [list "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" "Rsource rfin_s rfin 50" \
+                   [circuit $band] [list "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" "Rsource rfin_s rfin 50" "Bclock clock 0 v=time" \
                                         .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-                                        "save [join $vectors]" "tran $step [expr {$cycles / $f0}] 0 $step" \
+                                        "save [join $vectors] v(clock)" "stop when v(clock) > $stop" \
+                                        "tran $step [expr {$stop + 1.0 / $f0}] 0 $step" \
                                         "wrdata $name.txt [join $vectors]" .endc .end]]
     deck::write [file join $folder $name.sp] [join $lines \n]
-    deck::ngspice $folder $name
-    set data [measure::read_wrdata [file join $folder $name.txt]]
+    deck::ngspice $folder $name 1
+    set data [measure::cut [measure::read_wrdata [file join $folder $name.txt]] $stop]
     set time [measure::vector $data time]
     set pout [measure::steady $time [measure::vector $data v(rfout)] $f0 50 $window]
     puts [format "pwr_stress: band %d, pin %7.3f dBm: pout %7.3f dBm, gain %6.3f dB" $band $pin $pout [expr {$pout - $pin}]]

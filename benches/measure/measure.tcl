@@ -3,6 +3,7 @@
 #   source benches/measure/measure.tcl   (or lappend auto_path benches/measure; package require measure)
 #   set data [measure::read_wrdata out.txt]            ;# dict name -> values, complex as {re im}
 #   set v [measure::vector $data v(rfout)]             ;# also finds rfout, any case
+#   set data [measure::cut $data $t_end]              ;# every vector ends at t_end, interpolated
 #   lassign [measure::harmonic $t $v $f0 1 $cycles ?t_end?] magnitude phase   ;# last whole cycles
 #   measure::power_dbm $magnitude 50
 #   measure::harmonic_dbc $t $v $f0 2 $cycles
@@ -17,6 +18,7 @@
 #   measure::stress_vectors $devices                   ;# v(node) names to save
 #   measure::worst_stress [measure::device_stress $devices $data $t_start $t_end]
 #   measure::level_range [measure::device_levels $devices $data $t_start $t_end] {d s}   ;# lowest, highest mean
+#   measure::level_drift $earlier_rows $later_rows {d s}  ;# later lowest mean less the earlier one
 #   measure::relative_phase_deg $phase1 $phase2 2        ;# 2f0 against twice the fundamental, degrees
 #   measure::crossing $x $y $target
 #   measure::p1db $pin $pout $gain_small

@@ -134,3 +134,25 @@ proc measure::vector {data name} {
     }
     fail "no vector '$name' among: [join [dict keys $data] {, }]"
 }
+
+# Cut every real vector of a transient at t_end, with values interpolated there, so that a run
+# paused past its last cycle ends exactly where a plain run would have ended
+proc measure::cut {data t_end} {
+    set scale [lindex [dict keys $data] 0]
+    set time [dict get $data $scale]
+    rising $time $scale
+    number $t_end t_end
+    if {[llength $time] < 2 || $t_end <= [lindex $time 0] || $t_end > [lindex $time end]} {
+        fail "cannot cut at $t_end s a run from [lindex $time 0] to [lindex $time end] s"
+    }
+    set last [locate $time $t_end]
+    if {[lindex $time $last] == $t_end} {
+        incr last -1
+    }
+    set result [dict create]
+    dict for {name values} $data {
+        waveform $time $values $name
+        dict set result $name [concat [lrange $values 0 $last] [list [interpolate $time $values $t_end]]]
+    }
+    return $result
+}

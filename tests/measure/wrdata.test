@@ -91,5 +91,37 @@ test wrdata-3.11 {a scale and no vectors fails} -body {
     measure::read_wrdata [makeFile " time\n 0.0" scaleonly.txt]
 } -returnCodes error -match glob -result {*a scale and no vectors}
 
+# Cut a paused run at its stop time
+test wrdata-4.1 {a cut between points ends on an interpolated value in every vector} -body {
+    set data [dict create time {0.0 1.0 2.0 3.0} v(a) {0.0 10.0 30.0 60.0} v(b) {5.0 4.0 2.0 -1.0}]
+    set cut [measure::cut $data 2.25]
+    list [dict keys $cut] [dict get $cut time] [dict get $cut v(a)] [dict get $cut v(b)]
+} -result {{time v(a) v(b)} {0.0 1.0 2.0 2.25} {0.0 10.0 30.0 37.5} {5.0 4.0 2.0 1.25}}
+
+test wrdata-4.2 {a cut on a point keeps that point once, and a cut at the end changes nothing} -body {
+    set data [dict create time {0.0 1.0 2.0 3.0} v(a) {0.0 10.0 30.0 60.0}]
+    list [dict get [measure::cut $data 2.0] time] [dict get [measure::cut $data 2.0] v(a)] \
+        [dict get [measure::cut $data 3.0] v(a)]
+} -result {{0.0 1.0 2.0} {0.0 10.0 30.0} {0.0 10.0 30.0 60.0}}
+
+test wrdata-4.3 {a real run cut at 5 ns ends there, its earlier points untouched} -body {
+    set data [measure::read_wrdata [file join $cases measure_rc.txt]]
+    set time [dict get $data time]
+    set cut [measure::cut $data 5e-9]
+    set last [expr {[llength [dict get $cut time]] - 2}]
+    list [lindex [dict get $cut time] end] \
+        [expr {[lrange [dict get $cut v(out)] 0 $last] eq [lrange [dict get $data v(out)] 0 $last]}] \
+        [expr {[lindex $time $last] < 5e-9 && [lindex $time [expr {$last + 1}]] >= 5e-9}]
+} -result {5e-9 1 1}
+
+test wrdata-4.4 {a cut outside the run, a garbled time or complex values fail} -body {
+    set data [dict create time {0.0 1.0 2.0} v(a) {0.0 1.0 2.0}]
+    list [catch {measure::cut $data 2.5} message] $message \
+        [catch {measure::cut $data 0.0} message] $message \
+        [catch {measure::cut $data late} message] $message \
+        [catch {measure::cut [dict create time {0.0 1.0} v(a) {{1 0} {2 0}}] 0.5} message] \
+        [catch {measure::cut [dict create time {0.0 2.0 1.0} v(a) {0.0 1.0 2.0}] 0.5} message]
+} -result {1 {cannot cut at 2.5 s a run from 0.0 to 2.0 s} 1 {cannot cut at 0.0 s a run from 0.0 to 2.0 s} 1 {t_end: 'late' is not a finite number} 1 1}
+
 cleanupTests
 file delete -force $scratch
