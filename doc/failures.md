@@ -288,3 +288,10 @@ lies in the cascode's own fingers and straps. On the row's own figure (the large
   The bench now runs on and pauses at the first point past the last cycle (`stop when` on a node
   that carries the time), and `deck::ngspice` passes such a run only when it was told to expect
   the pause and the log shows it.
+- At the configurations' reltol of 1e-3, `swbank`'s floating p-wells and S/D nodes were pumped by
+  the solver: at ff_cold in band 1 one p-well rose 0.2 V and the S/D nodes fell 0.1 V in 80
+  cycles, where `ls_b1` holds them within 4 mV, and one copy read 80 mV apart alone and among
+  eight. At 1e-4 and 1e-5 the levels agree with `ls_b1` within 1 mV, so `swbank` runs at
+  reltol 1e-5 (with abstol 0.1 nA, since the default 1 pA stopped band 0 at its first step) and
+  fails when any S/D level still moves more than 5 mV between its last two windows. `bank_sd_off`
+  at ff_cold rose from 0.769 V to 0.885 V.
