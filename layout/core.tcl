@@ -108,21 +108,20 @@ proc transistor {type name x y fingers rows outer inner upper} {
 }
 
 # Comb of metal bars over the straps, alternating between the net of the bus at y_low and the
-# net of the bus at y_high, 0.6 um apart, each with vias onto its own net's straps. Each net's
-# bars have their own width and are doubled on metal 4 where its top is 4. Where its top is
-# pads, the bar is on metal 4 alone, 0.8 um wider, and reaches its straps through pads of
-# metal 3 that stick out 0.85 um towards its bus for the vias up.
-proc comb {x1 x2 low y_low high y_high straps widths} {
-    lassign $widths low_width low_top high_width high_top
-    set pair [expr {$low_width + $high_width + 1.2}]
+# net of the bus at y_high, gap um apart, each with vias onto its own net's straps. A bar is
+# {width metals} and is drawn on each metal listed, so a bar on metals 3 and 4 carries twice its
+# width. A bar that starts above metal 3 reaches each of its straps through a pad of 1.4 um
+# stacked up from metal 3, which sticks out 0.85 um towards its bus for the via to metal 4.
+proc comb {x1 x2 low y_low high y_high straps bars {gap 0.6}} {
+    lassign $bars low_bar high_bar
+    set pair [expr {[lindex $low_bar 0] + [lindex $high_bar 0] + 2 * $gap}]
     set count [expr {int(($x2 - $x1) / $pair)}]
-    set x [expr {($x1 + $x2 - $count * $pair + 0.6) / 2.0}]
+    set x [expr {($x1 + $x2 - $count * $pair + $gap) / 2.0}]
     for {set k 0} {$k < 2 * $count} {incr k} {
         set net [expr {$k % 2 ? $high : $low}]
-        set width [expr {$k % 2 ? $high_width : $low_width}]
-        set top [expr {$k % 2 ? $high_top : $low_top}]
+        lassign [expr {$k % 2 ? $high_bar : $low_bar}] width metals
         set cx [expr {$x + $width / 2.0}]
-        set x [expr {$x + $width + 0.6}]
+        set x [expr {$x + $width + $gap}]
         set half [expr {$width / 2.0}]
         set ends {}
         foreach strap $straps {
@@ -133,30 +132,42 @@ proc comb {x1 x2 low y_low high y_high straps widths} {
         }
         set ends [lsort -real $ends]
         set span [expr {$net eq $low ? [list $y_low [lindex $ends end]] : [list [lindex $ends 0] $y_high]}]
-        if {$top eq "pads"} {
-            rect metal4 [expr {$cx - $half - 0.4}] [lindex $span 0] [expr {$cx + $half + 0.4}] [lindex $span 1]
+        foreach level $metals {
+            rect metal$level [expr {$cx - $half}] [lindex $span 0] [expr {$cx + $half}] [lindex $span 1]
+        }
+
+        # pads up to the bar
+        set bottom [lindex $metals 0]
+        if {$bottom > 3} {
+            set half 0.7
             foreach strap $straps {
                 lassign $strap y1 y2 strap_net
                 if {$strap_net ne $net} {
                     continue
                 }
                 if {$net eq $high} {
-                    rect metal3 [expr {$cx - $half}] $y1 [expr {$cx + $half}] [expr {$y2 + 0.85}]
-                    rect via3 [expr {$cx - $half + 0.1}] [expr {$y2 + 0.15}] [expr {$cx + $half - 0.1}] [expr {$y2 + 0.75}]
+                    set pad [list $y1 [expr {$y2 + 0.85}]]
+                    set cut [list [expr {$y2 + 0.15}] [expr {$y2 + 0.75}]]
                 } else {
-                    rect metal3 [expr {$cx - $half}] [expr {$y1 - 0.85}] [expr {$cx + $half}] $y2
-                    rect via3 [expr {$cx - $half + 0.1}] [expr {$y1 - 0.75}] [expr {$cx + $half - 0.1}] [expr {$y1 - 0.15}]
+                    set pad [list [expr {$y1 - 0.85}] $y2]
+                    set cut [list [expr {$y1 - 0.75}] [expr {$y1 - 0.15}]]
+                }
+                for {set level 3} {$level < $bottom} {incr level} {
+                    rect metal$level [expr {$cx - $half}] [lindex $pad 0] [expr {$cx + $half}] [lindex $pad 1]
+                }
+                rect via3 [expr {$cx - $half + 0.1}] [lindex $cut 0] [expr {$cx + $half - 0.1}] [lindex $cut 1]
+
+                # via 4 over the strap, clear of the via 3 beyond it
+                if {$bottom == 5} {
+                    set centre [expr {($y1 + $y2) / 2.0}]
+                    rect via4 [expr {$cx - 0.59}] [expr {$centre - 0.59}] [expr {$cx + 0.59}] [expr {$centre + 0.59}]
                 }
             }
-            set top 0
-        }
-        for {set level 3} {$level <= $top} {incr level} {
-            rect metal$level [expr {$cx - $half}] [lindex $span 0] [expr {$cx + $half}] [lindex $span 1]
         }
 
         # vias to metal 4 between the straps only: stacked on the straps' vias, Magic's cuts
         # overlap and fail the kit's deck
-        if {$top > 3} {
+        if {$bottom == 3 && 4 in $metals} {
             set from [expr {[lindex $span 0] + 0.1}]
             foreach strap [lsort -real -index 0 $straps] {
                 lassign $strap y1 y2
@@ -218,10 +229,13 @@ proc draw_pwr {} {
     # 10 bars a net of 1.2 um on metal 3 and 4 (36 mA). The D and VSS buses are landed up to
     # metal 5 across their width.
     # In the cascode D and MID bars lie on different metals and the straps stop 0.6 um short of
-    # the row's centre, both to keep D to MID coupling down. Its comb has 5 MID bars of 4.4 um on
-    # metal 3 (33 mA) and 5 D bars of 4.2 um on metal 4 (31 mA), and a finger's current runs at
-    # most 3 um along its strap. Each bar crossing a strap of the other net and each bar edge adds
-    # coupling: 13 narrower pairs of the same metal width gave 319 fF from D to MID, these 255 fF.
+    # the row's centre, both to keep D to MID coupling down. Its comb has 3 MID bars of 7.34 um on
+    # metal 4 (33 mA) and 3 D bars of 7.0 um on metal 5 (31 mA), each reaching its straps through
+    # narrow pads, so every bar lies two or three metals above the other net's straps and few bar
+    # edges cross them. The comb adds about 40 fF from D to MID (Magic, pwr alone), and make
+    # core-folded's extraction reads 189 fF in all, against 255 fF with 5 MID bars on metal 3
+    # and 5 D bars on metal 4. A finger's current runs up to 8.3 um along its strap: 0.66 mA at
+    # 14 dBm on 1.75 um of metal 2, within the estimate above scaled to metal 2's thickness.
     set m1_straps [transistor nfet_01v8 M1 0 0 160 2 VSS MID MID]
 
     # Tie the guard ring to the VSS bus along its lower edge
@@ -234,7 +248,7 @@ proc draw_pwr {} {
     stack 3 5 -21.5 -9.94 21.5 -6.61
     rect metal3 -26 7.0 26 9.6
     stack 3 4 -25.5 7.06 25.5 9.54
-    comb -19.2 19.2 VSS -7.0 MID 9.6 $m1_straps {1.2 4 1.2 4}
+    comb -19.2 19.2 VSS -7.0 MID 9.6 $m1_straps {{1.2 {3 4}} {1.2 {3 4}}}
 
     # Top devices M2-M5: 120 fingers each in two rows of 60, sources outside, stacked so that
     # their guard rings coincide
@@ -246,7 +260,10 @@ proc draw_pwr {} {
     rect metal1 24.77 10.15 25.57 61.31
     rect metal3 -26 62.5 26 66.5
     stack 3 5 -25.5 62.56 25.5 66.44
-    comb -23.7 23.7 MID 9.6 D 62.5 $cascode_straps {4.4 3 3.4 pads}
+
+    # Shift the comb 0.2 um left: where an edge of a wide MID bar falls less than 0.4 um beyond an
+    # edge of one of M1's MID bars, both on metal 4 at the bus, Magic flags met4.5a
+    comb -23.9 23.5 MID 9.6 D 62.5 $cascode_straps {{7.34 4} {7.0 5}} 0.7
 
     # VCASC's RF short C1-C11 beside the top devices; CG reaches it from the right spine
     mim_array C 11 43.93 0
@@ -297,9 +314,9 @@ proc rf_switch {index y s near far} {
     rect metal3 -14.5 [lindex $far_bus 0] 17.2 [lindex $far_bus 1]
     rect metal3 -14.5 [lindex $near_bus 0] 18.4 [lindex $near_bus 1]
     if {$s > 0} {
-        comb -13.2 13.2 $near [lindex $near_bus 0] $far [lindex $far_bus 0] $straps {1.2 3 1.2 3}
+        comb -13.2 13.2 $near [lindex $near_bus 0] $far [lindex $far_bus 0] $straps {{1.2 3} {1.2 3}}
     } else {
-        comb -13.2 13.2 $far [lindex $far_bus 0] $near [lindex $near_bus 0] $straps {1.2 3 1.2 3}
+        comb -13.2 13.2 $far [lindex $far_bus 0] $near [lindex $near_bus 0] $straps {{1.2 3} {1.2 3}}
     }
 
     # deep n-well with its n-well ring and n-tap ring; the p-well's guard ring is the generator's
