@@ -236,8 +236,8 @@ stage was off. Keeping metal 1 on each column's own strap half and moving the dr
 
 ## The drawn devices' stress still differs from the schematic
 
-`ls_b1` at ff_cold reads pwr M1's |Vds| 0.12 V higher on the extraction than on the schematic, and
-the upper bank switch's |Vds| and |Vgd| about 0.1 V higher, against 50 mV of agreement. Three
+`ls_b1` at ff_cold read pwr M1's |Vds| 0.12 V higher on the extraction than on the schematic, and
+the upper bank switch's |Vds| and |Vgd| about 0.1 V higher, against 50 mV of agreement. Four
 attempts are recorded:
 
 | Attempt | Change | D to MID | Result |
@@ -245,14 +245,18 @@ attempts are recorded:
 | 1 | drain bars on metal 4, metal 1 on each column's own strap half | 540 to 319 fF | above |
 | 2 | the cascode's comb as 5 bar pairs of 4.4 um (MID, metal 3) and 4.2 um (D, metal 4) in place of 13 | 319 to 255 fF | M1 +87 mV in \|Vds\|, kept |
 | 3 | the kit's deep n-well to substrate card in `omn_branch`, with Magic's 115 fF left out | | upper switch within 9 mV, lower switch +134 mV in \|Vds\|; reverted |
+| 4 | the cascode's comb as 3 MID bars of 7.34 um on metal 4 and 3 D bars of 7.0 um on metal 5, reaching their straps through narrow stacked pads | 255 to 189 fF | M1 +53 mV in \|Vds\|, +92 mV in \|Vgd\|, kept |
 
 Attempt 3 moved the mismatch from one switch to the other and put the well to substrate
 capacitance on the schematic side, where the layout core's plan has it in the extraction, so it
 was reverted. Two diagnostic runs name the cause: with the 255 fF from D to MID taken out of the
 extraction M1 agrees within 23 mV, and with the 247 fF across each switch and 33 fF from each gate
 to its S and D taken out the bank agrees within 26 mV. About 150 fF of the D to MID capacitance
-lies in the cascode's own fingers and straps. On the row's own figure (the larger of |Vgs| and
-|Vds|) both bank switches now agree within 25 mV and only M1 misses.
+lies in the cascode's own fingers and straps, where attempt 4 cannot reach (Magic, `pwr` alone
+with and without its comb: 152 fF without it). With 3 bar pairs a finger's current runs up to
+8.3 um along its metal 2 strap; 2 pairs would have cut the coupling to 181 fF but run 12.8 um,
+about 1 mA a finger at 14 dBm. On the row's own figure (the larger of |Vgs| and |Vds|) both bank
+switches agree within 37 mV, and M1 misses by 3 mV.
 
 ## Smaller failures in drawing the core
 
@@ -260,6 +264,9 @@ lies in the cascode's own fingers and straps. On the row's own figure (the large
   shorter than L and the body must be at least 0.35 um. It is 0.52 um now, with every row met.
 - The kit's generator places a device by its corner, and an old `.mag` in the folder was read back
   empty. The script centres each device itself and deletes old views before drawing.
+- The cascode comb's wider metal 4 MID bars first fell 0.12 um beyond an edge of M1's MID bars at
+  the MID bus, and Magic flagged the wide-metal spacing rule met4.5a. The cascode comb is shifted
+  0.2 um to the left.
 - Via 3 stacked on via 2 passed Magic's DRC and failed KLayout's (via3.1_b, via3.2). Vias to metal
   4 now sit only between the straps.
 - The first `swbank` read a 10% high port swing because its VDDPA had no decoupling, and a drain
