@@ -68,11 +68,13 @@ honestly; minor ones cost margin or clarity.
      - serious
      - The device list comes from the netlist that runs; per-device differences; an empty list
        or a missing node fails.
-     - ``tests/measure/stress.test``. ``ls_b1`` at ff_cold finds 92 devices of 1.8 V on both the
-       schematic and the extraction, and 87 agree within 50 mV. The five drawn devices differ by
-       60-176 mV (``pwr`` M1 Vds 1.532 V extracted against 1.398 V; the top bank switch Vgd 1.703
-       V against 1.585 V), from the extracted drain-to-mid-node coupling and the wells'
-       capacitance to the substrate. The 50 mV agreement is not met and stands in
+     - ``tests/measure/stress.test``. ``ls_b1`` at ff_cold finds 98 devices of 1.8 V on both the
+       schematic and the extraction, and every device but the drawn ones agrees within 40 mV.
+       ``pwr`` M1 reads |Vds| 1.454 V extracted against 1.401 V and |Vgd| 1.303 V against
+       1.211 V; the upper bank switch's |Vds| and |Vgd| read about 0.1 V high, while its larger
+       of |Vgs| and |Vds| agrees within 2 mV. The cause is the extracted D to MID capacitance
+       (189 fF after four attempts, about 150 fF of it inside the cascode's fingers and straps)
+       and the capacitance across each switch. The 50 mV agreement is not met and stands in
        ``signoff/pending`` (``r7_agreement``).
    * - R8
      - ``startup`` could pass on a block that does not start.
@@ -170,8 +172,9 @@ honestly; minor ones cost margin or clarity.
      - serious
      - ``swbank`` includes ``omn``, the wells' junctions and ``swdrv``, and drives the drain with
        the power stage's current from ``ls`` (f0 and 2f0 at eight phases).
-     - ``swbank`` against ``ls_b1`` at ff_cold (schematic): each device's larger of |Vgs| and
-       |Vds| within 50 mV, band 0 within 5 mV; one |Vds| in band 1 is 101 mV high (see H7).
+     - ``swbank`` against ``ls_b1`` at ff_cold, both on the extracted core, driven with that
+       run's drain current: in band 1 every bank device's |Vgs|, |Vds| and |Vgd| within 42 mV
+       (``swbank`` runs at reltol 1e-5 and fails on an S/D level still moving more than 5 mV).
    * - T4
      - With a sequencer, reference decks measure the muted state.
      - serious
@@ -249,7 +252,7 @@ honestly; minor ones cost margin or clarity.
      - serious
      - ``ls`` prints every nfet_g5v0d10v5's Vds, Vgs and Vdg; the README states them against the
        kit's documented ranges.
-     - ``ls_b0/1.vstress_5v_vds_v`` (5.04 V worst, ff_cold, band 0, against 11.0 V),
+     - ``ls_b0/1.vstress_5v_vds_v`` (5.15 V worst, ff_cold, band 0, against 11.0 V),
        ``vstress_5v_vgs_v`` (3.91 V against 5.5 V), ``vstress_5v_vdg_v``.
    * - F5
      - VDRV's step missed by 13 mV at ss_hot after two attempts.
@@ -340,8 +343,8 @@ honestly; minor ones cost margin or clarity.
      - minor
      - ``pwr_stress`` now holds the real ``imn`` with its switch and switch driver, so its
        P1dB lands within 0.3 dB of ``ls``'s.
-     - ``pwr_stress`` against ``ls_b0`` on the extracted core: M1's peak 1.844 V against
-       1.841 V at ss_cold and 1.680 V against 1.676 V at ff_cold.
+     - ``pwr_stress`` against ``ls_b0`` on the extracted core: M1's peak 1.697 V against
+       1.695 V at ss_cold and 1.587 V against 1.583 V at ff_cold.
    * - H6
      - Bias and switch drivers take about 2.9 mW at ff_cold against the 2 mW budget.
      - minor
@@ -350,7 +353,10 @@ honestly; minor ones cost margin or clarity.
    * - H7
      - The 50 mV agreements of R7 and T3 fail and nothing bounds them.
      - minor
-     - Not fixed yet; listed in ``signoff/pending`` (``r7_agreement``).
+     - The cascode's comb redrawn twice (D to MID 319 to 189 fF); ``swbank`` driven with the
+       extracted core's current at a tolerance that holds its floating levels. T3 now agrees;
+       R7 is still missed by M1 and the upper switch's |Vds| and |Vgd|, and stands in
+       ``signoff/pending`` with four attempts in ``doc/failures.md``.
      - As R7 and T3.
    * - H8
      - ``imn``'s switch would have no deep-n-well capacitance to the substrate.

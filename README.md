@@ -36,34 +36,34 @@ gmin stepping.
 
 <!-- results: written by flow/readme_results.tcl from build/signoff/stebra/spec/table.md -->
 
-Run: `signoff run signoff/stebra.toml` on commit 02445dd, 2026-12-23. The last column says whether each figure comes from the schematic, an extracted layout or the model.
+Run: `signoff run signoff/stebra.toml` on commit ec5d6bf, 2026-12-23. The last column says whether each figure comes from the schematic, an extracted layout or the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 915 MHz, band 0 | at least 18 | 21.616 | dB | ss_hot | 21.616 | 25.263 | met on the schematic |
-| S21 at 1750 MHz, band 1 | at least 18 | 23.64 | dB | ss_hot | 23.64 | 26.124 | met on the schematic |
-| Gain compression at 14 dBm output, 915 MHz, band 0 | at most 1 | 0.098066 | dB | ff_cold | -0.57951 | 0.098066 | met on the schematic |
-| Gain compression at 14 dBm output, 1750 MHz, band 1 | at most 1 | 0.2857 | dB | ff_cold | -0.37182 | 0.2857 | met on the schematic |
-| PAE at 14 dBm output, 915 MHz, band 0 | at least 18 | 21.082 | % | ff_cold | 21.082 | 23.985 | met on the schematic |
-| PAE at 14 dBm output, 1750 MHz, band 1 | at least 18 | 20.399 | % | ff_cold | 20.399 | 22.346 | met on the schematic |
-| S11, worst across 902 to 928 MHz, band 0 | at most -8 | -10.083 | dB | ss_hot | -12.706 | -10.083 | met on the schematic |
-| S11, worst across 1710 to 1785 MHz, band 1 | at most -8 | -11.29 | dB | ff_cold | -13.378 | -11.29 | met on the schematic |
-| Rollett K, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 27.565 |  | ss_cold | 27.565 | 36.851 | met on the schematic |
-| Rollett K, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 10.151 |  | ss_cold | 10.151 | 21.299 | met on the schematic |
-| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 915 MHz | at most 2 | 1.9773 | V | ff_cold | 1.7963 | 1.9773 | met on the schematic |
+| S21 at 915 MHz, band 0 | at least 18 | 21.591 | dB | ss_hot | 21.591 | 25.237 | met on the schematic |
+| S21 at 1750 MHz, band 1 | at least 18 | 23.593 | dB | ss_hot | 23.593 | 26.069 | met on the schematic |
+| Gain compression at 14 dBm output, 915 MHz, band 0 | at most 1 | 0.09935 | dB | ff_cold | -0.58212 | 0.09935 | met on the schematic |
+| Gain compression at 14 dBm output, 1750 MHz, band 1 | at most 1 | 0.29129 | dB | ff_cold | -0.38138 | 0.29129 | met on the schematic |
+| PAE at 14 dBm output, 915 MHz, band 0 | at least 18 | 21.043 | % | ff_cold | 21.043 | 24.002 | met on the schematic |
+| PAE at 14 dBm output, 1750 MHz, band 1 | at least 18 | 20.285 | % | ff_cold | 20.285 | 22.315 | met on the schematic |
+| S11, worst across 902 to 928 MHz, band 0 | at most -8 | -10.084 | dB | ss_hot | -12.707 | -10.084 | met on the schematic |
+| S11, worst across 1710 to 1785 MHz, band 1 | at most -8 | -11.297 | dB | ff_cold | -13.385 | -11.297 | met on the schematic |
+| Rollett K, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 29.976 |  | ss_cold | 29.976 | 39.511 | met on the schematic |
+| Rollett K, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 12.627 |  | ss_cold | 12.627 | 24.65 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 915 MHz | at most 2 | 1.9772 | V | ff_cold | 1.6904 | 1.9772 | met on the schematic |
 | Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 1750 MHz | at most 2 | 1.9798 | V | ff_cold | 1.6197 | 1.9798 | met on the schematic |
 | Quiescent dissipation, all supplies, no drive, at typical with mismatch | at most 230 | 48.465 | mW | tt sample 2 | 41.971 | 48.465 | met on the schematic |
 | Two-tone IM3 at 5 dBm output per tone, model, band 0 | at most -30 |  | dBc |  |  |  | not measured (stretch) |
 | Two-tone IM3 at 5 dBm output per tone, model, band 1 | at most -30 |  | dBc |  |  |  | not measured (stretch) |
-| Second harmonic at 14 dBm output, 915 MHz, transistors | at most -30 | -17.305 | dBc | ss_hot | -20.444 | -17.305 | missed on the schematic (stretch) |
-| Second harmonic at 14 dBm output, 1750 MHz, transistors | at most -30 | -29.305 | dBc | ss_hot | -34.255 | -29.305 | missed on the schematic (stretch) |
-| Whole circuit: output power at -3 dBm available drive, worst of both bands, band set through the BAND pin | at least 14 | 16.341 | dBm | ss_hot | 16.341 | 19.203 | met on the schematic |
-| Whole circuit from PD release, band 0 then band 1 through the BAND pin: worst output power at -3 dBm drive | at least 14 | 18.019 | dBm | tt | 18.019 | 18.019 | met on the schematic |
-| S21 at 915 MHz with mismatch, band 0 | at least 18 | 22.385 | dB | tt sample 4 | 22.385 | 23.636 | met on the schematic |
-| S21 at 1750 MHz with mismatch, band 1 | at least 18 | 23.88 | dB | tt sample 4 | 23.88 | 24.984 | met on the schematic |
+| Second harmonic at 14 dBm output, 915 MHz, transistors | at most -30 | -17.789 | dBc | ss_hot | -20.788 | -17.789 | missed on the schematic (stretch) |
+| Second harmonic at 14 dBm output, 1750 MHz, transistors | at most -30 | -29.484 | dBc | ss_hot | -34.209 | -29.484 | missed on the schematic (stretch) |
+| Whole circuit: output power at -3 dBm available drive, worst of both bands, band set through the BAND pin | at least 14 | 16.43 | dBm | ss_hot | 16.43 | 19.202 | met on the schematic |
+| Whole circuit from PD release, band 0 then band 1 through the BAND pin: worst output power at -3 dBm drive | at least 14 | 18.055 | dBm | tt | 18.055 | 18.055 | met on the schematic |
+| S21 at 915 MHz with mismatch, band 0 | at least 18 | 22.358 | dB | tt sample 4 | 22.358 | 23.611 | met on the schematic |
+| S21 at 1750 MHz with mismatch, band 1 | at least 18 | 23.82 | dB | tt sample 4 | 23.82 | 24.924 | met on the schematic |
 | Stability factor mu, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 1.0499 |  | ff_cold | 1.0499 | 1.0625 | met on the schematic |
 | Stability factor mu, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 1.0584 |  | ff_cold | 1.0584 | 1.071 | met on the schematic |
-| Time for the quiescent current to reach 90% of its final value, worst of PD release and supply ramp | at most 5 | 2.0095 | us | ss_cold | 1.2127 | 2.0095 | met on the schematic |
+| Time for the quiescent current to reach 90% of its final value, worst of PD release and supply ramp | at most 5 | 2.0128 | us | ss_cold | 1.2116 | 2.0128 | met on the schematic |
 | Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 0 | at most 1 |  | dB |  |  |  | not measured |
 | Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 1 | at most 1 |  | dB |  |  |  | not measured |
 | Control logic: failures of the self-checking bench around its reference model | at most 0 |  |  |  |  |  | not measured |
@@ -71,14 +71,14 @@ Run: `signoff run signoff/stebra.toml` on commit 02445dd, 2026-12-23. The last c
 | Control logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Control logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Control logic: routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.0011591 | % | ss_cold | 0.00044866 | 0.0011591 | met on the schematic |
-| Supply current of both supplies with PD held high and both supplies up | at most 10 | 0.29564 | uA | ss_hot | 0.00016364 | 0.29564 | met on the schematic |
+| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.0009118 | % | ss_cold | 0.00033671 | 0.0009118 | met on the schematic |
+| Supply current of both supplies with PD held high and both supplies up | at most 10 | 0.29564 | uA | ss_hot | 0.00016368 | 0.29564 | met on the schematic |
 | VCASC with PD held high | at most 0.1 | 2.0161e-08 | V | ss_hot | 3.3564e-09 | 2.0161e-08 | met on the schematic |
-| Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.058686 | V | ff_cold | 0.042011 | 0.058686 | met on the schematic |
+| Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.055642 | V | ff_cold | 0.040115 | 0.055642 | met on the schematic |
 | VDRV sourcing 12 mA | at least 0.7, at most 0.9 | 0.75233 | V | ss_hot | 0.75233 | 0.79998 | met on the schematic |
 | Largest deviation of VDRV for a 2 to 12 mA load step with 1 ns edges | at most 100 | 94.712 | mV | ss_hot | 66.71 | 94.712 | met on the schematic |
 | Settling of VDRV to within 10 mV after the load step | at most 100 | 1.3666 | ns | ss_hot | 1.0581 | 1.3666 | met on the schematic |
-| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 915 MHz | at most 1.99 | 1.9773 | V | ff_cold | 1.6156 | 1.9773 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 915 MHz | at most 1.99 | 1.9772 | V | ff_cold | 1.6156 | 1.9772 | met on the schematic |
 | Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 1750 MHz | at most 1.99 | 1.9798 | V | ff_cold | 1.6197 | 1.9798 | met on the schematic |
 
 <!-- results end -->
@@ -150,14 +150,14 @@ nfet_g5v0d10v5: the power stage's cascode and the VCASC leg of `bias`.
 
 | Corner | Band | RF path 1.8 V (V) | VDD rail 1.8 V (V) | VDD ripple (mV p-p) | VSS bounce (mV p-p) | 5 V Vds (V) | 5 V Vgs (V) | 5 V Vdg (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.775 | 1.796 | 20.0 | 15.7 | 4.72 | 3.55 | 4.00 |
-| tt | 1 | 1.478 | 1.800 | 41.8 | 40.7 | 3.41 | 3.38 | 3.36 |
-| ss_hot | 0 | 1.811 | 1.616 | 11.4 | 14.2 | 4.10 | 3.19 | 3.38 |
-| ss_hot | 1 | 1.538 | 1.620 | 39.1 | 37.2 | 3.06 | 3.07 | 3.05 |
-| ss_cold | 0 | 1.841 | 1.616 | 17.0 | 13.6 | 4.42 | 3.21 | 3.63 |
-| ss_cold | 1 | 1.554 | 1.620 | 39.6 | 38.5 | 3.09 | 3.08 | 3.06 |
-| ff_cold | 0 | 1.786 | 1.977 | 23.4 | 12.7 | 5.04 | 3.91 | 4.28 |
-| ff_cold | 1 | 1.554 | 1.980 | 26.5 | 26.9 | 4.28 | 3.70 | 3.67 |
+| tt | 0 | 1.702 | 1.796 | 20.0 | 15.7 | 4.83 | 3.55 | 4.00 |
+| tt | 1 | 1.454 | 1.800 | 41.9 | 40.8 | 3.48 | 3.38 | 3.36 |
+| ss_hot | 0 | 1.690 | 1.616 | 11.5 | 14.3 | 4.21 | 3.19 | 3.39 |
+| ss_hot | 1 | 1.516 | 1.620 | 39.5 | 37.6 | 3.06 | 3.07 | 3.05 |
+| ss_cold | 0 | 1.695 | 1.616 | 17.4 | 13.6 | 4.57 | 3.21 | 3.63 |
+| ss_cold | 1 | 1.522 | 1.620 | 39.5 | 38.4 | 3.16 | 3.08 | 3.06 |
+| ff_cold | 0 | 1.785 | 1.977 | 23.4 | 12.6 | 5.15 | 3.91 | 4.31 |
+| ff_cold | 1 | 1.558 | 1.980 | 26.8 | 27.1 | 4.43 | 3.70 | 3.68 |
 
 <!-- stress end -->
 
@@ -177,14 +177,14 @@ extracted, every other block schematic). VDD carries the driver
 
 | Corner | Band | VDD (mW) | VDDPA (mW) | PAE (%) |
 |---|---|---|---|---|
-| tt | 0 | 14.0 | 96.1 | 22.6 |
-| tt | 1 | 13.6 | 104.1 | 21.2 |
-| ss_hot | 0 | 12.8 | 92.1 | 23.8 |
-| ss_hot | 1 | 12.2 | 100.9 | 22.1 |
-| ss_cold | 0 | 12.7 | 91.4 | 24.0 |
-| ss_cold | 1 | 12.4 | 99.5 | 22.3 |
-| ff_cold | 0 | 15.3 | 103.5 | 21.1 |
-| ff_cold | 1 | 15.0 | 107.7 | 20.4 |
+| tt | 0 | 14.0 | 96.2 | 22.6 |
+| tt | 1 | 13.6 | 104.6 | 21.1 |
+| ss_hot | 0 | 12.8 | 92.0 | 23.9 |
+| ss_hot | 1 | 12.2 | 101.1 | 22.1 |
+| ss_cold | 0 | 12.7 | 91.3 | 24.0 |
+| ss_cold | 1 | 12.4 | 99.6 | 22.3 |
+| ff_cold | 0 | 15.3 | 103.8 | 21.0 |
+| ff_cold | 1 | 15.0 | 108.4 | 20.3 |
 
 <!-- dc end -->
 
@@ -197,17 +197,17 @@ so CI's wall time is set by the longest bench (`function_switch`) rather than by
 
 | Run | Bench | Runs (corners and samples) | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|---|
-| stebra | `function` | 4 | 7 | 28 |
-| stebra | `function_switch` | 1 | 473 | 473 |
-| stebra | `ls_b0` | 4 | 66 | 252 |
-| stebra | `ls_b1` | 4 | 67 | 240 |
-| stebra | `quiescent` | 12 | 1 | 10 |
-| stebra | `sp_b0` | 16 | 1 | 13 |
+| stebra | `function` | 4 | 8 | 30 |
+| stebra | `function_switch` | 1 | 427 | 427 |
+| stebra | `ls_b0` | 4 | 62 | 234 |
+| stebra | `ls_b1` | 4 | 58 | 210 |
+| stebra | `quiescent` | 12 | 1 | 9 |
+| stebra | `sp_b0` | 16 | 1 | 16 |
 | stebra | `sp_b1` | 16 | 1 | 14 |
-| stebra | `startup` | 4 | 193 | 764 |
-| stebra | `vdrv_step` | 4 | 69 | 267 |
-| stebra_core | `pwr_stress` | 4 | 97 | 326 |
-| stebra_core | `swbank` | 4 | 24 | 94 |
+| stebra | `startup` | 4 | 165 | 655 |
+| stebra | `vdrv_step` | 4 | 67 | 252 |
+| stebra_core | `pwr_stress` | 4 | 79 | 273 |
+| stebra_core | `swbank` | 4 | 79 | 288 |
 
 <!-- time end -->
 
