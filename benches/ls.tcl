@@ -59,28 +59,12 @@ proc cw {pin {extra {}}} {
     return $result
 }
 
-# Find the drive at which f(run) reaches target, by secant steps from two guesses
+# Find the drive at which f(run) reaches target
 proc search {what target first second} {
-    set a [cw $first]
-    set fa [apply $what $a]
-    set b [cw $second]
-    set fb [apply $what $b]
-    for {set i 0} {$i < 6} {incr i} {
-        if {abs($fb - $target) < 0.02} {
-            return $b
-        }
-        set slope [expr {($fb - $fa) / ([dict get $b pin] - [dict get $a pin])}]
-        if {$slope <= 0.05} {
-            error "ls: no progress towards $target (slope $slope)"
-        }
-        set next [expr {[dict get $b pin] + ($target - $fb) / $slope}]
-        set next [expr {max(min($next, [dict get $b pin] + 4), [dict get $b pin] - 4)}]
-        set a $b
-        set fa $fb
-        set b [cw $next]
-        set fb [apply $what $b]
+    if {[catch {measure::secant cw $what $target $first $second} result]} {
+        error "ls: $result"
     }
-    error "ls: no drive within 0.02 of $target after 8 runs"
+    return $result
 }
 
 # Take the small-signal gain at -20 dBm

@@ -105,28 +105,13 @@ proc cw {band pin {extra {}}} {
     return [dict create pin $pin pout $pout data $data time $time]
 }
 
-# Find the drive at which the gain has dropped by target, by secant steps from two guesses
+# Find the drive at which the gain has dropped by target
 proc search {band gain_small target first second} {
-    set a [cw $band $first]
-    set fa [expr {$gain_small - [dict get $a pout] + $first}]
-    set b [cw $band $second]
-    set fb [expr {$gain_small - [dict get $b pout] + $second}]
-    for {set i 0} {$i < 6} {incr i} {
-        if {abs($fb - $target) < 0.02} {
-            return $b
-        }
-        set slope [expr {($fb - $fa) / ([dict get $b pin] - [dict get $a pin])}]
-        if {$slope <= 0.05} {
-            error "pwr_stress: no progress towards $target dB of compression (slope $slope)"
-        }
-        set next [expr {[dict get $b pin] + ($target - $fb) / $slope}]
-        set next [expr {max(min($next, [dict get $b pin] + 4), [dict get $b pin] - 4)}]
-        set a $b
-        set fa $fb
-        set b [cw $band $next]
-        set fb [expr {$gain_small - [dict get $b pout] + $next}]
+    set drop [list run [format {expr {%s - [dict get $run pout] + [dict get $run pin]}} $gain_small]]
+    if {[catch {measure::secant [list cw $band] $drop $target $first $second} result]} {
+        error "pwr_stress: $result"
     }
-    error "pwr_stress: no drive within 0.02 dB of $target dB of compression after 8 runs"
+    return $result
 }
 
 # Take the power stage's 1.8 V devices from the netlist that runs

@@ -4,12 +4,7 @@ set sweeps_here [file dirname [file normalize [info script]]]
 source [file join $sweeps_here sweep_leads.tcl]
 
 namespace eval points {
-    variable corners {
-        tt      {{tt 27 1.8 3.3} {nom nom}}
-        ss_hot  {{ss 85 1.62 3.0} {high high}}
-        ss_cold {{ss -20 1.62 3.0} {high high}}
-        ff_cold {{ff -20 1.98 3.6} {low low}}
-    }
+    variable corners $sweeps::corners
     # Port loads: the name in the table, then the SPICE lines from RFOUT
     variable loads {
         {50 ohm} {{Rload rfout 0 50}}

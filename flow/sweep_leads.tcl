@@ -9,6 +9,13 @@ namespace eval sweeps {
     variable root [file normalize [file join $::sweeps_here ..]]
     variable doc [file join $root doc sweeps.md]
     variable sections {sweep_leads sweep_load crossings seed_corners op_points}
+    # Sign-off corners: transistors, temperature, VDD and VDDPA, then resistors and capacitors
+    variable corners {
+        tt      {{tt 27 1.8 3.3} {nom nom}}
+        ss_hot  {{ss 85 1.62 3.0} {high high}}
+        ss_cold {{ss -20 1.62 3.0} {high high}}
+        ff_cold {{ff -20 1.98 3.6} {low low}}
+    }
 }
 
 # Read a SPICE number with its scale suffix (1n, 0.2, 2.5meg, 1e-9)

@@ -74,3 +74,36 @@ proc measure::compression_at {pin pout target {gain_small {}}} {
     set at [crossing $pin $pout $target]
     return [expr {$gain_small - ($target - $at)}]
 }
+
+# Run at the drive where figure reaches target, by secant steps from two guesses. run is a
+# command prefix that takes the drive in dBm and returns a dict with pin; figure is a lambda of
+# that dict. Each step is held within 4 dB of the last drive, and eight runs are the most.
+proc measure::secant {run figure target first second {tolerance 0.02}} {
+    number $target target
+    number $first "first drive"
+    number $second "second drive"
+    set a [{*}$run $first]
+    set fa [number [apply $figure $a] figure]
+    set b [{*}$run $second]
+    set fb [number [apply $figure $b] figure]
+    for {set i 0} {$i < 6} {incr i} {
+        if {abs($fb - $target) < $tolerance} {
+            return $b
+        }
+        set step [expr {[dict get $b pin] - [dict get $a pin]}]
+        if {$step == 0} {
+            fail "two runs at the same drive, [dict get $b pin] dBm"
+        }
+        set slope [expr {($fb - $fa) / $step}]
+        if {$slope <= 0.05} {
+            fail "no progress towards $target (slope $slope)"
+        }
+        set next [expr {[dict get $b pin] + ($target - $fb) / $slope}]
+        set next [expr {max(min($next, [dict get $b pin] + 4), [dict get $b pin] - 4)}]
+        set a $b
+        set fa $fb
+        set b [{*}$run $next]
+        set fb [number [apply $figure $b] figure]
+    }
+    fail "no drive within $tolerance of $target after 8 runs"
+}

@@ -87,4 +87,42 @@ test search-3.6 {a garbled power fails} -body {
     measure::pin_for_pout {-20 -10 0} {0 ten 20} 5
 } -returnCodes error -match glob -result {pout: 'ten' is not a finite number}
 
+# Secant search on a stand-in amplifier: flat gain up to -5 dBm in, then 0.5 dB of compression
+# for every dB more, so 1 dB of compression lies at -3 dBm
+set runs 0
+proc standin {pin} {
+    incr ::runs
+    dict create pin $pin drop [expr {$pin > -5 ? 0.5 * ($pin + 5) : 0.0}]
+}
+set drop {run {dict get $run drop}}
+
+test search-4.1 {the secant finds 1 dB of compression} -body {
+    near [dict get [measure::secant standin $drop 1.0 -4 -1] pin] -3.0 0.04
+} -result ok
+
+test search-4.2 {guesses in the other order give the same drive} -body {
+    near [dict get [measure::secant standin $drop 1.0 -1 -4] pin] -3.0 0.04
+} -result ok
+
+test search-4.3 {a linear figure takes three runs} -setup {set runs 0} -body {
+    set run [measure::secant standin {run {expr {2.0 * [dict get $run pin] + 3}}} 13.0 0 1]
+    list [near [dict get $run pin] 5.0 0.01] $runs
+} -result {ok 3}
+
+test search-4.4 {a figure that falls with drive fails} -body {
+    measure::secant standin {run {expr {-[dict get $run drop]}}} 1.0 -4 -1
+} -returnCodes error -match glob -result {no progress towards 1.0*}
+
+test search-4.5 {a figure that never reaches its target stops after eight runs} -setup {set runs 0} -body {
+    list [catch {measure::secant standin {run {expr {[dict get $run pin] > 0 ? 2.0 : 0.0}}} 1.0 -2 1} message] $message $runs
+} -result {1 {no drive within 0.02 of 1.0 after 8 runs} 8}
+
+test search-4.6 {a garbled figure fails} -body {
+    measure::secant standin {run {return ten}} 1.0 -4 -1
+} -returnCodes error -result {figure: 'ten' is not a finite number}
+
+test search-4.7 {a garbled guess fails} -body {
+    measure::secant standin $drop 1.0 -4 x
+} -returnCodes error -result {second drive: 'x' is not a finite number}
+
 cleanupTests

@@ -106,9 +106,9 @@ ss_cold, and 1.24 ohm and 0.17 pF with peaks of 1.83 V and 1.83 V at ff_cold.
 through signoff, folds each transistor's fingers back into one instance with its whole width and
 `nf` (`flow/fold.tcl`), and draws `doc/core.png`. The fold leaves out the bank's capacitor from
 each p-well to its own deep n-well, because `omn_branch` carries that junction as the kit's card,
-which follows the bias and the corners. `make junction-ac` reads the junction of one switch at
-915 MHz with its wells at 0 V and VDD (folded extraction inside `omn_branch`, against the card
-alone):
+which follows the bias and the corners. `make junction-ac` on commit c032a1f reads the junction of one
+switch at 915 MHz with its wells at 0 V and VDD (folded extraction inside `omn_branch`, against
+the card alone):
 
 | Corner | In `omn_branch` (fF) | Card alone (fF) | Before the fold left it out (fF) |
 |---|---|---|---|

@@ -264,6 +264,9 @@ switches agree within 37 mV, and M1 misses by 3 mV.
   shorter than L and the body must be at least 0.35 um. It is 0.52 um now, with every row met.
 - The kit's generator places a device by its corner, and an old `.mag` in the folder was read back
   empty. The script centres each device itself and deletes old views before drawing.
+- When the comb's bars took their own metals, the bank's two switches still passed the comb its
+  old arguments, and `lvs:omn_bank` failed on the first build. Both calls now give each bar's width
+  and metals, and `omn_bank` draws exactly as before.
 - The cascode comb's wider metal 4 MID bars first fell 0.12 um beyond an edge of M1's MID bars at
   the MID bus, and Magic flagged the wide-metal spacing rule met4.5a. The cascode comb is shifted
   0.2 um to the left.
