@@ -32,7 +32,7 @@ datasheet and two planted faults are not built yet. Two review cases stay open: 
 devices' agreement with the schematic within 50 mV, and the operating points that need ngspice's
 gmin stepping.
 `signoff/pending` lists each with its reason. Both configurations run in CI, whose wall time on
-8 cores was 700-709 s in clean-clone runs of `.ci/run` at this stage.
+8 cores was 706-793 s in the last two clean-clone runs of `.ci/run` (793 s on commit 69c4898).
 
 <!-- results: written by flow/readme_results.tcl from build/signoff/stebra/spec/table.md -->
 
