@@ -114,6 +114,14 @@ proc deck::write {path text} {
     close $handle
 }
 
+# Source lines for the logic pins of a run in one band, the amplifier powered up
+proc deck::pins {band vdd} {
+    if {$band ni {0 1} || ![string is double -strict $vdd]} {
+        error "deck: pins take band 0 or 1 and a supply, not '$band' and '$vdd'"
+    }
+    return [list "Vband band_s 0 [expr {$band * $vdd}]" "Vpd pd_s 0 0"]
+}
+
 # Run one transient with the given sources and read back the vectors it wrote (needs measure)
 # With a pause time, the analysis must run past it: the run pauses at its first point after that
 # time, read from a node that carries the time, and its vectors are cut there.

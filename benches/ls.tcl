@@ -41,8 +41,8 @@ proc cw {pin {extra {}}} {
             lappend vectors $vector
         }
     }
-    set sources [list "Vband band_s 0 [expr {$band * $vdd}]" "Vpd pd_s 0 0" \
-        "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" "Rsource rfin_s rfin 50" "Rload rfout 0 50"]
+    set sources [concat [deck::pins $band $vdd] [list \
+        "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" "Rsource rfin_s rfin 50" "Rload rfout 0 50"]]
     set data [deck::transient $setup $name $sources $vectors "tran $step [expr {$stop + 1.0 / $f0}] 0 $step" {} $stop]
     set time [measure::vector $data time]
     set out [measure::vector $data v(rfout)]
