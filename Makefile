@@ -14,13 +14,15 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl core-netlists core core-layout core-folded junction-ac tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
+.PHONY: all netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
 
 all: netlists ctrl core-netlists
 
 netlists: $(NETLISTS)
 
-ctrl: build/ctrl/stebra_ctrl.spice
+ctrl: build/ctrl/stebra_ctrl.spice build/ctrl/flops.txt ctrl-states
+
+ctrl-states: build/ctrl/released_b0.txt
 
 core-netlists: build/core/omn_bank.spice
 
@@ -38,12 +40,21 @@ build/core/omn_bank.spice: spice/omn_bank.spice build/xschem/sw.spice
 	  cat spice/omn_bank.spice; } > $@
 
 # Synthesise the control logic and write it as a SPICE subcircuit of kit cells
-build/ctrl/stebra_ctrl.json: rtl/stebra_ctrl.sv flow/synth_ctrl.tcl
+build/ctrl/stebra_ctrl.json build/ctrl/stebra_ctrl.v &: rtl/stebra_ctrl.sv flow/synth_ctrl.tcl
 	@mkdir -p $(@D)
-	LIBERTY=$(HD_LIB) OUT=$@ yosys -q -l build/ctrl/synth.log -c flow/synth_ctrl.tcl
+	LIBERTY=$(HD_LIB) OUT=build/ctrl/stebra_ctrl.json VERILOG=build/ctrl/stebra_ctrl.v \
+	  yosys -q -l build/ctrl/synth.log -c flow/synth_ctrl.tcl
 
-build/ctrl/stebra_ctrl.spice: build/ctrl/stebra_ctrl.json flow/ctrl_spice.tcl
-	tclsh flow/ctrl_spice.tcl $< $(HD_SPICE) $@
+build/ctrl/stebra_ctrl.spice build/ctrl/flops.txt &: build/ctrl/stebra_ctrl.json flow/ctrl_spice.tcl
+	tclsh flow/ctrl_spice.tcl $< $(HD_SPICE) build/ctrl/stebra_ctrl.spice build/ctrl/flops.txt
+
+# Register states of the released sequencer in each band, from an Icarus run of the RTL
+build/ctrl/released_b0.txt build/ctrl/released_b1.txt &: build/ctrl/flops.txt rtl/stebra_ctrl.sv flow/ctrl_states.tcl
+	tclsh flow/ctrl_states.tcl build/ctrl/flops.txt build/ctrl/states build/ctrl/released
+
+# The logic through the stock OpenROAD flow (outside CI's make all; sign-off runs it as ctrl_flow)
+ctrl-flow:
+	tclsh flow/ctrl_flow.tcl
 
 # The layout core: draw with Magic, extract (Magic's fingers, with the folded netlist set aside),
 # fold the fingers into one instance per schematic transistor. The bank's p-well to deep n-well

@@ -1,10 +1,10 @@
 # Control logic netlist to SPICE
-# Usage: tclsh flow/ctrl_spice.tcl MAPPED.json KIT_CELLS.spice OUT.spice
+# Usage: tclsh flow/ctrl_spice.tcl MAPPED.json KIT_CELLS.spice OUT.spice [FLOPS.txt]
 package require json
 
-lassign $argv json_path cells_path out_path
+lassign $argv json_path cells_path out_path flops_path
 if {$out_path eq ""} {
-    puts stderr "usage: ctrl_spice.tcl MAPPED.json KIT_CELLS.spice OUT.spice"
+    puts stderr "usage: ctrl_spice.tcl MAPPED.json KIT_CELLS.spice OUT.spice \[FLOPS.txt\]"
     exit 2
 }
 
@@ -41,13 +41,46 @@ proc net {bit} {
     return n$bit
 }
 
+# Name the register bit that a flop's Q net carries, from the visible net names
+proc register_bit {module bit} {
+    set ports [dict get $module ports]
+    set found {}
+    foreach {name info} [dict get $module netnames] {
+        if {[dict get $info hide_name] || [dict exists $ports $name]} { continue }
+        set bits [dict get $info bits]
+        set index [lsearch -exact $bits $bit]
+        if {$index < 0} { continue }
+        if {[llength $bits] == 1} {
+            lappend found $name
+        } else {
+            set offset [expr {[dict exists $info offset] ? [dict get $info offset] : 0}]
+            if {[dict exists $info upto] && [dict get $info upto]} {
+                lappend found "$name\[[expr {$offset + [llength $bits] - 1 - $index}]\]"
+            } else {
+                lappend found "$name\[[expr {$offset + $index}]\]"
+            }
+        }
+    }
+    if {[llength $found] != 1} { error "net $bit carries [llength $found] register names ([join $found {, }]), not one" }
+    return [lindex $found 0]
+}
+
 # Write the subcircuit
 set lines [list "* stebra_ctrl, written by flow/ctrl_spice.tcl from the synthesised netlist" \
     ".subckt stebra_ctrl [join $ports] VDD VSS"]
 set count 0
+set flops {}
 foreach {instance info} [dict get $module cells] {
     set type [dict get $info type]
     if {![dict exists $kit $type]} { error "cell $type of $instance is not in $cells_path" }
+    set name Xctrl[incr count]
+
+    # List the flops; the analog decks force their state through dfrtp's inner node alone
+    set pins [dict get $kit $type]
+    if {[lsearch -regexp $pins {^(CLK|CLK_N|GATE|GATE_N)$}] >= 0} {
+        if {![string match sky130_fd_sc_hd__dfrtp_* $type]} { error "$instance is a $type; every flop must be a dfrtp" }
+        lappend flops "$name $type [register_bit $module [lindex [dict get $info connections Q] 0]]"
+    }
     set nodes {}
     foreach pin [dict get $kit $type] {
         switch -- $pin {
@@ -59,7 +92,7 @@ foreach {instance info} [dict get $module cells] {
             }
         }
     }
-    lappend lines "Xctrl[incr count] [join $nodes] $type"
+    lappend lines "$name [join $nodes] $type"
 }
 if {$count == 0} { error "the mapped netlist has no cells" }
 lappend lines ".ends stebra_ctrl"
@@ -68,3 +101,12 @@ set handle [open $out_path w]
 puts $handle [join $lines \n]
 close $handle
 puts "ctrl_spice: $count cells to $out_path"
+
+# Write the flop list
+if {$flops_path ne ""} {
+    if {![llength $flops]} { error "the mapped netlist has no flops" }
+    set handle [open $flops_path w]
+    puts $handle [join $flops \n]
+    close $handle
+    puts "ctrl_spice: [llength $flops] flops to $flops_path"
+}
