@@ -25,7 +25,8 @@ proc ctrl_flow::read_corner {path corner} {
     # Read the worst slacks from the line after each marker
     foreach {check kind} {setup max hold min} {
         set line [lindex $lines [section $lines "ctrl_flow: $check $corner" $path]]
-        if {![regexp "^worst slack $kind (\\S+)\$" $line -> value] || ![string is double -strict $value]} {
+        # Take finite decimal numbers only: Tcl reads INF, which OpenSTA prints for an unconstrained design
+        if {![regexp "^worst slack $kind (-?\\d+(\\.\\d+)?)\$" $line -> value]} {
             error "ctrl_flow: unreadable $check slack at $corner in $path: '$line'"
         }
         dict set result $check $value
