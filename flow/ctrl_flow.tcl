@@ -3,6 +3,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow ctrl_flow_report.tcl]
 set started [clock seconds]
+foreach name {FLOW_HOME PDK_ROOT} {
+    if {![info exists env($name)]} { puts stderr "ctrl_flow: $name is not set"; exit 1 }
+}
 
 # Pick the run folder and start it empty
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
@@ -12,9 +15,6 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 }
 file delete -force $out
 file mkdir $out
-foreach name {FLOW_HOME PDK_ROOT} {
-    if {![info exists env($name)]} { puts stderr "ctrl_flow: $name is not set"; exit 1 }
-}
 
 # Run one command into a log, printing the lines that mark progress
 proc run {log pattern args} {
@@ -34,7 +34,8 @@ proc run {log pattern args} {
     }
 }
 
-# Run the stock flow to the final layout, its folders under the run folder; Yosys's abc needs TMPDIR
+# Run the stock flow to the final layout, every folder under the run folder
+# Yosys's abc writes its temporary files in TMPDIR, which must be set.
 set env(TMPDIR) /tmp
 set config [file join $root flow ctrl_flow.mk]
 set results [file join $out results]

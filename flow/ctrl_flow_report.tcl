@@ -25,7 +25,7 @@ proc ctrl_flow::read_corner {path corner} {
     # Read the worst slacks from the line after each marker
     foreach {check kind} {setup max hold min} {
         set line [lindex $lines [section $lines "ctrl_flow: $check $corner" $path]]
-        # Take finite decimal numbers only: Tcl reads INF, which OpenSTA prints for an unconstrained design
+        # Take a finite decimal only, because Tcl reads OpenSTA's INF for an unconstrained design as a number
         if {![regexp "^worst slack $kind (-?\\d+(\\.\\d+)?)\$" $line -> value]} {
             error "ctrl_flow: unreadable $check slack at $corner in $path: '$line'"
         }

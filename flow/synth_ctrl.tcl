@@ -11,8 +11,8 @@ read_slang rtl/stebra_ctrl.sv --top stebra_ctrl
 hierarchy -check -top stebra_ctrl
 
 # Map to the standard cells
-# FSM recoding stays off so that every flop holds the RTL register bit that it is named after;
-# the low-power isolation cells stay out of a plain logic block.
+# FSM recoding stays off, so every flop holds the RTL register bit that it is named after.
+# The low-power isolation cells stay out of a plain logic block.
 synth -top stebra_ctrl -flatten -nofsm
 dfflibmap -liberty $liberty -dont_use *lpflow*
 abc -liberty $liberty -dont_use *lpflow*

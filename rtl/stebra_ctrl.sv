@@ -10,7 +10,7 @@ module stebra_ctrl (
     output logic omn_on
 );
 
-  // Set from the slow-corner settling time of the switch bias at 32 MHz
+  // Settling wait in clocks, held at 48 until the switch bias's slow-corner settling time sets it
   localparam int SETTLE_CYCLES = 48;
   localparam int COUNT_BITS = $clog2(SETTLE_CYCLES);
   localparam int BAND_BITS = 1;

@@ -27,8 +27,8 @@ VSS: driver, bias, control, imn        VSSPA: pwr, omn, omn_bank, VDDPA decoupli
 Every binding row that this stage of the design can run is met at all four corners, with the
 power stage `pwr` and the output bank `omn_bank` simulated from their drawn and extracted layout
 and every other block from its schematic. signoff labels such a mixed run "on the schematic";
-the notes of its run name the cells taken from the layout. The model, the clocked sequencer, the
-datasheet and two planted faults are not built yet. Two review cases stay open: the drawn
+the notes of its run name the cells taken from the layout. The model, the datasheet and the
+planted bias fault are not built yet. Two review cases stay open: the drawn
 devices' agreement with the schematic within 50 mV, and the operating points that need ngspice's
 gmin stepping.
 `signoff/pending` lists each with its reason. Both configurations run in CI, whose wall time on
@@ -137,6 +137,67 @@ densities estimated from other aluminium processes (0.65 mA/um on metal 1 and 2,
 and 4, 2.3 on metal 5), because the kit gives none. At 3 dB beyond compression the average
 reaches 51-54 mA in the same runs, above those estimates, so that drive is for short test only.
 
+## Control logic
+
+`stebra_ctrl` (`rtl/stebra_ctrl.sv`) holds the switch code of both matching networks and the bias
+mute. It runs from CLK at up to 32 MHz, and `make ctrl` synthesises it to 44 sky130_fd_sc_hd cells
+with 12 flops, every one a `dfrtp` that resets to 0. The all-zero state is the muted one.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | sequencer clock, at most 32 MHz |
+| RST_N | in | 0: asynchronous reset into the muted state |
+| BAND | in | 0: 902-928 MHz, 1: 1710-1785 MHz; passes two flops |
+| PD | in | 1: mute at once without the clock, and hold every flop in reset |
+| MUTE | out | 1: bias off (the bias block's power-down input); MUTE = PD or not `released_q` |
+| IMN_ON, OMN_ON | out | 1: branch switch of the input or output network on |
+
+| Register | Bits | Content |
+|---|---|---|
+| `band_meta`, `band_sync` | 1 each | BAND synchroniser |
+| `run_meta`, `run_sync` | 1 each | release of PD and RST_N; `run_sync` = 0 holds the sequencer below in reset |
+| `code_q` | 1 | band whose code drives the switches: 0 gives IMN_ON = OMN_ON = 1, 1 gives both 0 |
+| `count_q` | 6 | clocks since `code_q` was loaded |
+| `released_q` | 1 | 1: mute released |
+
+In normal operation, when the synchronised band differs from `code_q`, the sequencer clears
+`released_q` at one clock, loads `code_q` at the next, and sets `released_q` again SETTLE_CYCLES
+clocks after that load. A BAND change between two edges therefore mutes the bias at the third
+edge, changes the switch code at the fourth and releases the mute at the 52nd. A second change
+during the wait loads the new code and starts the wait again. SETTLE_CYCLES is 48 (1.5 us at
+32 MHz) for now. It is to be set from the settling time of the switch bias at the slow corners,
+which `function_switch` prints. A third band needs one more code in the table at the end of the
+file and, for a new branch, one more output.
+
+PD and RST_N clear every flop without the clock. Their release passes `run_meta` and `run_sync`,
+so the sequencer leaves reset on the second edge and acts from the third edge on the BAND value
+that it finds then. The mute is released at the 50th edge after PD falls in band 0 and at the
+51st in band 1, also when BAND changed while PD was high and CLK was stopped.
+
+`make ctrl` also writes the files that the analog decks use to force the released state:
+
+| File | Line format |
+|---|---|
+| `build/ctrl/stebra_ctrl.spice` | the subcircuit, ports CLK RST_N BAND PD MUTE IMN_ON OMN_ON VDD VSS |
+| `build/ctrl/flops.txt` | SPICE instance, kit cell and register bit, e.g. `Xctrl43 sky130_fd_sc_hd__dfrtp_1 released_q` |
+| `build/ctrl/released_b0.txt`, `released_b1.txt` | register bit and its value when released in band 0 or 1, e.g. `count_q[4] 0` |
+
+The released states come from an Icarus run of the RTL (`flow/ctrl_states.tcl`). The logic has
+three benches of its own, run once each by sign-off:
+
+| Bench | What it runs | Wall time |
+|---|---|---|
+| `ctrl_tb` | Verilator: the RTL against a reference model of the sequence, through PD with CLK stopped, PD and BAND moving at a clock edge, reset in every state and 20000 random steps; prints `failures` | 23 s, most of it the build |
+| `ctrl_reset` | Icarus: reset from the unknown power-up state, on the gate-level netlist with the kit's cell models and on the RTL; prints `unknown_outputs` | 1 s |
+| `ctrl_flow` | the stock OpenROAD flow on sky130hd at 32 MHz, repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, then OpenSTA with a 5% derate at each corner; prints `setup_slack_ns`, `hold_slack_ns` and the route and antenna `violations` | 60 s on two threads |
+
+In the last `signoff sim` of each bench, `ctrl_tb` gave 0 failures and `ctrl_reset` 0 unknown
+outputs, and the routed layout had 17.24 ns of setup slack, 0.088 ns of hold slack and no
+violations. The worst hold path is the removal check from `run_sync` into the sequencer's flops,
+which the flow meets with a delay cell. The netlist that `make ctrl` writes for the analog decks
+has no such cell, and there a late removal only lets `count_q` start one clock early.
+`make ctrl-flow` runs the flow by itself into `build/ctrl_flow`.
+
 ## Device stress
 
 `ls_b0` and `ls_b1` drive the amplifier 3 dB beyond its 1 dB compression point and take the
@@ -222,8 +283,8 @@ so CI's wall time is set by the longest bench (`function_switch`) rather than by
 | `make junction-ac` | one switch's p-well to deep n-well capacitance in `omn_branch` against its junction card, four corners |
 | `make supply-correlation` | the two supplies' quiescent power over the mismatch seeds of the last `quiescent` run |
 
-`make netlists` writes the xschem leaves to `build/xschem/`, and `make ctrl` synthesises the band
-decode to standard cells. One bench at one corner runs with
+`make netlists` writes the xschem leaves to `build/xschem/`, and `make ctrl` synthesises the control
+sequencer to standard cells. One bench at one corner runs with
 `signoff sim signoff/stebra.toml BENCH --corner tt`.
 
 ## Ports
@@ -256,7 +317,7 @@ The benches feed each supply through 1 nH + 0.2 ohm and each ground through 0.1 
 | `omn_branch` | `spice/omn_branch.spice` | `omn_bank` with its switches' p-well junctions at the drawn wells' area |
 | `coil` | `spice/coil.spice` | lumped coil with Q 10 at both bands |
 | `stebra` | `spice/stebra.spice` | the blocks, supply decoupling and estimated wire loads |
-| `stebra_ctrl` | `rtl/stebra_ctrl.sv` | band decode, synthesised to sky130_fd_sc_hd by `flow/synth_ctrl.tcl` |
+| `stebra_ctrl` | `rtl/stebra_ctrl.sv` | control sequencer, synthesised to sky130_fd_sc_hd by `flow/synth_ctrl.tcl` |
 
 ## Tools
 
