@@ -22,7 +22,7 @@ netlists: $(NETLISTS)
 
 ctrl: build/ctrl/stebra_ctrl.spice build/ctrl/flops.txt ctrl-states
 
-ctrl-states: build/ctrl/released_b0.txt
+ctrl-states: build/ctrl/released_b0.ic build/ctrl/released_b1.ic
 
 core-netlists: build/core/omn_bank.spice
 
@@ -51,6 +51,10 @@ build/ctrl/stebra_ctrl.spice build/ctrl/flops.txt &: build/ctrl/stebra_ctrl.json
 # Register states of the released sequencer in each band, from an Icarus run of the RTL
 build/ctrl/released_b0.txt build/ctrl/released_b1.txt &: build/ctrl/flops.txt rtl/stebra_ctrl.sv flow/ctrl_states.tcl
 	tclsh flow/ctrl_states.tcl build/ctrl/flops.txt build/ctrl/states build/ctrl/released
+
+# The released state as initial conditions for transients and a latch hold for S-parameter runs
+build/ctrl/released_b%.ic build/ctrl/released_b%.hold &: build/ctrl/released_b%.txt build/ctrl/flops.txt flow/ctrl_released.tcl
+	tclsh flow/ctrl_released.tcl build/ctrl/flops.txt $< $(HD_SPICE) xdut.xctrl build/ctrl/released_b$*
 
 # The logic through the stock OpenROAD flow (outside CI's make all; sign-off runs it as ctrl_flow)
 ctrl-flow:

@@ -3,8 +3,11 @@
 
 module ctrl_tb;
 
-  // Settling wait of the sequence, in clocks, and the clock at 32 MHz
-  localparam int SETTLE = 48;
+  // Settling waits of the sequence in clocks (switches on in band 0, off in band 1), the longer
+  // one, and the clock at 32 MHz
+  localparam int SETTLE_ON = 24;
+  localparam int SETTLE_OFF = 100;
+  localparam int SETTLE = SETTLE_OFF;
   localparam realtime HALF = 15.625ns;
 
   logic clk = 1'b0, rst_n = 1'b1, band = 1'b0, pd = 1'b0;
@@ -44,6 +47,10 @@ module ctrl_tb;
     return state;
   endfunction
 
+  function automatic int settle_of(bit code);
+    return code ? SETTLE_OFF : SETTLE_ON;
+  endfunction
+
   function automatic model_t step(model_t state, bit sampled_band, bit clear);
     model_t next = state;
     if (clear) return cleared();
@@ -62,7 +69,7 @@ module ctrl_tb;
         end
       end else if (state.muted) begin
         next.waited = state.waited + 1;
-        if (next.waited >= SETTLE) next.muted = 1'b0;
+        if (next.waited >= settle_of(state.code)) next.muted = 1'b0;
       end
     end
     return next;
@@ -199,9 +206,9 @@ module ctrl_tb;
 
   always @(negedge mute) begin
     if (watching && !(pd || !rst_n)) begin
-      if (since_code < SETTLE)
+      if (since_code < settle_of(code_seen == 2'b00))
         fail($sformatf("mute released %0d clocks after the switch code changed", since_code));
-      if (since_clear < SETTLE)
+      if (since_clear < settle_of(code_seen == 2'b00))
         fail($sformatf("mute released %0d clocks after PD or reset fell", since_clear));
     end
   end
@@ -219,7 +226,9 @@ module ctrl_tb;
 
   initial begin
     candidates = '{cleared()};
-    if (dut.SETTLE_CYCLES != SETTLE) fail($sformatf("the RTL waits %0d clocks, the bench expects %0d", dut.SETTLE_CYCLES, SETTLE));
+    if (dut.SETTLE_ON_CYCLES != SETTLE_ON || dut.SETTLE_OFF_CYCLES != SETTLE_OFF)
+      fail($sformatf("the RTL waits %0d and %0d clocks, the bench expects %0d and %0d",
+                     dut.SETTLE_ON_CYCLES, dut.SETTLE_OFF_CYCLES, SETTLE_ON, SETTLE_OFF));
 
     $display("ctrl_tb: reset and first release in band 0");
     #1 set_reset(1'b0);
@@ -227,7 +236,7 @@ module ctrl_tb;
     watching = 1'b1;
     clocks(3);
     set_reset(1'b1);
-    clocks(SETTLE + 1);
+    clocks(SETTLE_ON + 1);
     if (mute !== 1'b1) fail("released earlier than PD release, resynchronisation and the wait");
     settle_in(1'b0, "after reset");
 
@@ -302,7 +311,7 @@ module ctrl_tb;
       set_pd(1'b1);
       clocks(2);
       tick(1'b1, 1'b0, which[0], 1'b1);
-      clocks(SETTLE);
+      clocks(settle_of(which[0]));
       if (mute !== 1'b1) fail("released before the wait after PD fell at an edge");
       settle_in(which[0], "PD released at an edge");
     end

@@ -5,6 +5,8 @@ Stebra S-parameters, band 0
 .param vdd=1.8 vddpa=3.3
 Vband band_s 0 0
 Vpd pd_s 0 0
+.include clock.inc
+.include ../build/ctrl/released_b0.hold
 Vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control

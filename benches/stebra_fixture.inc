@@ -1,5 +1,5 @@
 * Stebra bench fixture
-* Each deck defines the sources band_s and pd_s and its RF ports; the fixture adds the package's
+* Each deck defines the sources band_s, pd_s, clk_s and rst_s and its RF ports; the fixture adds the package's
 * share: 1 nH + 0.2 ohm in each supply and 0.1 nH + 0.05 ohm in each ground.
 
 * supplies (PWL, so that a bench can alter them into ramps)
@@ -19,6 +19,8 @@ Rvsspa vsspa_l 0 0.05
 * logic pins through 50 ohm
 Rband band_s band 50
 Rpd pd_s pd 50
+Rclk clk_s clk 50
+Rrst rst_s rst_n 50
 
 * the macro
-Xdut rfin rfout band pd vdd vddpa vss vsspa stebra
+Xdut rfin rfout band pd clk rst_n vdd vddpa vss vsspa stebra

@@ -10,9 +10,11 @@ module stebra_ctrl (
     output logic omn_on
 );
 
-  // Settling wait in clocks, held at 48 until the switch bias's slow-corner settling time sets it
-  localparam int SETTLE_CYCLES = 48;
-  localparam int COUNT_BITS = $clog2(SETTLE_CYCLES);
+  // Settling waits in clocks of 32 MHz, from the switch bias at ss_hot (make settling): S/D within
+  // 50 mV 0.56 us after the switches turn on and 2.50 us after they turn off, each with 25% margin
+  localparam int SETTLE_ON_CYCLES = 24;
+  localparam int SETTLE_OFF_CYCLES = 100;
+  localparam int COUNT_BITS = $clog2(SETTLE_OFF_CYCLES);
   localparam int BAND_BITS = 1;
 
   logic clear;
@@ -21,6 +23,7 @@ module stebra_ctrl (
   logic [BAND_BITS-1:0] code_q;
   logic [COUNT_BITS-1:0] count_q;
   logic released_q;
+  logic [COUNT_BITS-1:0] settle;
 
   // Clear everything from PD or reset, without the clock
   assign clear = pd | ~rst_n;
@@ -63,7 +66,7 @@ module stebra_ctrl (
         count_q <= '0;
       end
     end else if (!released_q) begin
-      if (count_q == COUNT_BITS'(SETTLE_CYCLES - 1)) released_q <= 1'b1;
+      if (count_q == settle - 1'b1) released_q <= 1'b1;
       else count_q <= count_q + 1'b1;
     end
   end
@@ -71,11 +74,17 @@ module stebra_ctrl (
   // Hold the bias off in PD at once, and until the sequencer releases it
   assign mute = pd | ~released_q;
 
-  // Decode the switch code
+  // Decode the switch code and its settling wait
   always_comb begin
     case (code_q)
-      1'd0: {imn_on, omn_on} = 2'b11;
-      1'd1: {imn_on, omn_on} = 2'b00;
+      1'd0: begin
+        {imn_on, omn_on} = 2'b11;
+        settle = COUNT_BITS'(SETTLE_ON_CYCLES);
+      end
+      1'd1: begin
+        {imn_on, omn_on} = 2'b00;
+        settle = COUNT_BITS'(SETTLE_OFF_CYCLES);
+      end
     endcase
   end
 

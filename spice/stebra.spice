@@ -8,25 +8,32 @@
 .include omn_branch.spice
 .include sw_pw2dn.spice
 .include ../build/ctrl/stebra_ctrl.spice
-.subckt stebra RFIN RFOUT BAND PD VDD VDDPA VSS VSSPA
+.subckt stebra RFIN RFOUT BAND PD CLK RST_N VDD VDDPA VSS VSSPA
 * filtered logic supply, 100 ohm and 20 pF
 * The logic sits at VDD, so 20 mV of RF ripple on VDD at 1.98 V takes its devices past 2.0 V.
 * About 100 uA flows, so the filter costs 10 mV.
 XRL VDD vddl VSS sky130_fd_pr__res_high_po W=5.73 L=0.55 mult=1 m=1
 XCL vddl VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 
-* input filters, 20 kohm and 0.5 pF on BAND and PD
+* input filters, 20 kohm and 0.5 pF on BAND, PD and RST_N
 * A pin at 1.98 V against a bouncing VSS took the input cell's gate past 2.0 V; with the capacitor
 * on the cell's own VSS the gate follows the bounce. 10 ns costs nothing at the pins' rates.
 XRBAND BAND band_f VSS sky130_fd_pr__res_high_po W=0.35 L=19 mult=1 m=1
 XCBAND band_f VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 XRPD PD pd_f VSS sky130_fd_pr__res_high_po W=0.35 L=19 mult=1 m=1
 XCPD pd_f VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
+XRRST RST_N rst_f VSS sky130_fd_pr__res_high_po W=0.35 L=19 mult=1 m=1
+XCRST rst_f VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
+* CLK gets 2 kohm and 0.5 pF: 1 ns keeps the 32 MHz edges
+XRCLK CLK clk_f VSS sky130_fd_pr__res_high_po W=0.35 L=1.9 mult=1 m=1
+XCCLK clk_f VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 
-* band decode and switch drivers
-Xctrl band_f band0_on vddl VSS stebra_ctrl
-Xswdrv_in band0_on pd_f g_in sb_in vddl VSS swdrv
-Xswdrv_out band0_on pd_f g_out sb_out vddl VSS swdrv
+* sequencer and switch drivers
+* PD reaches the switch drivers directly and the bias through the sequencer's mute, which PD
+* forces without the clock.
+Xctrl clk_f rst_f band_f pd_f mute imn_on omn_on vddl VSS stebra_ctrl
+Xswdrv_in imn_on pd_f g_in sb_in vddl VSS swdrv
+Xswdrv_out omn_on pd_f g_out sb_out vddl VSS swdrv
 
 * switch-line decoupling, 2 pF each, to the switch drivers' own ground
 * The switches' floating gates couple RF back through their gate resistors; unfiltered, 40 mV of
@@ -38,7 +45,7 @@ XCG_OUT g_out VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 XCSB_OUT sb_out VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 
 * bias
-Xbias VDD VDDPA VSS pd_f vgd vgp vcasc vdrv bias
+Xbias VDD VDDPA VSS mute vgd vgp vcasc vdrv bias
 
 * signal path
 Ximn RFIN g1 gb1 g_in sb_in VDD VSS imn
