@@ -11,41 +11,8 @@ foreach path [list $table_path $readme_path] {
     }
 }
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# Read the figures that a bench printed at a corner, as name = number lines
-proc bench_figures {run bench corner} {
-    set folder [file join $run spec $bench $corner]
-    set log [lindex [glob -nocomplain -directory $folder command.log run.log] 0]
-    if {$log eq ""} {
-        error "no log of $bench at $corner in $folder"
-    }
-    set figures [dict create]
-    foreach {- name value} [regexp -all -line -inline {^(\w+) = (\S+)$} [read_text $log]] {
-        dict set figures $name $value
-    }
-    return $figures
-}
-
-proc figure {figures name} {
-    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
-        error "no figure $name"
-    }
-    return [dict get $figures $name]
-}
-
-# Replace the block between <!-- NAME: ... --> and <!-- NAME end --> in the text
-proc replace_block {text name block} {
-    if {![regexp -indices "<!-- $name:.*?<!-- $name end -->" $text span]} {
-        error "README.md has no $name markers"
-    }
-    return [string replace $text [lindex $span 0] [lindex $span 1] $block]
-}
+source [file join [file dirname [info script]] results.tcl]
+namespace import results::*
 
 # Read the sign-off table and name the run
 set table [string trim [read_text $table_path]]
