@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl core-netlists core core-layout core-folded junction-ac tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
+.PHONY: all netlists ctrl core-netlists core core-layout core-folded junction-ac datasheet tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
 
 all: netlists ctrl core-netlists
 
@@ -69,6 +69,10 @@ core: core-folded
 # Switch 1's p-well to deep n-well capacitance in omn_branch against its junction card alone
 junction-ac: core-folded
 	tclsh flow/junction_ac.tcl tt ss_hot ss_cold ff_cold
+
+# The datasheet from both sign-off runs, doc/core.png and the model's sweeps; it reruns none of them
+datasheet:
+	tclsh flow/datasheet.tcl
 
 tests:
 	tclsh tests/all.tcl

@@ -2,9 +2,11 @@
 # Usage: tclsh flow/datasheet.tcl   (make datasheet, after both sign-off runs, make core and the model sweeps)
 
 source [file join [file dirname [file normalize [info script]]] results.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure measure.tcl]
 
 namespace eval datasheet {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable flow [file dirname [file normalize [info script]]]
+    variable root [file dirname $flow]
     variable corners {tt ss_hot ss_cold ff_cold}
     variable analog build/signoff/stebra
     variable core build/signoff/stebra_core
@@ -335,4 +337,469 @@ proc datasheet::cells_of {path} {
         }
     }
     return $result
+}
+
+# Read S11 and S21 in dB from a run's sp.txt, which must span f_low to f_high
+proc datasheet::sp_curve {path f_low f_high} {
+    set s [measure::sparams [measure::read_wrdata $path]]
+    set freq [dict get $s freq]
+    if {[lindex $freq 0] > $f_low || [lindex $freq end] < $f_high} {
+        error "$path spans [lindex $freq 0] to [lindex $freq end] Hz, not $f_low to $f_high Hz"
+    }
+    set curve {}
+    foreach f $freq s11 [dict get $s s11] s21 [dict get $s s21] {
+        lappend curve [list [expr {$f / 1e9}] [measure::db $s11] [measure::db $s21]]
+    }
+    return $curve
+}
+
+# Format a figure for a table
+proc datasheet::number {value} {
+    set text [format %.4g $value]
+    if {[string match *e* $text]} {
+        set text [format %.2e $value]
+    }
+    return $text
+}
+
+proc datasheet::commit_of {root} {
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    set changed [string trim [exec git -C $root status --porcelain -- benches spice xschem layout signoff rtl Makefile]]
+    if {$changed ne ""} {
+        append commit " with uncommitted changes to " [join [lmap line [split $changed \n] {string range $line 3 end}] ", "]
+    }
+    return $commit
+}
+
+proc datasheet::day_of {path} {
+    clock format [file mtime $path] -format "%Y-%m-%d" -gmt 1
+}
+
+# Read one sign-off run: its values, table, verdict, figures and day
+proc datasheet::read_run {folder name} {
+    foreach part {spec/values.csv spec/table.md report.json} {
+        if {![file isfile [file join $folder $part]]} {
+            error "no [file join $folder $part]: run 'signoff run signoff/$name.toml' first"
+        }
+    }
+    set report [::json::json2dict [results::read_text [file join $folder report.json]]]
+    if {[dict get $report name] ne $name} {
+        error "[file join $folder report.json] is a report of [dict get $report name], not $name"
+    }
+    dict create folder $folder name $name \
+        values [read_values [file join $folder spec values.csv]] \
+        table [read_table [file join $folder spec table.md]] \
+        verdict [dict get $report verdict] figures [dict get $report figures] \
+        day [day_of [file join $folder spec table.md]]
+}
+
+# Say where a row's figure comes from
+proc datasheet::source_of {run row} {
+    set bench [dict get $row bench]
+    set fixed {
+        model {the Verilog-A model}
+        ctrl_tb {the RTL bench (Verilator)}
+        ctrl_reset {the RTL reset test (Icarus)}
+        ctrl_flow {the stock OpenROAD flow}
+    }
+    if {[dict exists $fixed $bench]} {
+        return [dict get $fixed $bench]
+    }
+    set folder [file join [dict get $run folder] spec $bench tt]
+    if {![file isdirectory $folder]} {
+        set folder [lindex [lsort [glob -nocomplain -directory [file join [dict get $run folder] spec $bench] -type d *]] 0]
+    }
+    if {$folder eq "" || ![file isfile [file join $folder cells.spice]]} {
+        error "no cells.spice of $bench in [dict get $run folder]: cannot say where row [dict get $row name] comes from"
+    }
+    set cells [cells_of [file join $folder cells.spice]]
+    set parts {}
+    if {[llength [dict get $cells extracted]]} {
+        lappend parts "extracted [join [dict get $cells extracted] {, }]"
+    }
+    if {[llength [dict get $cells schematic]]} {
+        lappend parts "schematic [join [dict get $cells schematic] {, }]"
+    }
+    if {[llength [dict get $cells kit]]} {
+        lappend parts "kit cells of the control logic"
+    }
+    return [join $parts "; "]
+}
+
+# Write one table of rows with their figure at each corner
+proc datasheet::row_table {rows runs} {
+    variable corners
+    set lines [list "| Row | Limit | [join $corners { | }] | Unit | Source | Run | Status |" \
+        "|---|---|[string repeat ---| [llength $corners]]---|---|---|---|"]
+    foreach row $rows {
+        set run [dict get $runs [dict get $row run]]
+        set about [dict get $row about]
+        if {![dict exists [dict get $run table] $about]} {
+            error "row [dict get $row name] is not in the table of [dict get $run name]"
+        }
+        set entry [dict get [dict get $run table] $about]
+        set by_corner [corner_values [dict get $run values] [dict get $row name]]
+        set cells {}
+        foreach corner $corners {
+            if {![dict exists $by_corner $corner]} {
+                lappend cells ""
+                continue
+            }
+            set found [dict get $by_corner $corner]
+            if {[llength $found] == 1} {
+                lappend cells [number [lindex $found 0]]
+            } else {
+                lappend cells "[number [tcl::mathfunc::min {*}$found]] to [number [tcl::mathfunc::max {*}$found]] ([llength $found] samples)"
+            }
+        }
+        if {[dict size $by_corner]} {
+            set made "[dict get $run name], [dict get $run commit], [dict get $run day]"
+        } else {
+            set made ""
+        }
+        lappend lines "| [string map {| \\|} $about] | [dict get $entry limit] | [join $cells { | }] | [dict get $row unit] | [source_of $run $row] | $made | [dict get $entry status] |"
+    }
+    return $lines
+}
+
+# Write a gnuplot data file of blocks, one for each curve
+proc datasheet::write_data {path blocks} {
+    set handle [open $path w]
+    foreach block $blocks {
+        foreach point $block {
+            puts $handle [join $point " "]
+        }
+        puts $handle "\n"
+    }
+    close $handle
+}
+
+proc datasheet::plot {script output settings} {
+    variable flow
+    set arguments {}
+    dict for {name value} $settings {
+        if {[string first ' $value] >= 0} {
+            error "gnuplot setting $name holds a quote: $value"
+        }
+        lappend arguments "$name='$value'"
+    }
+    exec gnuplot -e [join $arguments "; "] [file join $flow $script] 2>@1
+    if {![file isfile $output] || [file size $output] == 0} {
+        error "gnuplot wrote no $output"
+    }
+    say "wrote $output"
+}
+
+proc datasheet::main {arguments} {
+    variable root
+    variable corners
+    variable analog
+    variable core
+    variable sweeps
+    variable scratch
+    variable compression_columns
+    variable twotone_columns
+
+    # Read the options
+    set sweep_folder $sweeps
+    set output doc
+    foreach {option value} $arguments {
+        switch -- $option {
+            -sweeps {set sweep_folder $value}
+            -output {set output $value}
+            default {error "unknown option $option (-sweeps FOLDER|none, -output FOLDER)"}
+        }
+    }
+    cd $root
+    if {[auto_execok gnuplot] eq ""} {
+        error "no gnuplot on PATH (apt-get install gnuplot-nox)"
+    }
+    package require json
+    file mkdir $scratch $output
+
+    # Read both sign-off runs
+    set commit [commit_of $root]
+    set runs [dict create]
+    foreach {key folder name} [list analog $analog stebra core $core stebra_core] {
+        say "reading $folder"
+        set run [read_run $folder $name]
+        dict set run commit $commit
+        dict set runs $key $run
+    }
+    set analog_run [dict get $runs analog]
+    set core_run [dict get $runs core]
+
+    # Read the rows of both configurations
+    set locked {}
+    set own {}
+    foreach {file key list} {stebra.limits.toml analog locked stebra.toml analog own
+                             stebra_core.limits.toml core locked stebra_core.toml core own} {
+        foreach row [read_spec_rows [file join signoff $file]] {
+            dict set row run $key
+            lappend $list $row
+        }
+    }
+    set rows_by_name [dict create]
+    foreach row [concat $locked $own] {
+        dict set rows_by_name [dict get $row name] $row
+    }
+    say "[llength $locked] rows of the specification, [llength $own] of the project"
+
+    # Check the other inputs before writing anything
+    set core_png [file join doc core.png]
+    if {![file isfile $core_png]} {
+        error "no $core_png: run make core"
+    }
+    set pending_path [file join signoff pending]
+    set pending {}
+    foreach line [split [string trim [results::read_text $pending_path]] \n] {
+        if {![regexp {^(\S+)\s+(.+)$} $line -> key reason]} {
+            error "$pending_path: cannot read '$line'"
+        }
+        lappend pending $key $reason
+    }
+    set compression [dict create]
+    set twotone [dict create]
+    if {$sweep_folder ne "none"} {
+        foreach band {0 1} {
+            foreach corner $corners {
+                dict set compression $band $corner [read_sweep [file join $sweep_folder compression_b${band}_$corner.txt] $compression_columns]
+                dict set twotone $band $corner [read_sweep [file join $sweep_folder twotone_b${band}_$corner.txt] $twotone_columns]
+            }
+        }
+        say "read the model's sweeps in $sweep_folder"
+    }
+
+    # Figures by corner and band from ls
+    set large [dict create]
+    foreach corner $corners {
+        foreach band {0 1} {
+            dict set large $corner $band [results::bench_figures $analog ls_b$band $corner]
+        }
+    }
+    set lines {}
+    set run_line "Figures come from \`signoff run signoff/stebra.toml\` ([dict get $analog_run verdict], [dict get $analog_run day]) and \`signoff run signoff/stebra_core.toml\` ([dict get $core_run verdict], [dict get $core_run day]), both on commit $commit."
+    lappend lines "<!-- Written by flow/datasheet.tcl from the sign-off runs of commit $commit ([dict get $analog_run day]) in $analog and $core[expr {$sweep_folder eq "none" ? "" : " and the model's sweeps in $sweep_folder"}]; make datasheet rewrites it -->" ""
+
+    # The design
+    lappend lines "# Stebra datasheet" "" \
+        "Stebra is a band-switchable class-AB power amplifier macro for a multiband IoT radio in SKY130.\
+It delivers at least 14 dBm at 1 dB compression in band 0 (902 to 928 MHz) and band 1 (1710 to 1785 MHz)\
+from one 50 ohm input to one 50 ohm output. A common-source driver on the 1.8 V supply feeds a cascode\
+power stage (nfet_01v8 under nfet_g5v0d10v5) on 3.0 to 3.6 V. The input match and the output L-match\
+retune with switched MIM capacitors. Each switch is an nfet_01v8 in its own deep n-well with a\
+resistively floated body, a resistive gate feed and a balanced DC path, and the output bank stacks two\
+of them in its branch. Every coil is a lumped model with a Q of 10 and is placed outside the drawn core." "" \
+        "You select the band with BAND and power the amplifier down with PD. Neither needs a clock.\
+A replica bias generator sets the driver's and the power stage's currents and starts by itself when PD\
+is released or a supply ramps up." ""
+
+    lappend lines "## Ports" "" \
+        "| Port | Direction | Domain | Function |" "|---|---|---|---|" \
+        "| RFIN | input | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |" \
+        "| RFOUT | output | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |" \
+        "| BAND | input | VDD | 0 selects 902 to 928 MHz, 1 selects 1710 to 1785 MHz |" \
+        "| PD | input | VDD | 1 turns the bias and the switch drivers off |" \
+        "| VDD | supply | 1.62 to 1.98 V | driver, bias, switch drivers, control logic |" \
+        "| VDDPA | supply | 3.0 to 3.6 V | power stage and the bias block's VCASC leg |" \
+        "| VSS | ground | | driver, bias, control logic, input match |" \
+        "| VSSPA | ground | | power stage, output network, output bank |" "" \
+        "BAND and PD pass 20 kohm and 0.5 pF inside, so edges faster than about 10 ns are smoothed." ""
+
+    # Corners
+    lappend lines "## Operating corners" "" \
+        "Every figure below is taken at four corners of process, supply and temperature. The resistors\
+and capacitors move with the process at the slow and fast corners." "" \
+        "| Corner | Process | VDD (V) | VDDPA (V) | Temperature (C) | Resistors and capacitors |" "|---|---|---|---|---|---|" \
+        "| tt | typical | 1.8 | 3.3 | 27 | typical |" \
+        "| ss_hot | slow | 1.62 | 3.0 | 85 | high |" \
+        "| ss_cold | slow | 1.62 | 3.0 | -20 | high |" \
+        "| ff_cold | fast | 1.98 | 3.6 | -20 | low |" ""
+
+    # Performance
+    lappend lines "## Performance" "" $run_line "" \
+        "The Source column names the netlist that each row ran. In the whole-amplifier benches the power\
+stage \`pwr\` and the output bank \`omn_bank\` run from their extracted layout with the fingers folded,\
+and every other block from its schematic with estimated wire loads. signoff calls such a mixed run\
+\"on the schematic\" in its status. The rows of the drawn core run \`pwr\` and \`omn_bank\` alone from\
+their extraction. The model rows come from the Verilog-A model, and the logic rows from the RTL bench and\
+the stock OpenROAD flow. A blank cell is a corner that the row does not run at, and a row without\
+figures has not run yet (see Pending items)." "" \
+        "### Rows of the specification" "" {*}[row_table $locked $runs] "" \
+        "### The project's own rows" "" {*}[row_table $own $runs] ""
+
+    # Curves against drive
+    lappend lines "## Output power, gain and PAE against drive" ""
+    if {$sweep_folder eq "none"} {
+        lappend lines "The model's sweeps were not given to this run of flow/datasheet.tcl, so the curves of\
+output power, gain and PAE against drive and the two-tone IM3 are missing here. \`make datasheet\` reads\
+them from $sweeps and fails without them." ""
+    } else {
+        foreach band {0 1} {
+            set worst [worst_corner [dict get $analog_run values] [dict get $rows_by_name comp_b$band] $corners]
+            set blocks {}
+            foreach corner [lsort -unique [list tt $worst]] {
+                set sweep [dict get $compression $band $corner]
+                lappend blocks [lmap pin [dict get $sweep pin_dbm] pout [dict get $sweep pout_dbm] gain [dict get $sweep gain_db] pae [dict get $sweep pae_pct] {
+                    list $pin $pout $gain $pae
+                }]
+            }
+            set data [file join $scratch compression_b$band.dat]
+            write_data $data $blocks
+            set png [file join $output datasheet_drive_b$band.png]
+            plot datasheet_drive.gp $png [dict create data $data output $png \
+                heading "Band $band, model: tt and $worst" first tt second $worst \
+                footer "flow/datasheet.tcl, model sweeps in $sweep_folder, commit $commit"]
+            set notes [lsort -unique [concat {*}[lmap corner [list tt $worst] {dict get [dict get $compression $band $corner] comments}]]]
+            lappend lines "!\[Band $band against drive\](datasheet_drive_b$band.png)" "" \
+                "Band $band from the model's compression sweeps at tt (solid) and at $worst (dashed), where the\
+sign-off run reads the most compression at 14 dBm. [join $notes { }]" ""
+        }
+
+        # IM3 at 5 dBm per tone
+        lappend lines "The model's two-tone sweeps give IM3 at 5 dBm output per tone, read between the sweeps' points:" "" \
+            "| Band | [join $corners { | }] | Limit |" "|---|[string repeat ---| [llength $corners]]---|"
+        foreach band {0 1} {
+            set cells [lmap corner $corners {
+                number [interpolate [dict get $twotone $band $corner pout_tone_dbm] [dict get $twotone $band $corner im3_dbc] 5]
+            }]
+            lappend lines "| $band | [join $cells { dBc | }] dBc | at most -30 dBc (stretch) |"
+        }
+        lappend lines ""
+    }
+
+    # S-parameters
+    lappend lines "## S-parameters" ""
+    foreach band {0 1} {
+        set worst [worst_corner [dict get $analog_run values] [dict get $rows_by_name s21_b$band] $corners]
+        set blocks {}
+        foreach corner [list tt $worst] {
+            lappend blocks [sp_curve [file join $analog spec sp_b$band $corner sp.txt] 0.1e9 6e9]
+        }
+        set data [file join $scratch sp_b$band.dat]
+        write_data $data $blocks
+        set png [file join $output datasheet_sp_b$band.png]
+        lassign [expr {$band ? {1.71 1.785} : {0.902 0.928}}] low high
+        plot datasheet_sp.gp $png [dict create data $data output $png low $low high $high \
+            heading "Band $band state, sp_b$band: tt and $worst" first tt second $worst \
+            footer "flow/datasheet.tcl, signoff run stebra of commit $commit, pwr and omn_bank extracted"]
+        lappend lines "!\[Band $band S-parameters\](datasheet_sp_b$band.png)" "" \
+            "S11 and S21 in the band $band state from 0.1 to 6 GHz, from the sign-off run's \`sp_b$band\` at tt\
+(solid) and at $worst (dashed), where S21 at the band's centre is lowest. The dotted lines mark the band." ""
+    }
+
+    # DC by supply
+    set quiescent [dict create]
+    foreach folder [lsort -dictionary [glob -nocomplain -directory [file join $analog spec quiescent] -type d tt_sample_*]] {
+        set f [results::bench_figures $analog quiescent [file tail $folder]]
+        foreach name {pvdd_mw pvddpa_mw pdiss_mw} {
+            dict lappend quiescent $name [results::figure $f $name]
+        }
+    }
+    if {![dict size $quiescent]} {
+        error "no quiescent runs in [file join $analog spec quiescent]"
+    }
+    set spread {{values} {format "%.1f to %.1f" [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]}}
+    lappend lines "## DC power by supply" "" \
+        "With no drive, at tt over [llength [dict get $quiescent pdiss_mw]] mismatch samples of the \`quiescent\` bench,\
+VDD takes [apply $spread [dict get $quiescent pvdd_mw]] mW and VDDPA [apply $spread [dict get $quiescent pvddpa_mw]] mW,\
+[apply $spread [dict get $quiescent pdiss_mw]] mW in all. At 14 dBm output the \`ls_b0\` and \`ls_b1\` benches read:" "" \
+        "| Corner | Band | VDD (mW) | VDDPA (mW) | Total (mW) | PAE (%) |" "|---|---|---|---|---|---|"
+    foreach corner $corners {
+        foreach band {0 1} {
+            set f [dict get $large $corner $band]
+            set vdd [results::figure $f p_vdd_mw]
+            set vddpa [results::figure $f p_vddpa_mw]
+            lappend lines [format "| %s | %d | %.1f | %.1f | %.1f | %.1f |" $corner $band $vdd $vddpa [expr {$vdd + $vddpa}] [results::figure $f pae_pct]]
+        }
+    }
+    lappend lines "" "VDD feeds the driver through VDRV, the bias block and the switch drivers. VDDPA feeds the\
+power stage and the VCASC leg of the bias block." ""
+
+    # Device stress
+    lappend lines "## Device stress" "" \
+        "The \`ls\` benches drive the amplifier 3 dB beyond its 1 dB compression point and take the peak\
+voltages of every device. The 1.8 V devices must stay at or below 2.0 V. For nfet_g5v0d10v5 the kit's\
+documentation (SkyWater SKY130 PDK documentation, Device Details, \"5.0V/10.5V NMOS FET\", operating\
+voltages where the SPICE models are valid) gives Vds from 0 to 11.0 V and Vgs from 0 to 5.5 V, and no\
+drain-to-gate limit, so Vdg is held here to 5.5 V as well." "" \
+        "| Corner | Band | 1.8 V devices (V) | 5 V Vds (V) | 5 V Vgs (V) | 5 V Vdg (V) |" "|---|---|---|---|---|---|"
+    set over {}
+    foreach corner $corners {
+        foreach band {0 1} {
+            set f [dict get $large $corner $band]
+            set vds [results::figure $f vstress_5v_vds_v]
+            set vgs [results::figure $f vstress_5v_vgs_v]
+            set vdg [results::figure $f vstress_5v_vdg_v]
+            if {$vds > 11.0 || $vgs > 5.5 || $vdg > 5.5} {
+                lappend over "$corner band $band"
+            }
+            lappend lines [format "| %s | %d | %.3f | %.2f | %.2f | %.2f |" $corner $band [results::figure $f vstress_v] $vds $vgs $vdg]
+        }
+    }
+    if {[llength $over]} {
+        lappend lines "" "A 5 V device exceeds the kit's range at [join $over {, }]."
+    } else {
+        lappend lines "" "Every 5 V peak lies inside the kit's range."
+    }
+    lappend lines ""
+
+    # Second harmonic
+    lappend lines "## Second harmonic" "" \
+        "The \`ls\` benches read the second harmonic at 14 dBm output against the stretch row's -30 dBc:" "" \
+        "| Band | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"
+    foreach band {0 1} {
+        set cells [lmap corner $corners {format "%.1f dBc" [results::figure [dict get $large $corner $band] hd2_dbc]}]
+        lappend lines "| $band | [join $cells { | }] |"
+    }
+    lappend lines "" \
+        "In band 0 the output bank's switched branch is the only path that shorts 2f0 at the port, and it\
+reaches only 6.4 ohm there. Most of that is the loss of its 3.95 nH coil (4.5 ohm at 1830 MHz for a Q\
+of 10). The branch's capacitance is fixed by band 0's match, so its coil is fixed by the resonance, and\
+the figure stands." ""
+
+    # Layout
+    set area [dict create]
+    dict for {name value} [dict get $core_run figures] {
+        if {[regexp {^(\w+)\.area_um2$} $name -> cell]} {
+            dict set area $cell $value
+        }
+    }
+    foreach cell {pwr omn_bank} {
+        if {![dict exists $area $cell]} {
+            error "the report of $core has no $cell.area_um2"
+        }
+    }
+    lappend lines "## Layout" "" \
+        "The power stage \`pwr\` and the output bank \`omn_bank\` are drawn as the layout core. The coils\
+and the other blocks are not drawn." "" \
+        "!\[The drawn core\](core.png)" "" \
+        "| Cell | Area (um2) |" "|---|---|" \
+        [format "| \`pwr\` | %.0f |" [dict get $area pwr]] \
+        [format "| \`omn_bank\` | %.0f |" [dict get $area omn_bank]] \
+        [format "| core | %.0f |" [expr {[dict get $area pwr] + [dict get $area omn_bank]}]] "" \
+        "The areas are \`CELL.area_um2\` of \`signoff run signoff/stebra_core.toml\` on commit $commit ([dict get $core_run day], [dict get $core_run verdict])." ""
+
+    # Pending
+    lappend lines "## Pending items" "" \
+        "No release is cut while one of these stands in \`signoff/pending\`." "" \
+        "| Item | Reason |" "|---|---|"
+    foreach {key reason} $pending {
+        lappend lines "| \`$key\` | [string map {| \\|} $reason] |"
+    }
+    lappend lines ""
+
+    set path [file join $output datasheet.md]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    say "wrote $path"
+}
+
+# Run only when tclsh was given this file, not when a test sources it
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::main $argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
 }

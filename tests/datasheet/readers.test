@@ -211,4 +211,19 @@ test cells-2.1 {a file without cells fails} -body {
     datasheet::cells_of [write cells.spice "* nothing\n"]
 } -returnCodes error -match glob -result {*: no cells}
 
+# S-parameter curves
+test sp-1.1 {a 10 dB attenuator reads -10 dB through and a deep S11} -body {
+    set curve [datasheet::sp_curve [file join $cases measure_sp_pi.txt] 0.5e9 1.5e9]
+    lassign [lindex $curve 0] f s11 s21
+    list [format %.2f $f] [expr {$s11 < -100}] [format %.3f $s21]
+} -result {0.50 1 -10.000}
+
+test sp-2.1 {a sweep short of the range fails} -body {
+    datasheet::sp_curve [file join $cases measure_sp_pi.txt] 0.1e9 6e9
+} -returnCodes error -match glob -result {*spans 5*e+08 to *, not 0.1e9 to 6e9 Hz}
+
+test sp-2.2 {a missing sweep fails} -body {
+    datasheet::sp_curve [file join $scratch sp.txt] 0.1e9 6e9
+} -returnCodes error -match glob -result {*no such file}
+
 cleanupTests
