@@ -362,9 +362,14 @@ proc datasheet::number {value} {
     return $text
 }
 
+# Name the last commit of the design's own files, and any of them changed since
 proc datasheet::commit_of {root} {
-    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-    set changed [string trim [exec git -C $root status --porcelain -- benches spice xschem layout signoff rtl Makefile]]
+    set design {benches spice xschem layout signoff rtl flow :!flow/datasheet* :!flow/results.tcl :!flow/readme_results.tcl}
+    set commit [string trim [exec git -C $root log -1 --format=%h -- {*}$design]]
+    if {$commit eq ""} {
+        error "no commit of the design's files in $root"
+    }
+    set changed [string trim [exec git -C $root status --porcelain -- {*}$design]]
     if {$changed ne ""} {
         append commit " with uncommitted changes to " [join [lmap line [split $changed \n] {string range $line 3 end}] ", "]
     }
@@ -414,14 +419,10 @@ proc datasheet::source_of {run row} {
     }
     set cells [cells_of [file join $folder cells.spice]]
     set parts {}
-    if {[llength [dict get $cells extracted]]} {
-        lappend parts "extracted [join [dict get $cells extracted] {, }]"
-    }
-    if {[llength [dict get $cells schematic]]} {
-        lappend parts "schematic [join [dict get $cells schematic] {, }]"
-    }
-    if {[llength [dict get $cells kit]]} {
-        lappend parts "kit cells of the control logic"
+    foreach {key words} {extracted extracted schematic schematic} {
+        if {[llength [dict get $cells $key]]} {
+            lappend parts "$words [join [lsort [dict get $cells $key]] {, }]"
+        }
     }
     return [join $parts "; "]
 }
@@ -590,7 +591,7 @@ power stage (nfet_01v8 under nfet_g5v0d10v5) on 3.0 to 3.6 V. The input match an
 retune with switched MIM capacitors. Each switch is an nfet_01v8 in its own deep n-well with a\
 resistively floated body, a resistive gate feed and a balanced DC path, and the output bank stacks two\
 of them in its branch. Every coil is a lumped model with a Q of 10 and is placed outside the drawn core." "" \
-        "You select the band with BAND and power the amplifier down with PD. Neither needs a clock.\
+        "You select the band with BAND and power the amplifier down with PD.\
 A replica bias generator sets the driver's and the power stage's currents and starts by itself when PD\
 is released or a supply ramps up." ""
 
@@ -608,8 +609,8 @@ is released or a supply ramps up." ""
 
     # Corners
     lappend lines "## Operating corners" "" \
-        "Every figure below is taken at four corners of process, supply and temperature. The resistors\
-and capacitors move with the process at the slow and fast corners." "" \
+        "The sign-off runs take every row at four corners of process, supply and temperature, unless the\
+row names fewer. The resistors and capacitors move with the process at the slow and fast corners." "" \
         "| Corner | Process | VDD (V) | VDDPA (V) | Temperature (C) | Resistors and capacitors |" "|---|---|---|---|---|---|" \
         "| tt | typical | 1.8 | 3.3 | 27 | typical |" \
         "| ss_hot | slow | 1.62 | 3.0 | 85 | high |" \
@@ -620,13 +621,30 @@ and capacitors move with the process at the slow and fast corners." "" \
     lappend lines "## Performance" "" $run_line "" \
         "The Source column names the netlist that each row ran. In the whole-amplifier benches the power\
 stage \`pwr\` and the output bank \`omn_bank\` run from their extracted layout with the fingers folded,\
-and every other block from its schematic with estimated wire loads. signoff calls such a mixed run\
+and every other block from its schematic with estimated wire loads. The control logic runs as the\
+kit's standard cells from its synthesised netlist. signoff calls such a mixed run\
 \"on the schematic\" in its status. The rows of the drawn core run \`pwr\` and \`omn_bank\` alone from\
 their extraction. The model rows come from the Verilog-A model, and the logic rows from the RTL bench and\
 the stock OpenROAD flow. A blank cell is a corner that the row does not run at, and a row without\
 figures has not run yet (see Pending items)." "" \
         "### Rows of the specification" "" {*}[row_table $locked $runs] "" \
         "### The project's own rows" "" {*}[row_table $own $runs] ""
+
+    # Large signal on transistors
+    lappend lines "## Large signal" "" \
+        "The \`ls_b0\` and \`ls_b1\` benches drive the whole amplifier at 915 and 1750 MHz from a 50 ohm\
+source into a 50 ohm load. Drive is the power available from the source, the small-signal gain is\
+taken at -20 dBm drive, and each bench searches the drive for 14 dBm output and for 1 dB compression:" "" \
+        "| Corner | Band | Small-signal gain (dB) | Output at 1 dB compression (dBm) | Drive for 14 dBm (dBm) | Compression at 14 dBm (dB) | PAE at 14 dBm (%) |" \
+        "|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        foreach band {0 1} {
+            set f [dict get $large $corner $band]
+            lappend lines [format "| %s | %d | %.2f | %.2f | %.2f | %.2f | %.1f |" $corner $band [results::figure $f gain_small_db] \
+                [results::figure $f p1db_out_dbm] [results::figure $f pin14_dbm] [results::figure $f comp_db] [results::figure $f pae_pct]]
+        }
+    }
+    lappend lines ""
 
     # Curves against drive
     lappend lines "## Output power, gain and PAE against drive" ""
@@ -638,7 +656,7 @@ them from $sweeps and fails without them." ""
         foreach band {0 1} {
             set worst [worst_corner [dict get $analog_run values] [dict get $rows_by_name comp_b$band] $corners]
             set blocks {}
-            foreach corner [lsort -unique [list tt $worst]] {
+            foreach corner [list tt $worst] {
                 set sweep [dict get $compression $band $corner]
                 lappend blocks [lmap pin [dict get $sweep pin_dbm] pout [dict get $sweep pout_dbm] gain [dict get $sweep gain_db] pae [dict get $sweep pae_pct] {
                     list $pin $pout $gain $pae
@@ -649,11 +667,11 @@ them from $sweeps and fails without them." ""
             set png [file join $output datasheet_drive_b$band.png]
             plot datasheet_drive.gp $png [dict create data $data output $png \
                 heading "Band $band, model: tt and $worst" first tt second $worst \
-                footer "flow/datasheet.tcl, model sweeps in $sweep_folder, commit $commit"]
+                footer "flow/datasheet.tcl, model sweeps in $sweep_folder"]
             set notes [lsort -unique [concat {*}[lmap corner [list tt $worst] {dict get [dict get $compression $band $corner] comments}]]]
             lappend lines "!\[Band $band against drive\](datasheet_drive_b$band.png)" "" \
                 "Band $band from the model's compression sweeps at tt (solid) and at $worst (dashed), where the\
-sign-off run reads the most compression at 14 dBm. [join $notes { }]" ""
+sign-off run reads the most compression at 14 dBm.[expr {[llength $notes] ? " The sweep files note: [join [lmap note $notes {string trimright $note .}] {. }]." : ""}]" ""
         }
 
         # IM3 at 5 dBm per tone
@@ -672,6 +690,7 @@ sign-off run reads the most compression at 14 dBm. [join $notes { }]" ""
     lappend lines "## S-parameters" ""
     foreach band {0 1} {
         set worst [worst_corner [dict get $analog_run values] [dict get $rows_by_name s21_b$band] $corners]
+        set netlist [source_of $analog_run [dict get $rows_by_name s21_b$band]]
         set blocks {}
         foreach corner [list tt $worst] {
             lappend blocks [sp_curve [file join $analog spec sp_b$band $corner sp.txt] 0.1e9 6e9]
@@ -682,10 +701,11 @@ sign-off run reads the most compression at 14 dBm. [join $notes { }]" ""
         lassign [expr {$band ? {1.71 1.785} : {0.902 0.928}}] low high
         plot datasheet_sp.gp $png [dict create data $data output $png low $low high $high \
             heading "Band $band state, sp_b$band: tt and $worst" first tt second $worst \
-            footer "flow/datasheet.tcl, signoff run stebra of commit $commit, pwr and omn_bank extracted"]
+            footer "flow/datasheet.tcl, signoff run stebra of commit $commit, $netlist"]
         lappend lines "!\[Band $band S-parameters\](datasheet_sp_b$band.png)" "" \
             "S11 and S21 in the band $band state from 0.1 to 6 GHz, from the sign-off run's \`sp_b$band\` at tt\
-(solid) and at $worst (dashed), where S21 at the band's centre is lowest. The dotted lines mark the band." ""
+(solid) and at $worst (dashed), where S21 at the band's centre is lowest ($netlist).\
+The dotted lines mark the band." ""
     }
 
     # DC by supply
@@ -721,8 +741,8 @@ power stage and the VCASC leg of the bias block." ""
         "The \`ls\` benches drive the amplifier 3 dB beyond its 1 dB compression point and take the peak\
 voltages of every device. The 1.8 V devices must stay at or below 2.0 V. For nfet_g5v0d10v5 the kit's\
 documentation (SkyWater SKY130 PDK documentation, Device Details, \"5.0V/10.5V NMOS FET\", operating\
-voltages where the SPICE models are valid) gives Vds from 0 to 11.0 V and Vgs from 0 to 5.5 V, and no\
-drain-to-gate limit, so Vdg is held here to 5.5 V as well." "" \
+voltages where the SPICE models are valid) gives Vds from 0 to 11.0 V and Vgs from 0 to 5.5 V. It gives\
+no drain-to-gate limit, so Vdg is compared here with the 5.5 V given for Vgs." "" \
         "| Corner | Band | 1.8 V devices (V) | 5 V Vds (V) | 5 V Vgs (V) | 5 V Vdg (V) |" "|---|---|---|---|---|---|"
     set over {}
     foreach corner $corners {

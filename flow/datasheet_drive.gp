@@ -1,7 +1,7 @@
 # Datasheet curves against drive
 # Set by flow/datasheet.tcl: data, output, heading, first, second, footer
 
-set terminal pngcairo size 640,400 font ",9"
+set terminal pngcairo size 640,400 font ",9" noenhanced
 set output output
 set title heading
 set xlabel "Available drive (dBm)"

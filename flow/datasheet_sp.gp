@@ -1,7 +1,7 @@
 # Datasheet S-parameters
 # Set by flow/datasheet.tcl: data, output, heading, first, second, low, high (GHz), footer
 
-set terminal pngcairo size 640,400 font ",9"
+set terminal pngcairo size 640,400 font ",9" noenhanced
 set output output
 set title heading
 set xlabel "Frequency (GHz)"

@@ -14,7 +14,8 @@ proc results::read_text {path} {
     return $text
 }
 
-# Read the figures that a bench printed at a corner, as name = number lines
+# Read the figures that a bench printed at a corner, as name = number lines; ngspice's measures
+# pad the name with spaces
 proc results::bench_figures {run bench corner} {
     set folder [file join $run spec $bench $corner]
     set log [lindex [glob -nocomplain -directory $folder command.log run.log] 0]
@@ -22,7 +23,7 @@ proc results::bench_figures {run bench corner} {
         error "no log of $bench at $corner in $folder"
     }
     set figures [dict create]
-    foreach {- name value} [regexp -all -line -inline {^(\w+) = (\S+)$} [read_text $log]] {
+    foreach {- name value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)\s*$} [read_text $log]] {
         dict set figures $name $value
     }
     return $figures

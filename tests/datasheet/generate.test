@@ -65,7 +65,7 @@ proc build_project {} {
     foreach corner $corners {
         foreach band {0 1} {
             write [file join $folder ls_b$band $corner command.log] [join {
-                "ls: a line that is not a figure" "pae_pct = 21.5" "hd2_dbc = -18.25" "p_vdd_mw = 14"
+                "ls: a line that is not a figure" "pae_pct = 21.5" "gain_small_db = 25.1" "p1db_out_dbm = 18.2" "pin14_dbm = -10.5" "comp_db = 0.1" "hd2_dbc = -18.25" "p_vdd_mw = 14"
                 "p_vddpa_mw = 96.25" "vstress_v = 1.9772" "vstress_5v_vds_v = 4.83" "vstress_5v_vgs_v = 3.55"
                 "vstress_5v_vdg_v = 4.0"} \n]
         }
@@ -103,7 +103,7 @@ test generate-1.1 {the first line names the generator and the commit} -body {
 
 test generate-1.2 {every row's limit and status, and figures at their corners} -body {
     set text [results::read_text [file join $project out datasheet.md]]
-    list [regexp {\| S21 at 915 MHz, band 0 \| limit of s21_b0 \| 22 \| 20 \| 21 \| 23 \| dB \| extracted pwr; schematic bias \| stebra, [0-9a-f]+, [-0-9]+ \| status of s21_b0 \|} $text] \
+    list [regexp {\| S21 at 915 MHz, band 0 \| limit of s21_b0 \| 22 \| 20 \| 21 \| 23 \| dB | extracted pwr; schematic bias | stebra, [0-9a-f]+, [-0-9]+ \| status of s21_b0 \|} $text] \
         [regexp {\| limit of pq \| 40 to 44 \(2 samples\) \|  \|  \|  \|} $text] \
         [regexp {\| Control logic: routing and antenna violations after the stock flow \| limit of ctrl_route \|  \|  \|  \|  \|  \| the stock OpenROAD flow \|  \|} $text] \
         [regexp {\| Output bank, band 1 \(off\).*\| status of bank_loss_off \|} $text]
@@ -112,9 +112,11 @@ test generate-1.2 {every row's limit and status, and figures at their corners} -
 test generate-1.3 {the worst corners of the curves} -body {
     list [regexp {Band 0 from the model's compression sweeps at tt \(solid\) and at ff_cold} $text] \
         [regexp {Band 1 from the model's compression sweeps at tt \(solid\) and at ff_cold} $text] \
-        [regexp {band 0 state from 0.1 to 6 GHz, from the sign-off run's `sp_b0` at tt\s+\(solid\) and at ss_hot} $text] \
-        [regexp {band 1 state from 0.1 to 6 GHz, from the sign-off run's `sp_b1` at tt\s+\(solid\) and at ss_cold} $text]
-} -result {1 1 1 1}
+        [regexp {band 0 state from 0.1 to 6 GHz, from the sign-off run's `sp_b0` at tt\s+\(solid\) and at ss_hot \(dashed\), where S21 at the band.s centre is lowest \(extracted pwr; schematic bias\)} $text] \
+        [regexp {band 1 state from 0.1 to 6 GHz, from the sign-off run's `sp_b1` at tt\s+\(solid\) and at ss_cold} $text] \
+        [lindex [split [results::read_text [file join $project build datasheet compression_b0.dat]] \n] 0] \
+        [lindex [split [results::read_text [file join $project build datasheet compression_b1.dat]] \n] 0]
+} -result {1 1 1 1 {-30 -5.0 25.0 0.1} {-30 -6.0 24.0 0.1}}
 
 test generate-1.4 {DC, stress, area, IM3 and pending items} -body {
     list [regexp {VDD takes 14.0 to 15.0 mW and VDDPA 30.0 to 31.0 mW,\s+44.0 to 46.0 mW in all} $text] \
@@ -146,9 +148,9 @@ foreach {name path message} {
 
 test garbled-1.1 {a figure that is not a number fails} -body {
     build_project
-    write [file join $project build signoff stebra spec ls_b0 tt command.log] "pae_pct = 21.5\np_vdd_mw = x\n"
+    write [file join $project build signoff stebra spec ls_b0 tt command.log] "pae_pct = 21.5\ngain_small_db = 2x5\n"
     generate
-} -returnCodes error -match glob -result {no figure p_vdd_mw}
+} -returnCodes error -match glob -result {no figure gain_small_db}
 
 test garbled-1.2 {a report of another run fails} -body {
     build_project

@@ -226,4 +226,21 @@ test sp-2.2 {a missing sweep fails} -body {
     datasheet::sp_curve [file join $scratch sp.txt] 0.1e9 6e9
 } -returnCodes error -match glob -result {*no such file}
 
+# Figures of a bench
+test figures-1.1 {a command's figures and ngspice's padded measures} -body {
+    file mkdir [file join $scratch run spec quiescent tt_sample_1] [file join $scratch run spec ls_b0 tt]
+    write [file join run spec quiescent tt_sample_1 run.log] "p_vdd               =  1.366138e-02 from=  4.000000e-07 to=  5.000000e-07\npvdd_mw             =  1.36614e+01\nStack = 0 bytes.\n"
+    write [file join run spec ls_b0 tt command.log] "ls: pin -20 dBm\npae_pct = 21.5\n"
+    list [results::bench_figures [file join $scratch run] quiescent tt_sample_1] \
+        [results::figure [results::bench_figures [file join $scratch run] ls_b0 tt] pae_pct]
+} -result {{pvdd_mw 1.36614e+01} 21.5}
+
+test figures-2.1 {a bench without a log fails} -body {
+    results::bench_figures [file join $scratch run] ls_b1 tt
+} -returnCodes error -match glob -result {no log of ls_b1 at tt in *}
+
+test figures-2.2 {a figure that is missing or not a number fails} -body {
+    list [catch {results::figure {pae_pct 21.5} comp_db} one] $one [catch {results::figure {pae_pct 2x} pae_pct} two] $two
+} -result {1 {no figure comp_db} 1 {no figure pae_pct}}
+
 cleanupTests

@@ -27,11 +27,12 @@ VSS: driver, bias, control, imn        VSSPA: pwr, omn, omn_bank, VDDPA decoupli
 Every binding row that this stage of the design can run is met at all four corners, with the
 power stage `pwr` and the output bank `omn_bank` simulated from their drawn and extracted layout
 and every other block from its schematic. signoff labels such a mixed run "on the schematic";
-the notes of its run name the cells taken from the layout. The model, the clocked sequencer, the
-datasheet and two planted faults are not built yet. Two review cases stay open: the drawn
+the notes of its run name the cells taken from the layout. The model, the clocked sequencer and
+two planted faults are not built yet. Two review cases stay open: the drawn
 devices' agreement with the schematic within 50 mV, and the operating points that need ngspice's
 gmin stepping.
-`signoff/pending` lists each with its reason. Both configurations run in CI, whose wall time on
+`signoff/pending` lists each with its reason. The datasheet, with every row at each corner and its source,
+is in `doc/datasheet.md`; its curves against drive wait for the model's sweeps. Both configurations run in CI, whose wall time on
 8 cores was 706-793 s in the last two clean-clone runs of `.ci/run` (793 s on commit 69c4898).
 
 <!-- results: written by flow/readme_results.tcl from build/signoff/stebra/spec/table.md -->
@@ -216,6 +217,7 @@ so CI's wall time is set by the longest bench (`function_switch`) rather than by
 | Command | What it does |
 |---|---|
 | `make tb BAND=0 CORNER=tt TEMP=27 VDD=1.8 VDDPA=3.3` | one run of the whole amplifier: S21, output power at -3 dBm drive and the DC current of each supply |
+| `make datasheet` | writes `doc/datasheet.md` and its curves from both sign-off runs, `doc/core.png` and the model's sweeps |
 | `make core` | draws, extracts and folds the layout core and writes `doc/core.png` |
 | `make check` | builds everything from source, runs the unit tests and both sign-off configurations; `.ci/run` calls it |
 | `make sweep-leads`, `make sweep-load`, `make crossings`, `make op-points`, `make seed-corners` | longer runs outside CI, each recorded in `doc/sweeps.md` |
