@@ -562,6 +562,9 @@ proc datasheet::main {arguments} {
     set compression [dict create]
     set twotone [dict create]
     if {$sweep_folder ne "none"} {
+        if {![file isdirectory $sweep_folder]} {
+            error "no $sweep_folder: the model's sweeps must be written first (or give -sweeps none, which the datasheet then states)"
+        }
         foreach band {0 1} {
             foreach corner $corners {
                 dict set compression $band $corner [read_sweep [file join $sweep_folder compression_b${band}_$corner.txt] $compression_columns]
@@ -580,7 +583,7 @@ proc datasheet::main {arguments} {
     }
     set lines {}
     set run_line "Figures come from \`signoff run signoff/stebra.toml\` ([dict get $analog_run verdict], [dict get $analog_run day]) and \`signoff run signoff/stebra_core.toml\` ([dict get $core_run verdict], [dict get $core_run day]), both on commit $commit."
-    lappend lines "<!-- Written by flow/datasheet.tcl from the sign-off runs of commit $commit ([dict get $analog_run day]) in $analog and $core[expr {$sweep_folder eq "none" ? "" : " and the model's sweeps in $sweep_folder"}]; make datasheet rewrites it -->" ""
+    lappend lines "<!-- Written by flow/datasheet.tcl from the sign-off runs of commit $commit ([dict get $analog_run day]) in $analog and $core[expr {$sweep_folder eq "none" ? ", without the model's sweeps" : " and the model's sweeps in $sweep_folder"}]; make datasheet rewrites it -->" ""
 
     # The design
     lappend lines "# Stebra datasheet" "" \
@@ -644,7 +647,7 @@ taken at -20 dBm drive, and each bench searches the drive for 14 dBm output and 
                 [results::figure $f p1db_out_dbm] [results::figure $f pin14_dbm] [results::figure $f comp_db] [results::figure $f pae_pct]]
         }
     }
-    lappend lines ""
+    lappend lines "" "A negative compression means that the gain at 14 dBm output is above the small-signal gain." ""
 
     # Curves against drive
     lappend lines "## Output power, gain and PAE against drive" ""

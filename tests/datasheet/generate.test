@@ -146,6 +146,12 @@ foreach {name path message} {
     } -returnCodes error -match glob -result $message
 }
 
+test missing-sweeps {a missing sweep folder fails and names the way out} -body {
+    build_project
+    file delete -force [file join $project build model sweeps]
+    generate
+} -returnCodes error -match glob -result {no build/model/sweeps: the model's sweeps must be written first*}
+
 test garbled-1.1 {a figure that is not a number fails} -body {
     build_project
     write [file join $project build signoff stebra spec ls_b0 tt command.log] "pae_pct = 21.5\ngain_small_db = 2x5\n"

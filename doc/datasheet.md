@@ -1,4 +1,4 @@
-<!-- Written by flow/datasheet.tcl from the sign-off runs of commit 66cc418 (2026-12-23) in build/signoff/stebra and build/signoff/stebra_core; make datasheet rewrites it -->
+<!-- Written by flow/datasheet.tcl from the sign-off runs of commit 66cc418 (2026-12-23) in build/signoff/stebra and build/signoff/stebra_core, without the model's sweeps; make datasheet rewrites it -->
 
 # Stebra datasheet
 
@@ -106,6 +106,8 @@ The `ls_b0` and `ls_b1` benches drive the whole amplifier at 915 and 1750 MHz fr
 | ss_cold | 1 | 26.09 | 17.29 | -12.46 | -0.35 | 22.3 |
 | ff_cold | 0 | 25.37 | 17.89 | -11.27 | 0.10 | 21.0 |
 | ff_cold | 1 | 25.39 | 17.73 | -11.09 | 0.29 | 20.3 |
+
+A negative compression means that the gain at 14 dBm output is above the small-signal gain.
 
 ## Output power, gain and PAE against drive
 
