@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac datasheet tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
+.PHONY: all netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac datasheet settling tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
 
 all: netlists ctrl core-netlists
 
@@ -22,7 +22,8 @@ netlists: $(NETLISTS)
 
 ctrl: build/ctrl/stebra_ctrl.spice build/ctrl/flops.txt ctrl-states
 
-ctrl-states: build/ctrl/released_b0.ic build/ctrl/released_b1.ic
+ctrl-states: build/ctrl/released_b0.ic build/ctrl/released_b1.ic build/ctrl/stebra_ctrl_digital.spice \
+  build/ctrl/stebra_ctrl_digital_b0.spice build/ctrl/stebra_ctrl_digital_b1.spice build/ctrl/stebra_ctrl_digital_band.spice
 
 core-netlists: build/core/omn_bank.spice
 
@@ -52,9 +53,22 @@ build/ctrl/stebra_ctrl.spice build/ctrl/flops.txt &: build/ctrl/stebra_ctrl.json
 build/ctrl/released_b0.txt build/ctrl/released_b1.txt &: build/ctrl/flops.txt rtl/stebra_ctrl.sv flow/ctrl_states.tcl
 	tclsh flow/ctrl_states.tcl build/ctrl/flops.txt build/ctrl/states build/ctrl/released
 
-# The released state as initial conditions for transients and a latch hold for S-parameter runs
-build/ctrl/released_b%.ic build/ctrl/released_b%.hold &: build/ctrl/released_b%.txt build/ctrl/flops.txt flow/ctrl_released.tcl
-	tclsh flow/ctrl_released.tcl build/ctrl/flops.txt $< $(HD_SPICE) xdut.xctrl build/ctrl/released_b$*
+# The released state as initial conditions of the transistor netlist, for the stress runs
+build/ctrl/released_b%.ic: build/ctrl/released_b%.txt build/ctrl/flops.txt flow/ctrl_released.tcl
+	tclsh flow/ctrl_released.tcl build/ctrl/flops.txt $< $(HD_SPICE) xdut.xctrl $@
+
+# The logic as XSPICE models for the whole-circuit runs: cleared, released in a band, or released
+# in the band of the deck's parameter band
+XSPICE_IN := build/ctrl/stebra_ctrl.spice $(HD_SPICE) $(HD_LIB) build/ctrl/flops.txt
+
+build/ctrl/stebra_ctrl_digital.spice: build/ctrl/stebra_ctrl.spice build/ctrl/flops.txt flow/ctrl_xspice.tcl
+	tclsh flow/ctrl_xspice.tcl $(XSPICE_IN) $@
+
+build/ctrl/stebra_ctrl_digital_b%.spice: build/ctrl/released_b%.txt build/ctrl/stebra_ctrl.spice flow/ctrl_xspice.tcl
+	tclsh flow/ctrl_xspice.tcl $(XSPICE_IN) $@ $<
+
+build/ctrl/stebra_ctrl_digital_band.spice: build/ctrl/released_b0.txt build/ctrl/released_b1.txt build/ctrl/stebra_ctrl.spice flow/ctrl_xspice.tcl
+	tclsh flow/ctrl_xspice.tcl -bands $(XSPICE_IN) $@ build/ctrl/released_b0.txt build/ctrl/released_b1.txt
 
 # The logic through the stock OpenROAD flow (outside CI's make all; sign-off runs it as ctrl_flow)
 ctrl-flow:
@@ -119,6 +133,10 @@ crossings: all
 # The whole amplifier from its own operating point: corners, bands and reactive port loads
 op-points: all
 	tclsh flow/op_points.tcl
+
+# The switches' settling after a band change, against the sequencer's waits
+settling: all
+	tclsh flow/settling.tcl
 
 # Large-signal runs of the extreme mismatch seeds at ss_hot and ff_cold
 seed-corners: all

@@ -114,12 +114,24 @@ proc deck::write {path text} {
     close $handle
 }
 
-# Source lines for the logic pins of a run in one band, the amplifier powered up
-proc deck::pins {band vdd} {
-    if {$band ni {0 1} || ![string is double -strict $vdd]} {
-        error "deck: pins take band 0 or 1 and a supply, not '$band' and '$vdd'"
+# Source lines for the logic pins of a run in one band, the amplifier powered up: the clock
+# running and the sequencer starting from its released state in that band, as XSPICE models or,
+# where its devices' stress is wanted, as transistors held by initial conditions
+proc deck::pins {band vdd {view digital}} {
+    variable root
+    if {$band ni {0 1} || ![string is double -strict $vdd] || $view ni {digital transistors}} {
+        error "deck: pins take band 0 or 1, a supply and the view digital or transistors, not '$band', '$vdd' and '$view'"
     }
-    return [list "Vband band_s 0 [expr {$band * $vdd}]" "Vpd pd_s 0 0"]
+    set files [expr {$view eq "digital" ? [list stebra_ctrl_digital_b$band.spice] : [list stebra_ctrl.spice released_b$band.ic]}]
+    set lines [list "Vband band_s 0 [expr {$band * $vdd}]" "Vpd pd_s 0 0" ".include [file join $root benches clock.inc]"]
+    foreach name $files {
+        set path [file join $root build ctrl $name]
+        if {![file isfile $path]} {
+            error "deck: no file $path; run make ctrl"
+        }
+        lappend lines ".include $path"
+    }
+    return $lines
 }
 
 # Run one transient with the given sources and read back the vectors it wrote (needs measure)
@@ -150,6 +162,7 @@ proc deck::listing {setup} {
     write $path [join [list "Stebra circuit listing" \
         ".include [dict get $setup cells]" \
         ".include [standard_cells_file $setup]" \
+        ".include $root/build/ctrl/stebra_ctrl.spice" \
         ".include $root/spice/stebra.spice" \
         ".include $root/benches/stebra_fixture.inc" ".end"] \n]
     return $path

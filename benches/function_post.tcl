@@ -10,6 +10,8 @@ foreach {band f0} {0 915e6 1 1750e6} {
     set data [measure::read_wrdata [file join $folder function_b$band.txt]]
     set time [measure::vector $data time]
     set power [measure::steady $time [measure::vector $data v(rfout)] $f0 50 10]
+    lassign [measure::window $time $f0 20] t0 t1
+    measure::released $time [measure::vector $data v(xdut.mute)] [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.8}] $t0 $t1
     puts [format "function_post: band %d at %.0f MHz: %.3f dBm" $band [expr {$f0 / 1e6}] $power]
     measure::figure pout_b${band}_dbm $power
     if {$worst eq {} || $power < $worst} {

@@ -3,11 +3,14 @@ Stebra from power-down, band 0 then band 1 through the BAND pin, -3 dBm
 .include ../spice/stebra.spice
 .include stebra_fixture.inc
 .param vdd=1.8 vddpa=3.3
-* PD falls at 20 ns; BAND rises at 3.5 us; the drive follows the band at the same instant
-* The post takes the same two times as arguments.
-.param t_release=20n t_band=3.5u
+* PD falls at 20 ns; BAND rises at 3 us; the drive follows the band at the same instant
+* The post takes the same two times as arguments. After the band edge the sequencer mutes the
+* bias, waits 100 clocks for the switches to turn off and settle, and the bias starts again.
+.param t_release=20n t_band=3u
 Vpd pd_s 0 pwl(0 {vdd} {t_release} {vdd} {t_release+100p} 0)
 Vband band_s 0 pwl(0 0 {t_band} 0 {t_band+100p} {vdd})
+.include clock.inc
+.include ../build/ctrl/stebra_ctrl_digital.spice
 * -3 dBm available from 50 ohm: 0.4477 V open-circuit amplitude
 Bsource rfin_s 0 v = 0.4477*(time < {t_band} ? sin(2*pi*915e6*time) : sin(2*pi*1750e6*(time-{t_band})))
 Rsource rfin_s rfin 50
@@ -17,8 +20,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(rfout) v(pd) v(band)
-tran 12p 5.5u 0 12p
+save v(rfout) v(pd) v(band) v(xdut.mute) v(xdut.omn_on) v(xdut.xbank.xbank.n3)
+tran 12p 9u 0 12p
 wrdata function_switch.txt v(rfout)
+wrdata function_switch_control.txt v(xdut.mute) v(xdut.omn_on) v(xdut.xbank.xbank.n3)
 .endc
 .end

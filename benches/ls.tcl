@@ -24,14 +24,14 @@ set cycles 80
 set window 10
 set step [expr {1.0 / ($f0 * 64)}]
 set stop [expr {$cycles / $f0}]
-set probes {v(rfout) i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(vss) v(vsspa) v(xdut.d1) v(xdut.g2) v(xdut.d2) v(xdut.xpwr.mid)}
+set probes {v(rfout) i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(vss) v(vsspa) v(xdut.d1) v(xdut.g2) v(xdut.d2) v(xdut.xpwr.mid) v(xdut.mute)}
 # the RF path's blocks; every other 1.8 V device sits across the VDD rail
 set rf_cells {imn drv pwr omn_bank}
 set stress_devices {}
 set count 0
 
 # Run one CW drive at pin (dBm available from 50 ohm) and take its steady figures
-proc cw {pin {extra {}}} {
+proc cw {pin {extra {}} {view digital}} {
     global setup band vdd f0 step stop probes window count
     set amplitude [expr {2 * sqrt(2 * 50 * 1e-3 * pow(10, $pin / 10.0))}]
     set name cw[incr count]
@@ -41,11 +41,13 @@ proc cw {pin {extra {}}} {
             lappend vectors $vector
         }
     }
-    set sources [concat [deck::pins $band $vdd] [list \
+    set sources [concat [deck::pins $band $vdd $view] [list \
         "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" "Rsource rfin_s rfin 50" "Rload rfout 0 50"]]
     set data [deck::transient $setup $name $sources $vectors "tran $step [expr {$stop + 1.0 / $f0}] 0 $step" {} $stop]
     set time [measure::vector $data time]
     set out [measure::vector $data v(rfout)]
+    lassign [measure::window $time $f0 [expr {2 * $window}]] t0 t1
+    measure::released $time [measure::vector $data v(xdut.mute)] $vdd $t0 $t1
     set result [dict create pin $pin data $data time $time]
     dict set result pout [measure::steady $time $out $f0 50 $window]
     dict set result hd2 [measure::harmonic_dbc $time $out $f0 2 [expr {2 * $window}]]
@@ -92,12 +94,14 @@ set feed_drop [expr {[measure::dc_power [dict get $at_p1db time] [measure::vecto
                    - [measure::dc_power [dict get $at_p1db time] [measure::vector $data v(xdut.d2)] $ones $f0 [expr {2 * $window}]]}]
 
 # Drive 3 dB beyond compression with every 1.8 V and 5 V device's nodes saved
+# The control logic runs as transistors in this run alone, so that its devices are judged too;
+# the other runs take its XSPICE models, which cost a tenth of the time.
 set listing [deck::listing $setup]
 set netlist [measure::read_netlist $listing]
 set devices [measure::low_voltage_devices $netlist xdut stebra]
 set devices_5v [measure::high_voltage_devices $netlist xdut stebra]
 set drain_vectors [omn_current::drain_vectors xdut.xomn]
-set stressed [cw [expr {$pin_p1db + 3}] [concat [measure::stress_vectors $devices] [measure::stress_vectors $devices_5v] $drain_vectors]]
+set stressed [cw [expr {$pin_p1db + 3}] [concat [measure::stress_vectors $devices] [measure::stress_vectors $devices_5v] $drain_vectors] transistors]
 set time [dict get $stressed time]
 lassign [measure::window $time $f0 [expr {2 * $window}]] t0 t1
 set rows [measure::device_stress $devices [dict get $stressed data] $t0 $t1]

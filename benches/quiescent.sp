@@ -5,6 +5,8 @@ Stebra quiescent dissipation, no drive
 .param vdd=1.8 vddpa=3.3
 Vband band_s 0 0
 Vpd pd_s 0 0
+.include clock.inc
+.include ../build/ctrl/stebra_ctrl_digital_b0.spice
 Rsource rfin 0 50
 Rload rfout 0 50
 * take the idle current from a transient: a failed operating point would pass unseen
@@ -14,6 +16,7 @@ Rload rfout 0 50
 .meas tran pdiss_mw param='(p_vdd+p_vddpa)*1e3'
 .meas tran pvdd_mw param='p_vdd*1e3'
 .meas tran pvddpa_mw param='p_vddpa*1e3'
+.meas tran mute_v max v(xdut.mute) from=400n to=500n
 .meas tran idd_ma param='p_vdd/vdd*1e3'
 .meas tran iddpa_ma param='p_vddpa/vddpa*1e3'
 .control

@@ -5,6 +5,9 @@ Stebra S-parameters, band 1
 .param vdd=1.8 vddpa=3.3
 Vband band_s 0 {vdd}
 Vpd pd_s 0 0
+* the sequencer released in this band, the clock low at the operating point
+.include clock.inc
+.include ../build/ctrl/stebra_ctrl_digital_b1.spice
 Vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control
@@ -13,5 +16,7 @@ sp lin 1181 0.1e9 6e9
 set wr_singlescale
 set wr_vecnames
 wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+op
+wrdata mute.txt v(xdut.mute)
 .endc
 .end

@@ -16,6 +16,13 @@ puts "sp_post: reading [file join $folder sp.txt]"
 set s [measure::sparams [measure::read_wrdata [file join $folder sp.txt]]]
 dict with s {}
 
+# Check that the sequencer held the bias released at the operating point
+set supply [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.8}]
+set mute [measure::read_wrdata [file join $folder mute.txt]]
+set level [measure::vector $mute v(xdut.mute)]
+measure::released {0 1} [list [lindex $level 0] [lindex $level 0]] $supply 0 1
+puts [format "sp_post: mute at %.4f V at the operating point" [lindex $level 0]]
+
 # Print the figures
 measure::figure s21_db [measure::s21_db $freq $s21 $centre]
 measure::figure s11_db [measure::worst_s11_db $freq $s11 $low $high]

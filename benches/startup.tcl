@@ -13,12 +13,31 @@ set setup [deck::setup startup [list $option(-corner) $option(-temp) $option(-vd
 # Minimum supplies: t0 is the later supply's crossing of its minimum
 set vdd_min 1.62
 set vddpa_min 3.0
-set probes {i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(xdut.vcasc) v(xdut.vdrv) v(xdut.xbias.enable)}
+set probes {i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(xdut.vcasc) v(xdut.vdrv) v(xdut.xbias.enable) v(xdut.mute)}
+set period 31.25e-9
+
+# The clock and reset: running from the start, or held low until the supplies are up at t0
+proc control {from} {
+    global vdd period
+    set benches [file normalize $::here]
+    set logic [file join [file dirname $benches] build ctrl]
+    if {$from eq "released"} {
+        return [list ".include [file join $benches clock.inc]" ".include [file join $logic stebra_ctrl_digital_b0.spice]"]
+    }
+    set cleared ".include [file join $logic stebra_ctrl_digital.spice]"
+    if {$from eq "off"} {
+        return [list "Vclk clk_s 0 0" "Vrst rst_s 0 0" $cleared]
+    }
+    set high [expr {$period / 2 - 1e-9}]
+    return [list "Vclk clk_s 0 pulse(0 $vdd $from 1n 1n $high $period)" \
+                "Vrst rst_s 0 pwl(0 0 $from 0 [expr {$from + 1e-9}] $vdd)" $cleared]
+}
 
 # Run one transient and return its waveforms; sources are PWL lists of time-value pairs
-proc transient {name vdd_pwl vddpa_pwl pd_pwl stop tmax {start {}}} {
+proc transient {name vdd_pwl vddpa_pwl pd_pwl stop tmax {start {}} {clock released}} {
     global setup probes
-    set sources [list "Vband band_s 0 0" "Vpd pd_s 0 pwl($pd_pwl)" "Rsource rfin 0 50" "Rload rfout 0 50"]
+    set sources [concat [list "Vband band_s 0 0" "Vpd pd_s 0 pwl($pd_pwl)" "Rsource rfin 0 50" "Rload rfout 0 50"] \
+                     [control $clock]]
     set ramps [list "alter @vsvdd\[pwl\] = \[ $vdd_pwl \]" "alter @vsvddpa\[pwl\] = \[ $vddpa_pwl \]"]
     set data [deck::transient $setup $name $sources $probes "tran $tmax $stop 0 $tmax $start" $ramps]
     dict set data time [measure::vector $data time]
@@ -45,11 +64,13 @@ proc tail_mean {data name from} {
 set on "0 $vdd 1 $vdd"
 set on_pa "0 $vddpa 1 $vddpa"
 set reference [transient reference $on $on_pa "0 0 1 0" 2u 10n]
+measure::released [dict get $reference time] [measure::vector $reference v(xdut.mute)] $vdd 1.5e-6 2e-6
 set ref(vdd) [tail_mean $reference current_vdd 1.5e-6]
 set ref(vddpa) [tail_mean $reference current_vddpa 1.5e-6]
 puts [format "startup: reference %.3f mA from VDD, %.3f mA from VDDPA" [expr {1e3 * $ref(vdd)}] [expr {1e3 * $ref(vddpa)}]]
 
 # Ramp both supplies from zero in each order and both together
+# Reset holds the sequencer until the later supply reaches its minimum, where the clock starts.
 set worst_t90 0
 set worst_error 0
 proc judge {label data t0} {
@@ -75,7 +96,7 @@ foreach ramp {1e-6 1e-3} {
         set t0 [expr {max($start_vdd + $ramp * $vdd_min / $vdd, $start_pa + $ramp * $vddpa_min / $vddpa)}]
         set stop [expr {max($end_vdd, $end_pa) + $after}]
         set data [transient ramp_${order}_$ramp "0 0 $start_vdd 0 $end_vdd $vdd" "0 0 $start_pa 0 $end_pa $vddpa" \
-                      "0 0 1 0" $stop [expr {min($ramp / 50, 20e-9)}] uic]
+                      "0 0 1 0" $stop [expr {min($ramp / 50, 20e-9)}] uic $t0]
         judge "ramp $ramp s, $order" $data $t0
         if {$order eq "vddpa_first"} {
             set time [dict get $data time]
@@ -105,7 +126,7 @@ set ipd [expr {[tail_mean $data current_vdd 3e-6] + [tail_mean $data current_vdd
 set vcasc_pd [tail_mean $data v(xdut.vcasc) 3e-6]
 
 # Hold VDD at 0 with VDDPA up
-set data [transient no_vdd "0 0 1 0" $on_pa "0 0 1 0" 4u 10n]
+set data [transient no_vdd "0 0 1 0" $on_pa "0 0 1 0" 4u 10n {} off]
 set vcasc_novdd [tcl::mathfunc::max {*}[lindex [measure::clip [dict get $data time] [measure::vector $data v(xdut.vcasc)] 1e-6 4e-6] 1]]
 puts [format "startup: VCASC while VDDPA leads VDD: %.3f V (1 us ramp), %.3f V (1 ms ramp)" $ramp_vcasc(1e-6) $ramp_vcasc(1e-3)]
 

@@ -18,22 +18,20 @@ set folder [dict get $setup folder]
 puts "tb: band $option(-band), $option(-corner), $option(-temp) C, VDD $option(-vdd) V, VDDPA $option(-vddpa) V, in $folder"
 
 # Sweep the S-parameters
-deck::run $setup sp [join [list \
-    "Vband band_s 0 $band_level" "Vpd pd_s 0 0" \
+deck::run $setup sp [join [concat [deck::pins $option(-band) $option(-vdd)] [list \
     "Vin rfin 0 dc 0 ac 1 portnum 1 z0 50" "Vout rfout 0 dc 0 ac 0 portnum 2 z0 50" \
     ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-    "sp lin 1181 0.1e9 6e9" "wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2" ".endc"] \n]
+    "sp lin 1181 0.1e9 6e9" "wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2" ".endc"]] \n]
 set s [measure::sparams [measure::read_wrdata [file join $folder sp.txt]]]
 measure::figure s21_db [measure::s21_db [dict get $s freq] [dict get $s s21] $f0]
 
 # Drive at -3 dBm available (0.4477 V open-circuit amplitude from 50 ohm)
 set step [expr {1.0 / ($f0 * 64)}]
-deck::run $setup tran [join [list \
-    "Vband band_s 0 $band_level" "Vpd pd_s 0 0" \
+deck::run $setup tran [join [concat [deck::pins $option(-band) $option(-vdd)] [list \
     "Vsource rfin_s 0 dc 0 sin(0 0.4477 $f0)" "Rsource rfin_s rfin 50" "Rload rfout 0 50" \
     ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
     "save v(rfout) i(vsvdd) i(vsvddpa)" "tran $step [expr {70.0 / $f0}] 0 $step" \
-    "wrdata tran.txt v(rfout) i(vsvdd) i(vsvddpa)" ".endc"] \n]
+    "wrdata tran.txt v(rfout) i(vsvdd) i(vsvddpa)" ".endc"]] \n]
 set data [measure::read_wrdata [file join $folder tran.txt]]
 set time [measure::vector $data time]
 measure::figure pout_dbm [measure::steady $time [measure::vector $data v(rfout)] $f0 50 10]

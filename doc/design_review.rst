@@ -105,8 +105,12 @@ honestly; minor ones cost margin or clarity.
    * - M2
      - Band-change settling rides on high-value resistors into blocking MIMs.
      - minor
-     - The settling time is measured and printed.
-     - ``function_switch.settle_ns``; the mute length waits for the sequencer.
+     - The settling time is measured at the slow corners and sets the sequencer's wait for each
+       switch code: 24 clocks of 32 MHz when the switches turn on, 100 when they turn off (S/D
+       within 50 mV after 0.53 and 2.37 us at ss_hot, each plus at least 25%).
+     - ``make settling`` (``doc/sweeps.md``) at ss_hot, ss_cold and tt; ``function_switch``
+       prints ``switch_settle_ns``, ``mute_wait_ns`` and ``wait_margin_ns``, held at 0 or more by
+       the project row ``switch_wait``.
    * - M3
      - The coil's Q between the bands was misquoted.
      - minor
@@ -153,10 +157,11 @@ honestly; minor ones cost margin or clarity.
    * - S5 (second review)
      - After a band change in power-down, the amplifier starts in the old band.
      - serious
-     - PD will force the sequencer's muted state; the mute is released only once the present
-       BAND code is loaded.
-     - The first cut decodes BAND with no state, so it cannot start in an old band. The
-       ``ctrl_tb`` sequence waits for the sequencer.
+     - PD clears every flop of the sequencer and raises MUTE through one gate, without the
+       clock; after PD falls the sequencer loads the BAND code that it finds two flops later and
+       waits that code's settling time before it releases MUTE.
+     - ``ctrl_tb.failures`` (a band change during PD with CLK stopped, PD pulses with CLK
+       stopped, against a reference model); ``function_switch`` from PD on the whole circuit.
    * - T1
      - An nfet_01v8 VDRV follower has no headroom at 1.62 V.
      - serious
@@ -178,8 +183,14 @@ honestly; minor ones cost margin or clarity.
    * - T4
      - With a sequencer, reference decks measure the muted state.
      - serious
-     - Decks force the released state and run CLK.
-     - Waits for the sequencer.
+     - Every deck that sets or measures the quiescent point starts the sequencer released (XSPICE
+       flip-flops with their initial state, or initial conditions on the transistor flops), runs
+       CLK at 32 MHz and fails when MUTE is high where it measures.
+     - ``quiescent.mute_v`` (project row ``quiescent_released``); ``startup``, ``ls_b0/1``,
+       ``function`` and ``sp_b0/1`` fail on a high MUTE. ``startup`` at tt on a copy whose
+       start-up device (``XMS3`` of ``bias``) has its gate at VSS, run by hand with the sequencer
+       in: the reference reads the released point, and every 1 us ramp ends 99% below it
+       (``final_err_pct`` 99.96, against the limit of 10).
    * - T5
      - Feed-coil drop and band 1 loss over budget.
      - minor
@@ -194,7 +205,8 @@ honestly; minor ones cost margin or clarity.
      - PD's release and BAND reach the sequencer unsynchronised.
      - minor
      - Two-flop release and BAND synchroniser, constrained in the flow.
-     - Waits for the sequencer.
+     - ``ctrl_tb`` releases PD and moves BAND at a clock edge; ``ctrl_flow`` constrains BAND, PD
+       and RST_N against CLK (``ctrl_flow.setup_slack_ns``, ``hold_slack_ns``).
    * - D1
      - First cut, band 1: the drain saw about 100 ohm at 3.5 GHz through the series coil, and
        the harmonic's peaks cost 1.5 dB of band 1's compression point (``doc/failures.md``).

@@ -40,14 +40,12 @@ proc crossings::band {setup band vdd} {
     variable bands
     set f0 [dict get $bands $band]
     set folder [dict get $setup folder]
-    set level [expr {$band * $vdd}]
 
     # Sweep the S-parameters
-    deck::run $setup sp_b$band [join [list \
-        "Vband band_s 0 $level" "Vpd pd_s 0 0" \
+    deck::run $setup sp_b$band [join [concat [deck::pins $band $vdd] [list \
         "Vin rfin 0 dc 0 ac 1 portnum 1 z0 50" "Vout rfout 0 dc 0 ac 0 portnum 2 z0 50" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "sp lin 1181 0.1e9 6e9" "wrdata sp_b$band.txt s_1_1 s_2_1 s_1_2 s_2_2" ".endc"] \n]
+        "sp lin 1181 0.1e9 6e9" "wrdata sp_b$band.txt s_1_1 s_2_1 s_1_2 s_2_2" ".endc"]] \n]
     set s [measure::sparams [measure::read_wrdata [file join $folder sp_b$band.txt]]]
     dict with s {}
     set result [dict create s21 [measure::s21_db $freq $s21 $f0] \
@@ -55,12 +53,11 @@ proc crossings::band {setup band vdd} {
 
     # Drive at -3 dBm available (0.4477 V open-circuit amplitude from 50 ohm)
     set step [expr {1.0 / ($f0 * 64)}]
-    deck::run $setup tran_b$band [join [list \
-        "Vband band_s 0 $level" "Vpd pd_s 0 0" \
+    deck::run $setup tran_b$band [join [concat [deck::pins $band $vdd] [list \
         "Vsource rfin_s 0 dc 0 sin(0 0.4477 $f0)" "Rsource rfin_s rfin 50" "Rload rfout 0 50" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "save v(rfout) i(vsvdd) i(vsvddpa)" "tran $step [expr {70.0 / $f0}] 0 $step" \
-        "wrdata tran_b$band.txt v(rfout) i(vsvdd) i(vsvddpa)" ".endc"] \n]
+        "wrdata tran_b$band.txt v(rfout) i(vsvdd) i(vsvddpa)" ".endc"]] \n]
     set data [measure::read_wrdata [file join $folder tran_b$band.txt]]
     set time [measure::vector $data time]
     dict set result pout [measure::steady $time [measure::vector $data v(rfout)] $f0 50 10]

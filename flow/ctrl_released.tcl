@@ -1,6 +1,5 @@
 # Released state of the sequencer as initial conditions
-# Usage: tclsh flow/ctrl_released.tcl FLOPS.txt RELEASED.txt KIT_CELLS.spice PATH OUT
-# writes OUT.ic for transients and OUT.hold for S-parameter runs
+# Usage: tclsh flow/ctrl_released.tcl FLOPS.txt RELEASED.txt KIT_CELLS.spice PATH OUT.ic
 
 namespace eval released {}
 
@@ -95,7 +94,7 @@ proc released::level {value} {
     return [expr {$value ? "{vdd}" : 0}]
 }
 
-# Write both files
+# Write the file
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[llength $argv] != 5} {
         puts stderr "usage: ctrl_released.tcl FLOPS.txt RELEASED.txt KIT_CELLS.spice PATH OUT"
@@ -117,21 +116,8 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     foreach {node value} $inner {
         lappend lines ".ic v($node)=[released::level $value]"
     }
-    set handle [open $out.ic w]
+    set handle [open $out w]
     puts $handle [join $lines \n]
     close $handle
-
-    # Hold the latches through 1 kohm for an S-parameter run
-    # A node set is lost when the operating point falls back on gmin stepping, as the bias block's
-    # does at several corners; the hold survives it and loads only logic nodes.
-    set lines [list $title]
-    set count 0
-    foreach {node value} $inner {
-        incr count
-        lappend lines "Vhold$count hold$count 0 [released::level $value]" "Rhold$count hold$count $node 1k"
-    }
-    set handle [open $out.hold w]
-    puts $handle [join $lines \n]
-    close $handle
-    puts "ctrl_released: [expr {[llength $inner] / 2}] flops to $out.ic and $out.hold"
+    puts "ctrl_released: [expr {[llength $inner] / 2}] flops to $out"
 }

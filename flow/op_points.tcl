@@ -60,7 +60,7 @@ proc points::run {setup corner band load lines stop} {
 
     # Drive at -3 dBm available from 50 ohm, and take the output's peak in the last 5 ns
     set amplitude [expr {2 * sqrt(2 * 50 * 1e-3 * pow(10, -3 / 10.0))}]
-    set body [concat [list "Vband band_s 0 [expr {$band * $vdd}]" "Vpd pd_s 0 0" \
+    set body [concat [deck::pins $band $vdd] [list \
                           "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" "Rsource rfin_s rfin 50"] $lines \
                   [list ".tran $step $stop" ".meas tran pout_v max v(rfout) from=[expr {$stop - 5e-9}] to=$stop" \
                        ".control" "set num_threads=1" ".endc"]]

@@ -28,12 +28,12 @@ proc seeds::prepare {name corner seed} {
 }
 
 # Take the seed's quiescent power at the corner, as the quiescent bench does
-proc seeds::quiescent {setup} {
-    set log [deck::run $setup quiescent [join {
-        "Vband band_s 0 0" "Vpd pd_s 0 0" "Rsource rfin 0 50" "Rload rfout 0 50" ".tran 1n 500n"
+proc seeds::quiescent {setup vdd} {
+    set log [deck::run $setup quiescent [join [concat [deck::pins 0 $vdd] {
+        "Rsource rfin 0 50" "Rload rfout 0 50" ".tran 1n 500n"
         ".meas tran pvdd avg par('-v(vdd)*i(vsvdd)') from=400n to=500n"
         ".meas tran pvddpa avg par('-v(vddpa)*i(vsvddpa)') from=400n to=500n"
-        ".control" "set num_threads=1" ".endc"} \n]]
+        ".control" "set num_threads=1" ".endc"}] \n]]
     set text [deck::read_file [file join [dict get $setup folder] quiescent.log]]
     set result {}
     foreach name {pvdd pvddpa} {
@@ -83,7 +83,7 @@ proc seeds::main {arguments} {
                 set name ${corner}_seed${seed}_b$band
                 set setup [prepare $name $corner $seed]
                 if {![info exists idle($corner,$seed)]} {
-                    set idle($corner,$seed) [quiescent $setup]
+                    set idle($corner,$seed) [quiescent $setup [lindex [dict get $corners $corner] 0 2]]
                     puts [format "seed_corners: %s, seed %d: quiescent %.2f + %.2f mW" $corner $seed {*}$idle($corner,$seed)]
                 }
                 set power $idle($corner,$seed)

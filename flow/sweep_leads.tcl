@@ -8,7 +8,7 @@ source [file join $sweeps_here .. benches deck.tcl]
 namespace eval sweeps {
     variable root [file normalize [file join $::sweeps_here ..]]
     variable doc [file join $root doc sweeps.md]
-    variable sections {sweep_leads sweep_load crossings seed_corners op_points}
+    variable sections {sweep_leads sweep_load crossings seed_corners op_points settling}
     # Sign-off corners: transistors, temperature, VDD and VDDPA, then resistors and capacitors
     variable corners {
         tt      {{tt 27 1.8 3.3} {nom nom}}
@@ -175,7 +175,8 @@ proc leads::sparams {setup band fixture tag} {
         ".include [deck::standard_cells_file $setup]" \
         ".include $sweeps::root/spice/stebra.spice" \
         ".include $fixture" \
-        "Vband band_s 0 $level" "Vpd pd_s 0 0" \
+        "Vband band_s 0 $level" "Vpd pd_s 0 0" ".include $sweeps::root/benches/clock.inc" \
+        ".include $sweeps::root/build/ctrl/stebra_ctrl_digital_b$band.spice" \
         "Vin rfin 0 dc 0 ac 1 portnum 1 z0 50" "Vout rfout 0 dc 0 ac 0 portnum 2 z0 50" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "sp lin 1181 0.1e9 6e9" "wrdata $name.txt s_1_1 s_2_1 s_1_2 s_2_2" ".endc" ".end"] \n]

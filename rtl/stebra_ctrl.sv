@@ -11,7 +11,7 @@ module stebra_ctrl (
 );
 
   // Settling waits in clocks of 32 MHz, from the switch bias at ss_hot (make settling): S/D within
-  // 50 mV 0.56 us after the switches turn on and 2.50 us after they turn off, each with 25% margin
+  // 50 mV 0.53 us after the switches turn on and 2.37 us after they turn off, each with over 25%
   localparam int SETTLE_ON_CYCLES = 24;
   localparam int SETTLE_OFF_CYCLES = 100;
   localparam int COUNT_BITS = $clog2(SETTLE_OFF_CYCLES);

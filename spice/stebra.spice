@@ -7,7 +7,8 @@
 .include decoupling.spice
 .include omn_branch.spice
 .include sw_pw2dn.spice
-.include ../build/ctrl/stebra_ctrl.spice
+* The deck includes one view of stebra_ctrl from build/ctrl: its transistors, or XSPICE models
+* that start cleared or released.
 .subckt stebra RFIN RFOUT BAND PD CLK RST_N VDD VDDPA VSS VSSPA
 * filtered logic supply, 100 ohm and 20 pF
 * The logic sits at VDD, so 20 mV of RF ripple on VDD at 1.98 V takes its devices past 2.0 V.

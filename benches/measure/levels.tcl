@@ -104,3 +104,19 @@ proc measure::relative_phase_deg {phase1 phase h} {
     set degrees [expr {fmod(fmod($degrees, 360.0) + 360.0, 360.0)}]
     return [expr {$degrees >= 360.0 - 1e-9 ? 0.0 : $degrees}]
 }
+
+# Highest level of the sequencer's mute between t0 and t1; fail when it reaches half the supply,
+# since the bias is then muted where the bench measures
+proc measure::released {time mute supply t0 t1} {
+    waveform $time $mute mute
+    positive $supply supply
+    lassign [clip $time $mute $t0 $t1] times values
+    if {[llength $values] < 2} {
+        fail "no mute samples between $t0 s and $t1 s"
+    }
+    set highest [tcl::mathfunc::max {*}$values]
+    if {$highest >= 0.5 * $supply} {
+        fail [format "the bias is muted (mute at %.3f V of %.3f V) between %g s and %g s" $highest $supply $t0 $t1]
+    }
+    return $highest
+}

@@ -26,6 +26,8 @@
 #   measure::compression_at $pin $pout 14.0 $gain_small
 #   measure::startup $t $i $reference $t0             ;# dict t90 final_err_pct settled
 #   measure::settle $t $v $f0 50 $cycles $step $t_from $t_to $final 0.2   ;# dict time ends powers
+#   measure::settled_at $t $v $t_from $final 0.05        ;# seconds until within 50 mV for good
+#   measure::released $t $mute $vdd $t0 $t1            ;# highest mute level, or error when muted
 #   measure::figure pout_dbm $value                    ;# prints "pout_dbm = value"
 #
 # Every proc raises an error (errorcode MEASURE) rather than return a figure it cannot back.

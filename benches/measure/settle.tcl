@@ -71,3 +71,32 @@ proc measure::settle {time wave f0 r cycles step t_from t_to final tolerance_db}
     set entry [lindex $ends $outside+1]
     return [dict create time [expr {$entry - $t_from}] ends $ends powers $powers]
 }
+
+# Time from t_from until a level stays within tolerance of final for the rest of the record
+proc measure::settled_at {time wave t_from final tolerance} {
+    waveform $time $wave level
+    number $t_from t_from
+    number $final final
+    positive $tolerance tolerance
+    if {$t_from < [lindex $time 0] || $t_from >= [lindex $time end]} {
+        fail "settling from $t_from s lies outside the record ([lindex $time 0] to [lindex $time end] s)"
+    }
+    if {abs([lindex $wave end] - $final) > $tolerance} {
+        fail "the level ends at [lindex $wave end], not within $tolerance of $final"
+    }
+
+    # Walk back to the last sample outside the band, then to where the level entered it
+    set last [expr {[llength $time] - 1}]
+    for {set k $last} {$k > 0} {incr k -1} {
+        if {[lindex $time $k-1] < $t_from || abs([lindex $wave $k-1] - $final) > $tolerance} {
+            break
+        }
+    }
+    if {$k == 0 || [lindex $time $k-1] < $t_from} {
+        return 0.0
+    }
+    set outside [expr {[lindex $wave $k-1] - $final}]
+    set edge [expr {$outside > 0 ? $final + $tolerance : $final - $tolerance}]
+    set entered [crossing [lrange $time $k-1 $k] [lrange $wave $k-1 $k] $edge]
+    return [expr {$entered - $t_from}]
+}

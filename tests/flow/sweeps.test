@@ -48,7 +48,7 @@ test fixture-1.3 {scale 0 shorts every lead and joins its nodes} -body {
     set text [leads::scale_fixture $fixture 0]
     list [llength [regexp -all -line -inline {^L} $text]] [element $text Rvdd] [element $text Rvddpa] \
         [element $text Rvss] [element $text Rvsspa] [element $text Xdut] [regexp -all {_l\M} $text]
-} -result {0 {Rvdd vdd_s vdd 0.2} {Rvddpa vddpa_s vddpa 0.2} {Rvss vss 0 0.05} {Rvsspa vsspa 0 0.05} {Xdut rfin rfout band pd vdd vddpa vss vsspa stebra} 0}
+} -result {0 {Rvdd vdd_s vdd 0.2} {Rvddpa vddpa_s vddpa 0.2} {Rvss vss 0 0.05} {Rvsspa vsspa 0 0.05} {Xdut rfin rfout band pd clk rst_n vdd vddpa vss vsspa stebra} 0}
 
 test fixture-1.4 {the copy says what it is} -body {
     lindex [split [leads::scale_fixture $fixture 2] \n] 1

@@ -110,4 +110,26 @@ test levels-2.4 {a phase that is not a number fails} -body {
     measure::relative_phase_deg 0.1 garbled 2
 } -returnCodes error -match glob -result {*garbled*}
 
+# The sequencer's mute in a measurement window
+puts "levels.test: mute checks"
+test levels-5.1 {a released mute reads its highest level in the window} -body {
+    format %.3f [measure::released {0 1 2 3 4} {1.8 0.02 0.05 0.01 1.8} 1.8 1 3]
+} -result 0.050
+
+test levels-5.2 {a mute that rises inside the window fails, early or late} -body {
+    list [catch {measure::released {0 1 2 3 4} {0 1.7 0 0 0} 1.8 0.5 3.5}] \
+        [catch {measure::released {0 1 2 3 4} {0 0 0 1.7 0} 1.8 0.5 3.5}]
+} -result {1 1}
+
+test levels-5.3 {the threshold is half of the supply, not the whole of it} -body {
+    list [catch {measure::released {0 1 2} {0.95 0.95 0.95} 1.8 0 2}] \
+        [catch {measure::released {0 1 2} {0.85 0.85 0.85} 1.8 0 2}]
+} -result {1 0}
+
+test levels-5.4 {a window without samples or a garbled mute fails} -body {
+    list [catch {measure::released {0 1 2} {0 0 0} 1.8 5 6}] \
+        [catch {measure::released {0 1 2} {0 x 0} 1.8 0 2}] \
+        [catch {measure::released {0 1 2} {0 0} 1.8 0 2}]
+} -result {1 1 1}
+
 cleanupTests

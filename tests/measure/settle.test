@@ -88,7 +88,24 @@ proc function_case {name {gain 1.0} {t_stop 1e9}} {
     }
     close $in
     close $out
+    control_case $folder
     return $folder
+}
+
+# Write the sequencer's record beside it: MUTE high from 1.25 to 1.8 us, the code changing at
+# 1.3 us, and the S/D node rising from 0 to 0.8 V with 100 ns from then, so within 50 mV
+# 100 ln(16) = 277.3 ns after the code change and 222.7 ns before the release
+proc control_case {folder {until 2e-6}} {
+    set out [open [file join $folder function_switch_control.txt] w]
+    puts $out " time v(xdut.mute) v(xdut.omn_on) v(xdut.xbank.xbank.n3)"
+    for {set k 0} {$k * 1e-9 <= $until + 1e-15} {incr k} {
+        set t [expr {$k * 1e-9}]
+        set mute [expr {$t >= 1.25e-6 && $t < 1.8e-6 ? 1.8 : 0.0}]
+        set code [expr {$t < 1.3e-6 ? 1.8 : 0.0}]
+        set node [expr {$t < 1.3e-6 ? 0.0 : 0.8 * (1 - exp(-($t - 1.3e-6) / 100e-9))}]
+        puts $out [format " %.9e %.6e %.6e %.6e" $t $mute $code $node]
+    }
+    close $out
 }
 
 # Known answers: a step at 30 ns from t_from = 10 ns is in once the window holds it, 20 ns + 10 cycles
@@ -165,8 +182,10 @@ test function_switch-1.1 {the synthetic record, band 1 the worse} -body {
     list [near [dict get $figures pout_b0_dbm] 15.0 1e-3] [near [dict get $figures pout_b1_dbm] 14.5 1e-3] \
         [near [dict get $figures pout_dbm] 14.5 1e-3] \
         [near [dict get $figures startup_ns] [expr {100.22 + 10 / 0.915}] [expr {1 / 0.915}]] \
-        [near [dict get $figures settle_ns] [expr {(52 + 10) / 1.75}] [expr {1 / 1.75}]]
-} -result {ok ok ok ok ok}
+        [near [dict get $figures settle_ns] [expr {(52 + 10) / 1.75}] [expr {1 / 1.75}]] \
+        [near [dict get $figures mute_wait_ns] 500.0 1.0] [near [dict get $figures switch_settle_ns] 277.3 1.0] \
+        [near [dict get $figures wait_margin_ns] 222.7 1.5]
+} -result {ok ok ok ok ok ok ok ok}
 
 test function_switch-1.2 {band 1 raised by 1 dB: band 0 the worse} -body {
     set figures [post function_switch_post.tcl [function_case worse_b0 [expr {10 ** (1 / 20.0)}]]]
@@ -181,6 +200,12 @@ test function_switch-2.1 {a record cut before the band edge fails} -body {
 test function_switch-2.2 {a missing record fails} -body {
     post function_switch_post.tcl [makeDirectory empty_fs]
 } -returnCodes error -match glob -result {*function_switch.txt: no such file*}
+
+test function_switch-2.4 {a missing sequencer record fails} -body {
+    set folder [function_case no_control]
+    file delete [file join $folder function_switch_control.txt]
+    post function_switch_post.tcl $folder
+} -returnCodes error -match glob -result {*function_switch_control.txt: no such file*}
 
 test function_switch-2.3 {a garbled line fails} -body {
     set folder [makeDirectory garbled_fs]
@@ -243,6 +268,37 @@ test omn_z-2.5 {an AC vector that is missing fails} -body {
     set data [dict remove [measure::read_wrdata [file join $cases omn_z_ac_b0.txt]] i_bank]
     omn_z::trap_share $data {0.25 0}
 } -returnCodes error -match glob -result {no vector 'i_bank'*}
+
+# A DC level settling after an edge
+puts "settle.test: level settling"
+test settle-9.1 {an exponential step settles within 50 mV where theory says} -body {
+    set time {}
+    set wave {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend time $t
+        lappend wave [expr {$t < 100e-9 ? 0.0 : 0.72 * (1 - exp(-($t - 100e-9) / 200e-9))}]
+    }
+    format %.1f [expr {1e9 * [measure::settled_at $time $wave 100e-9 0.72 0.05]}]
+} -result [format %.1f [expr {200 * log(0.72 / 0.05)}]]
+
+test settle-9.2 {a falling step reads the same time as a rising one} -body {
+    set falling [lmap value $wave {expr {0.72 - $value}}]
+    format %.1f [expr {1e9 * [measure::settled_at $time $falling 100e-9 0.0 0.05]}]
+} -result [format %.1f [expr {200 * log(0.72 / 0.05)}]]
+
+test settle-9.3 {a late excursion sets the time, an early one alone does not} -body {
+    set late [lreplace $wave 1500 1500 0.5]
+    set early [lreplace $wave 50 50 0.5]
+    list [format %.1f [expr {1e9 * [measure::settled_at $time $late 100e-9 0.72 0.05]}]] \
+        [format %.1f [expr {1e9 * [measure::settled_at $time $early 100e-9 0.72 0.05]}]]
+} -result [list 1400.8 [format %.1f [expr {200 * log(0.72 / 0.05)}]]]
+
+test settle-9.4 {a level that never settles, a start outside the record or garbled data fails} -body {
+    list [catch {measure::settled_at $time $wave 100e-9 1.0 0.05}] \
+        [catch {measure::settled_at $time $wave 3e-6 0.72 0.05}] \
+        [catch {measure::settled_at {0 1 2} {0 x 0} 0 0 0.05}]
+} -result {1 1 1}
 
 cleanupTests
 file delete -force $scratch

@@ -17,8 +17,8 @@ RFIN -[imn]--[drv]--[ism]--[pwr]--[omn: feed coil, drain trap, series coil]--+--
         |       |     |     |   |                                  [omn_bank] band-0 branch
         |       |   VDRV    |  VCASC                                   |       (2 stacked sw)
         |       +----------[bias]---+                                  |
-BAND --[stebra_ctrl]--[swdrv] x2 --------------------------------------+
-PD ---------------------> bias, swdrv (no clock)
+BAND, CLK, RST_N --[stebra_ctrl]--[swdrv] x2 --------------------------+
+PD --------------------> stebra_ctrl (MUTE to bias, no clock), swdrv
 VSS: driver, bias, control, imn        VSSPA: pwr, omn, omn_bank, VDDPA decoupling
 ```
 
@@ -141,8 +141,8 @@ reaches 51-54 mA in the same runs, above those estimates, so that drive is for s
 ## Control logic
 
 `stebra_ctrl` (`rtl/stebra_ctrl.sv`) holds the switch code of both matching networks and the bias
-mute. It runs from CLK at up to 32 MHz, and `make ctrl` synthesises it to 44 sky130_fd_sc_hd cells
-with 12 flops, every one a `dfrtp` that resets to 0. The all-zero state is the muted one.
+mute. It runs from CLK at up to 32 MHz, and `make ctrl` synthesises it to 51 sky130_fd_sc_hd cells
+with 13 flops, every one a `dfrtp` that resets to 0. The all-zero state is the muted one.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -158,32 +158,53 @@ with 12 flops, every one a `dfrtp` that resets to 0. The all-zero state is the m
 | `band_meta`, `band_sync` | 1 each | BAND synchroniser |
 | `run_meta`, `run_sync` | 1 each | release of PD and RST_N; `run_sync` = 0 holds the sequencer below in reset |
 | `code_q` | 1 | band whose code drives the switches: 0 gives IMN_ON = OMN_ON = 1, 1 gives both 0 |
-| `count_q` | 6 | clocks since `code_q` was loaded |
+| `count_q` | 7 | clocks since `code_q` was loaded |
 | `released_q` | 1 | 1: mute released |
 
 In normal operation, when the synchronised band differs from `code_q`, the sequencer clears
-`released_q` at one clock, loads `code_q` at the next, and sets `released_q` again SETTLE_CYCLES
-clocks after that load. A BAND change between two edges therefore mutes the bias at the third
-edge, changes the switch code at the fourth and releases the mute at the 52nd. A second change
-during the wait loads the new code and starts the wait again. SETTLE_CYCLES is 48 (1.5 us at
-32 MHz) for now. It is to be set from the settling time of the switch bias at the slow corners,
-which `function_switch` prints. A third band needs one more code in the table at the end of the
-file and, for a new branch, one more output.
+`released_q` at one clock, loads `code_q` at the next, and sets `released_q` again once the new
+code's settling wait has passed. The wait belongs to the code, because the switches' S/D nodes
+settle through their 20 kohm feeds and blocking MIMs much faster when the switches turn on than
+when they turn off and the nodes rise to about VDD/2:
+
+| Code | Switches | S/D within 50 mV at ss_hot | Wait (clocks of 32 MHz) |
+|---|---|---|---|
+| band 0 | on | 0.53 us | 24 (0.75 us) |
+| band 1 | off | 2.37 us | 100 (3.13 us) |
+
+The settling times come from `make settling` (schematic switches and drivers in the whole
+amplifier, with the bias muted, recorded in `doc/sweeps.md`), and each wait adds at least 25%. A BAND change between two edges
+mutes the bias at the third edge, changes the switch code at the fourth and releases the mute
+24 or 100 clocks later. A second change during the wait loads the new code and starts the wait
+again. A third band needs one more code, with its wait, in the table at the end of the file and,
+for a new branch, one more output.
 
 PD and RST_N clear every flop without the clock. Their release passes `run_meta` and `run_sync`,
 so the sequencer leaves reset on the second edge and acts from the third edge on the BAND value
-that it finds then. The mute is released at the 50th edge after PD falls in band 0 and at the
-51st in band 1, also when BAND changed while PD was high and CLK was stopped.
+that it finds then. The mute is released at the 26th edge after PD falls in band 0 and at the
+103rd in band 1, also when BAND changed while PD was high and CLK was stopped.
 
-`make ctrl` also writes the files that the analog decks use to force the released state:
+`make ctrl` also writes the views of the logic that the analog decks include. The whole-circuit
+benches run it as XSPICE models (`flow/ctrl_xspice.tcl`): each kit cell becomes a lookup table or
+flip-flop with the Liberty file's function and explicit delays (60 ps a gate, 300 ps a flop, 20 ps
+a bridge, 100 ps edges), except the three cells that drive MUTE, IMN_ON and OMN_ON, which stay
+transistors on the logic supply. As transistors the logic made each run about ten times slower.
+The large-signal benches' run 3 dB beyond compression takes the transistor netlist, so that the
+logic's devices are among those whose peaks are judged.
 
-| File | Line format |
+| File | Content |
 |---|---|
-| `build/ctrl/stebra_ctrl.spice` | the subcircuit, ports CLK RST_N BAND PD MUTE IMN_ON OMN_ON VDD VSS |
+| `build/ctrl/stebra_ctrl.spice` | the subcircuit as kit cells, ports CLK RST_N BAND PD MUTE IMN_ON OMN_ON VDD VSS |
+| `build/ctrl/stebra_ctrl_digital.spice` | the XSPICE view, every flop starting cleared (`function_switch`, start-up ramps) |
+| `build/ctrl/stebra_ctrl_digital_b0.spice`, `_b1.spice` | the XSPICE view, flops starting in the released state of band 0 or 1 |
+| `build/ctrl/stebra_ctrl_digital_band.spice` | the same, in the band of the deck's parameter `band` (`function`) |
+| `build/ctrl/released_b0.ic`, `released_b1.ic` | initial conditions that hold each flop of the transistor view released |
 | `build/ctrl/flops.txt` | SPICE instance, kit cell and register bit, e.g. `Xctrl43 sky130_fd_sc_hd__dfrtp_1 released_q` |
 | `build/ctrl/released_b0.txt`, `released_b1.txt` | register bit and its value when released in band 0 or 1, e.g. `count_q[4] 0` |
 
-The released states come from an Icarus run of the RTL (`flow/ctrl_states.tcl`). The logic has
+The released states come from an Icarus run of the RTL (`flow/ctrl_states.tcl`). Every deck that
+sets or measures the quiescent point starts from them, runs CLK at 32 MHz and fails when MUTE is
+high where it measures. The logic has
 three benches of its own, run once each by sign-off:
 
 | Bench | What it runs | Wall time |
@@ -295,7 +316,9 @@ sequencer to standard cells. One bench at one corner runs with
 |---|---|---|---|
 | RFIN, RFOUT | in, out | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |
 | BAND | in | VDD | 0: 902-928 MHz, 1: 1710-1785 MHz |
-| PD | in | VDD | 1: bias and switch drivers off without any clock; BAND and PD pass 20 kohm and 0.5 pF inside |
+| PD | in | VDD | 1: bias and switch drivers off without any clock; BAND, PD and RST_N pass 20 kohm and 0.5 pF inside |
+| CLK | in | VDD | sequencer clock, at most 32 MHz; 2 kohm and 0.5 pF inside |
+| RST_N | in | VDD | 0: sequencer reset into the muted state |
 | VDD | supply | 1.62-1.98 V | driver, bias, switch drivers, control |
 | VDDPA | supply | 3.0-3.6 V | power stage and the bias block's VCASC leg |
 | VSS, VSSPA | ground | | small-signal ground; power-stage and output ground |

@@ -305,3 +305,55 @@ switches agree within 37 mV, and M1 misses by 3 mV.
   reltol 1e-5 (with abstol 0.1 nA, since the default 1 pA stopped band 0 at its first step) and
   fails when any S/D level still moves more than 5 mV between its last two windows. `bank_sd_off`
   at ff_cold rose from 0.769 V to 0.885 V.
+
+## The sequencer as transistors made every whole-circuit run ten times slower
+
+Cause: the synthesised sequencer (51 kit cells, 13 of them flip-flops of 28 devices) added about
+400 MOSFETs to a circuit of about 150. One CW run of `ls_b1` at ff_cold took 87 s against 8.5 s
+with the logic cut away; a stand-still clock made no difference, so the devices' evaluation was
+the cost. `function_switch` would have run for about two hours. Fix: the whole-circuit runs
+include an XSPICE view of the same synthesised netlist (`flow/ctrl_xspice.tcl`: a lookup table
+from each cell's Liberty function, `d_dff` for each flop, explicit delays), in which the three
+cells that drive MUTE, IMN_ON and OMN_ON stay transistors on the logic supply. The same CW run
+took 9.6 s and its output power agreed with the transistor run within 0.001 dB. The large-signal
+benches' run at P1dB + 3 dB keeps the transistor netlist, so that the logic's devices are judged
+there.
+
+## A node set did not hold the sequencer released in the S-parameter runs
+
+Cause: the operating point of `sp_b0` at tt and ff_cold fell back on gmin stepping (the bias
+block's known trouble, review F8), which drops node sets, and the flops settled cleared: S21 read
+-77 dB. A node set on MUTE helped at tt only. Holding the latches through 1 kohm to the released
+levels worked, but the XSPICE view made it unnecessary: its flip-flops start in the state given
+to them, whatever the analog operating point does.
+
+## The first settling run timed the bias's restart
+
+Cause: `make settling` first took each node's settling up to the end of the run. In the input
+network, MUTE's release restarts the bias, the driver gate's level moves, and the step couples
+into the switch's S/D node through the branch MIM and decays through the same 20 kohm: at ss_hot
+that read as 3.7 us, longer than the wait itself. Fix: the run takes each node while the bias is
+muted, from the code's change to MUTE's release, against its level at the end of the run.
+
+## One settling wait for both codes would have doubled the start-up time
+
+Cause: the switches' S/D nodes settle in about 0.5 us when the switches turn on and about 2.4 us
+when they turn off and rise to VDD/2 through the 20 kohm feeds and the 20 pF blocking MIM. One
+wait of 100 clocks after every PD release would have added 3.1 us to the 2.0 us start-up at
+ss_cold, near the 5 us limit. Fix: the code table gives each code its own wait (24 and 100 clocks).
+
+## Smaller failures in the logic and its flow
+
+- Synthesis gave IMN_ON and OMN_ON one net, which the SPICE writer rejects; `synth_ctrl.tcl` splits
+  the port nets and puts a buffer between them.
+- Tcl's `string is double` accepts INF, which OpenSTA prints for an unconstrained path; the slack
+  reader takes finite decimals only.
+- The stock flow ignores RESULTS_DIR, LOG_DIR and the other folder settings in its config.mk; they
+  go on the make command line.
+- This OpenROAD's `report_worst_slack` has no `-corner` option, so each corner is timed in an
+  OpenROAD run of its own.
+- Verilator with the kit's cell models ran the gate-level netlist wrongly (data passed through a
+  flop on the same edge); Icarus matched the RTL exactly, so `ctrl_reset` runs the gate level in
+  Icarus and `ctrl_tb` runs the RTL in Verilator.
+- A test in `ctrl_tb` expected the mute to hold for the longer wait after PD fell at a clock edge
+  in band 0, whose wait is the shorter one; it now takes the band's own wait.

@@ -187,3 +187,25 @@ Run: `tclsh flow/op_points.tcl` on commit 33f910e, run on 2026-12-23, 20.0 ns a 
 | ff_cold | 1 | 100 ohm // 2 pF | gmin stepping | ran | 2.269 |
 | ff_cold | 1 | 500 ohm | gmin stepping | ran | 5.085 |
 <!-- op_points end -->
+
+<!-- settling -->
+## Switch settling after a band change
+
+`make settling` (commit a414dbc with uncommitted changes, run on 2026-12-23) steps BAND with the sequencer released in the other band and no drive, at each
+corner with the kit's ngspice init, and times every switch S/D and gate node of both networks from the
+switch code's change to the last time, before the mute's release, that it comes within 50 mV of its level
+at the end of the run. Switches and drivers are schematic. The wait adds 25% and counts clocks of 32 MHz.
+A node that is not within 50 mV at the release fails the run.
+
+| Corner | Switches | Code after BAND (ns) | Slowest node | Within 50 mV (us) | Wait (clocks) |
+|---|---|---|---|---|---|
+| ss_hot | on (band 0) | 131 | `v(xdut.xbank.xbank.n3)` | 0.526 | 22 |
+| ss_hot | off (band 1) | 131 | `v(xdut.xbank.xbank.n3)` | 2.368 | 95 |
+| ss_cold | on (band 0) | 131 | `v(xdut.xbank.xbank.n3)` | 0.496 | 20 |
+| ss_cold | off (band 1) | 131 | `v(xdut.xbank.xbank.n3)` | 2.242 | 90 |
+| tt | on (band 0) | 131 | `v(xdut.xbank.xbank.n3)` | 0.437 | 18 |
+| tt | off (band 1) | 131 | `v(xdut.xbank.xbank.n3)` | 1.939 | 78 |
+
+At the slow corners the waits come to 22 clocks when the switches turn on and 95 when they
+turn off. The sequencer waits 24 and 100 clocks (`rtl/stebra_ctrl.sv`), so its waits cover them.
+<!-- settling end -->
