@@ -41,8 +41,10 @@ puts [format "function_switch_post: band 0 within %g dB %.2f ns after PD release
 set settle [measure::settle $time $wave 1750e6 50 $window 1 $t_band [lindex $time end] $pout_b1 $tolerance]
 puts [format "function_switch_post: band 1 within %g dB %.2f ns after the band edge" $tolerance [expr {[dict get $settle time] * 1e9}]]
 
-# Time the sequencer after the band edge: the code change, the switch stack's slowest node
-# (the bank's bottom S/D node on its blocking MIM) within 50 mV, and the mute's release
+# Time the sequencer after the band edge, from the code change to the mute's release, and take how
+# far the switch stack's slowest node (the bank's bottom S/D node on its blocking MIM) still moves
+# in the last 10 clocks before the release. The drive pumps that node once the bias is back, so its
+# level at the end of the run is no reference for its settling.
 set supply [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.8}]
 set path [file join $folder function_switch_control.txt]
 puts "function_switch_post: reading $path"
@@ -52,10 +54,13 @@ lassign [measure::clip $control_time [measure::vector $control v(xdut.omn_on)] $
 set t_code [measure::crossing $times $code [expr {$supply / 2}]]
 lassign [measure::clip $control_time [measure::vector $control v(xdut.mute)] $t_code [lindex $control_time end]] times mute
 set t_unmute [measure::crossing $times $mute [expr {$supply / 2}]]
-set node [measure::vector $control v(xdut.xbank.xbank.n3)]
-set switch_settle [measure::settled_at $control_time $node $t_code [lindex $node end] 0.05]
-puts [format "function_switch_post: code changed %.1f ns after the band edge, mute released %.1f ns later, switch S/D within 50 mV after %.1f ns" \
-          [expr {1e9 * ($t_code - $t_band)}] [expr {1e9 * ($t_unmute - $t_code)}] [expr {1e9 * $switch_settle}]]
+set clocks 10
+set period 31.25e-9
+lassign [measure::clip $control_time [measure::vector $control v(xdut.xbank.xbank.n3)] \
+             [expr {$t_unmute - $clocks * $period}] $t_unmute] times node
+set drift [expr {[tcl::mathfunc::max {*}$node] - [tcl::mathfunc::min {*}$node]}]
+puts [format "function_switch_post: code changed %.1f ns after the band edge, mute released %.1f ns later, switch S/D moved %.2f mV in the last %d clocks" \
+          [expr {1e9 * ($t_code - $t_band)}] [expr {1e9 * ($t_unmute - $t_code)}] [expr {1e3 * $drift}] $clocks]
 
 # Print the figures
 measure::figure pout_b0_dbm $pout_b0
@@ -64,5 +69,4 @@ measure::figure pout_dbm [expr {min($pout_b0, $pout_b1)}]
 measure::figure startup_ns [expr {[dict get $startup time] * 1e9}]
 measure::figure settle_ns [expr {[dict get $settle time] * 1e9}]
 measure::figure mute_wait_ns [expr {1e9 * ($t_unmute - $t_code)}]
-measure::figure switch_settle_ns [expr {1e9 * $switch_settle}]
-measure::figure wait_margin_ns [expr {1e9 * ($t_unmute - $t_code - $switch_settle)}]
+measure::figure switch_drift_mv [expr {1e3 * $drift}]

@@ -93,8 +93,9 @@ proc function_case {name {gain 1.0} {t_stop 1e9}} {
 }
 
 # Write the sequencer's record beside it: MUTE high from 1.25 to 1.8 us, the code changing at
-# 1.3 us, and the S/D node rising from 0 to 0.8 V with 100 ns from then, so within 50 mV
-# 100 ln(16) = 277.3 ns after the code change and 222.7 ns before the release
+# 1.3 us, and the S/D node rising from 0 to 0.8 V with 100 ns from then. MUTE crosses half the
+# supply at 1.7995 us, between its samples, so the node moves 0.8 (exp(-1.87) - exp(-4.995))
+# = 117.88 mV in the 312.5 ns before that
 proc control_case {folder {until 2e-6}} {
     set out [open [file join $folder function_switch_control.txt] w]
     puts $out " time v(xdut.mute) v(xdut.omn_on) v(xdut.xbank.xbank.n3)"
@@ -183,9 +184,8 @@ test function_switch-1.1 {the synthetic record, band 1 the worse} -body {
         [near [dict get $figures pout_dbm] 14.5 1e-3] \
         [near [dict get $figures startup_ns] [expr {100.22 + 10 / 0.915}] [expr {1 / 0.915}]] \
         [near [dict get $figures settle_ns] [expr {(52 + 10) / 1.75}] [expr {1 / 1.75}]] \
-        [near [dict get $figures mute_wait_ns] 500.0 1.0] [near [dict get $figures switch_settle_ns] 277.3 1.0] \
-        [near [dict get $figures wait_margin_ns] 222.7 1.5]
-} -result {ok ok ok ok ok ok ok ok}
+        [near [dict get $figures mute_wait_ns] 500.0 1.0] [near [dict get $figures switch_drift_mv] 117.88 0.1]
+} -result {ok ok ok ok ok ok ok}
 
 test function_switch-1.2 {band 1 raised by 1 dB: band 0 the worse} -body {
     set figures [post function_switch_post.tcl [function_case worse_b0 [expr {10 ** (1 / 20.0)}]]]
