@@ -112,3 +112,10 @@ supply-correlation: all
 
 clean:
 	rm -rf build
+
+# The Verilog-A model, compiled for ngspice
+osdi: build/model/stebra_pa.osdi
+
+build/model/stebra_pa.osdi: model/stebra_pa.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
