@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl core-netlists core core-layout core-folded junction-ac tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
+.PHONY: all netlists ctrl core-netlists core core-layout core-folded junction-ac tests signoff check osdi model model-cards model-sweeps tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
 
 all: netlists ctrl core-netlists
 
@@ -81,7 +81,7 @@ signoff: all core-folded
 	exit $$status
 
 # What CI runs
-check: all tests signoff
+check: all tests core-folded model-cards signoff
 
 # One run of the whole amplifier
 tb: all
@@ -119,3 +119,20 @@ osdi: build/model/stebra_pa.osdi
 build/model/stebra_pa.osdi: model/stebra_pa.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# Model cards of every sign-off corner, fitted on the drawn core's extraction; make model
+# commits them. One ngspice thread a corner, MODEL_JOBS corners at once. The extraction
+# comes from an earlier make core-folded, so that a fault's copy rebuilds only the netlists.
+MODEL_JOBS ?= 4
+
+model-cards: all osdi
+	rm -rf build/model/cards
+	tclsh flow/model_cards.tcl build/model/cards -jobs $(MODEL_JOBS)
+
+model: model-cards
+	@mkdir -p model/cards
+	cp build/model/cards/*.spice model/cards/
+
+# Compression sweeps and two-tone records on the model with the committed cards
+model-sweeps: osdi
+	tclsh flow/model_sweeps.tcl

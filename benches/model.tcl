@@ -114,13 +114,23 @@ proc ramp {band f0 first knee last} {
     set windows [expr {($ramp_fast + $ramp_slow) / $ramp_window}]
     for {set k 0} {$k <= $windows} {incr k} {
         set end [expr {min(($ramp_hold + $k * $ramp_window) * $period, $stop)}]
-        set input [lindex [measure::harmonic $time $drive $f0 1 $ramp_window $end] 0]
-        set output [lindex [measure::harmonic $time $out $f0 1 $ramp_window $end] 0]
+
+        # Slice the window with one sample beyond each edge; the whole run is too long to pass
+        set first [expr {max([measure::locate $time [expr {max($end - $ramp_window * $period, [lindex $time 0])}]] - 1, 0)}]
+        set last [expr {min([measure::locate $time $end] + 1, [llength $time] - 1)}]
+        set slice [lrange $time $first $last]
+        foreach name {drive out v_vdd i_vdd v_vddpa i_vddpa} {
+            set part($name) [lrange [set $name] $first $last]
+        }
+        set input [lindex [measure::harmonic $slice $part(drive) $f0 1 $ramp_window $end] 0]
+        set output [lindex [measure::harmonic $slice $part(out) $f0 1 $ramp_window $end] 0]
         lappend pins [model::drive_dbm [expr {$input / 2}]]
         lappend pouts [measure::power_dbm $output 50]
-        lappend powers [expr {[measure::dc_power $time $v_vdd $i_vdd $f0 $ramp_window $end] \
-                              + [measure::dc_power $time $v_vddpa $i_vddpa $f0 $ramp_window $end]}]
+        lappend powers [expr {[measure::dc_power $slice $part(v_vdd) $part(i_vdd) $f0 $ramp_window $end] \
+                              + [measure::dc_power $slice $part(v_vddpa) $part(i_vddpa) $f0 $ramp_window $end]}]
     }
+    set table [file join [dict get $setup folder] ramp_b$band.dat]
+    deck::write $table [join [concat [list "pin_dbm pout_dbm pdc_w"] [lmap a $pins b $pouts c $powers {format "%.6f %.6f %.6g" $a $b $c}]] \n]
     puts [format "model: band %d, ramp of %d windows from %.2f to %.2f dBm: pout %.3f to %.3f dBm" \
               $band [llength $pins] [lindex $pins 0] [lindex $pins end] [lindex $pouts 0] [lindex $pouts end]]
     return [dict create pin $pins pout $pouts power $powers]
@@ -199,7 +209,11 @@ proc main {} {
         set pin [dict get $data pin]
         set pout [dict get $data pout]
         set fit [model::fit $gain $pin $pout]
-        set supply [model::supply_fit $gain [dict get $fit a3] [dict get $fit a5] $pin [dict get $data power] $vddpa]
+        # Fit the supply where PAE counts, the top 15 dB of output
+        set top [expr {[lindex $pout end] - 15}]
+        set upper [lsearch -all -exact [lmap value $pout {expr {$value >= $top}}] 1]
+        set supply [model::supply_fit $gain [dict get $fit a3] [dict get $fit a5] \
+                        [lmap k $upper {lindex $pin $k}] [lmap k $upper {lindex [dict get $data power] $k}] $vddpa]
         set parameters [dict merge [dict create gain_db $gain] $fit $supply]
         dict set fits $band $parameters
 
@@ -214,7 +228,7 @@ proc main {} {
     }
 
     # Write the card
-    set card [expr {$option(-card) ne {} ? $option(-card) : [file join $folder model_card.spice]}]
+    set card [file normalize [expr {$option(-card) ne {} ? $option(-card) : [file join $folder model_card.spice]}]]
     set lines [list "* Stebra model cards, $option(-corner); written by benches/model.tcl"]
     dict for {band parameters} $fits {
         lappend lines [model::card stebra_b$band $parameters]
