@@ -32,7 +32,22 @@ proc cards::netlist {} {
     return $text
 }
 
-# Lay out one corner's folder: the kit's corner files, the cells and the kit's init
+# The options that sign-off adds to every header, from the configuration's [spice] table
+proc cards::spice_options {config} {
+    set section {}
+    foreach line [split [deck::read_file $config] \n] {
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {[regexp {^\[\[?\s*([\w.]+)\s*\]\]?$} $line -> section]} {
+            continue
+        }
+        if {$section eq "spice" && [regexp {^options\s*=\s*"([^"]*)"$} $line -> options]} {
+            return $options
+        }
+    }
+    return {}
+}
+
+# Lay out one corner's folder: the kit's corner files with sign-off's options, the cells and the kit's init
 proc cards::prepare {corner} {
     if {![dict exists $sweeps::corners $corner]} {
         error "model_cards: no corner '$corner'"
@@ -43,6 +58,12 @@ proc cards::prepare {corner} {
     file mkdir $folder
     set setup [dict create folder $folder header [file join $folder header.spice] cells [file join $folder cells.spice]]
     deck::corner_header $setup $values $rescap
+    set options [spice_options $deck::config]
+    if {$options ne {}} {
+        set handle [open [dict get $setup header] a]
+        puts $handle ".option $options"
+        close $handle
+    }
     deck::write [dict get $setup cells] [netlist]
     deck::spiceinit $folder
     return $setup

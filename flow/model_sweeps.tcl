@@ -122,12 +122,13 @@ proc msweeps::one {corner band card stamp} {
     set pin_p1db [expr {$p1db - $gain + 1}]
     set kept {}
     foreach row $rows {
-        if {[lindex $row 0] <= $pin_p1db + 3 + 1e-9} {
-            lappend kept $row
+        lappend kept $row
+        if {[lindex $row 0] >= $pin_p1db + 3 - 1e-9} {
+            break
         }
     }
-    if {[lindex $kept end 0] < $pin_p1db + 3 - 0.25 - 1e-9} {
-        error "the sweep ends at [lindex $kept end 0] dBm, short of 3 dB beyond compression ($pin_p1db dBm)"
+    if {[lindex $kept end 0] < $pin_p1db + 3 - 1e-9} {
+        error "the sweep ends at [lindex $kept end 0] dBm, short of 3 dB beyond compression ([format %.2f $pin_p1db] dBm)"
     }
     set pae_p1db [measure::interpolate $pins [lmap row $rows {lindex $row 3}] $pin_p1db]
     write_table [file join $output compression_b${band}_$corner.txt] "pin_dbm pout_dbm gain_db pae_pct" \
@@ -184,7 +185,7 @@ proc msweeps::main {arguments} {
         "5 MHz apart around the band's centre, and IM3 is the higher of the two third-order products" \
         "against one tone. The data files are in \`build/model/sweeps/\`." "" \
         "Run: \`make model-sweeps\` on $stamp." "" \
-        [sweeps::table {Corner Band Run {Small-signal gain (dB)} {P1dB out (dBm)} {PAE at P1dB (%)} {IM3 at 5 dBm per tone (dBc)}} $rows]] \n]
+        [sweeps::table {Corner Band Run {Gain at -25 dBm (dB)} {P1dB out (dBm)} {PAE at P1dB (%)} {IM3 at 5 dBm per tone (dBc)}} $rows]] \n]
     sweeps::record $sweeps::doc model_sweeps $text
     puts "model_sweeps: [llength $rows] rows in $sweeps::doc, data in $output"
     if {[llength $errors]} {
