@@ -217,12 +217,17 @@ proc main {} {
         set parameters [dict merge [dict create gain_db $gain] $fit $supply]
         dict set fits $band $parameters
 
-        # Compare the ramp with the CW run at the same drive
+        # Compare the ramp with the CW run at the same drive; a ramp that the bias cannot follow
+        # would misplace the fitted curve, so more than 0.1 dB fails the bench
         set ramp_at [measure::interpolate $pin $pout $pin14]
-        dict set results $band [dict create pin14 $pin14 pout14 [dict get $at14 pout] ramp_cw [expr {$ramp_at - [dict get $at14 pout]}]]
+        set ramp_cw [expr {$ramp_at - [dict get $at14 pout]}]
+        if {abs($ramp_cw) > 0.1} {
+            error [format "model: band %d, the ramp reads %+.3f dB from the CW run at %.3f dBm, too fast for the bias" $band $ramp_cw $pin14]
+        }
+        dict set results $band [dict create pin14 $pin14 pout14 [dict get $at14 pout] ramp_cw [expr {abs($ramp_cw)}]]
         puts [format "model: band %d, fit a3 %.4g /V2, a5 %.4g /V4, rms %.4f dB, worst %+.4f dB at %.2f dBm; ramp %+.4f dB from CW at %.3f dBm" \
                   $band [dict get $fit a3] [dict get $fit a5] [dict get $fit rms] [dict get $fit worst] \
-                  [dict get $fit worst_pin] [expr {$ramp_at - [dict get $at14 pout]}] $pin14]
+                  [dict get $fit worst_pin] $ramp_cw $pin14]
         puts [format "model: band %d, supply iq %.4g A, kq %.4g A/V, worst DC miss %+.2f%%" \
                   $band [dict get $supply iq] [dict get $supply kq] [dict get $supply worst_pct]]
     }

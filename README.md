@@ -219,6 +219,7 @@ so CI's wall time is set by the longest bench (`function_switch`) rather than by
 | `make core` | draws, extracts and folds the layout core and writes `doc/core.png` |
 | `make check` | builds everything from source, runs the unit tests and both sign-off configurations; `.ci/run` calls it |
 | `make sweep-leads`, `make sweep-load`, `make crossings`, `make op-points`, `make seed-corners` | longer runs outside CI, each recorded in `doc/sweeps.md` |
+| `make model`, `make model-sweeps` | fits the Verilog-A model at the four sign-off corners on the drawn core's extraction and writes its cards to `model/cards/` (`make model-cards` builds them in `build/model/cards/`); runs compression sweeps and two-tone records on the model with the committed cards, into `build/model/sweeps/` and `doc/sweeps.md` |
 | `make junction-ac` | one switch's p-well to deep n-well capacitance in `omn_branch` against its junction card, four corners |
 | `make supply-correlation` | the two supplies' quiescent power over the mismatch seeds of the last `quiescent` run |
 
