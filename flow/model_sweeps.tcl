@@ -133,7 +133,7 @@ proc msweeps::one {corner band card stamp} {
     set pae_p1db [measure::interpolate $pins [lmap row $rows {lindex $row 3}] $pin_p1db]
     write_table [file join $output compression_b${band}_$corner.txt] "pin_dbm pout_dbm gain_db pae_pct" \
         [list "Model (build/model/stebra_pa.osdi) with model/cards/$corner.spice, band $band at [expr {$f0 / 1e6}] MHz, $stamp" \
-             "pae_pct comes from the model's supply branch at VDDPA $vddpa V, which carries the DC power of both supplies"] $kept
+             "pae_pct comes from the model's supply branch at VDDPA $vddpa V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%"] $kept
 
     # Record IM3 against output per tone up to the drive at compression
     set tones [two_tone $folder $card $band $f0 $vddpa $pin_p1db]

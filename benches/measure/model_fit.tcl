@@ -1,8 +1,5 @@
 # Model fit and two-tone reading
-#
-# The model (model/stebra_pa.va) sees the input voltage x of its 50 ohm input and gives
-# gain * y(x) into 50 ohm, with y(x) = x (1 + a3 x^2 + a5 x^4) up to the polynomial's peak and
-# held there beyond it. Drives are available powers from 50 ohm, so x = sqrt(2 * 50 * P).
+# x is the model's input amplitude, sqrt(2 * 50 * P) for a drive P available from 50 ohm.
 
 namespace eval model {
     variable points 128

@@ -188,6 +188,31 @@ extracted, every other block schematic). VDD carries the driver
 
 <!-- dc end -->
 
+## Model
+
+The Verilog-A model in `model/stebra_pa.va` gives each band its small-signal gain, an AM-AM curve
+with the transistors' gain expansion, and a supply branch for PAE. `model/README.md` gives its
+equations and fit. The `model` bench fits it at each corner on one drive ramp and one
+S-parameter run of the whole amplifier, then compares it with a separate CW run of the
+transistors at the drive that gives 14 dBm. The cards in `model/cards/` come from the same bench
+at the four sign-off corners (`make model`), and sign-off rebuilds them and compares them with
+the committed ones.
+
+The figures below are from `make model` on commit d836b0b, with `pwr` and `omn_bank` from the
+drawn core's folded extraction and the other blocks from their schematics. The error is the
+model's output power against the transistors' at the 14 dBm drive, and IM3 is the model's at
+5 dBm output per tone.
+
+| Corner | Error, band 0 (dB) | Error, band 1 (dB) | IM3, band 0 (dBc) | IM3, band 1 (dBc) |
+|---|---|---|---|---|
+| tt | 0.126 | 0.020 | -34.46 | -41.40 |
+| ss_hot | 0.243 | 0.201 | -32.26 | -36.54 |
+| ss_cold | 0.085 | 0.062 | -36.75 | -43.28 |
+| ff_cold | 0.062 | 0.008 | -50.71 | -45.04 |
+
+The bench takes about 4 minutes a corner on one thread (3 min 57 s at tt through `signoff sim`,
+both bands). `make model-cards` runs the corners side by side, at most `MODEL_JOBS` (4) at once.
+
 ## Time budget
 
 Wall times of the same sign-off runs, read from their run folders. Each run is one ngspice thread. signoff runs the corners and samples side by side on 8 cores,

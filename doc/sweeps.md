@@ -187,3 +187,21 @@ Run: `tclsh flow/op_points.tcl` on commit 33f910e, run on 2026-12-23, 20.0 ns a 
 | ff_cold | 1 | 100 ohm // 2 pF | gmin stepping | ran | 2.269 |
 | ff_cold | 1 | 500 ohm | gmin stepping | ran | 5.085 |
 <!-- op_points end -->
+
+<!-- model_sweeps -->
+## Model compression and two-tone records
+
+The Verilog-A model (`model/stebra_pa.va`) with the committed cards of `model/cards/`, which the model
+bench fits on the drawn core's extraction at each sign-off corner. Every figure in this table is
+model. The compression sweep drives one tone from -25 dBm to 3 dB beyond the model's 1 dB compression
+point, and PAE comes from the model's supply branch. The two-tone record drives two equal tones
+5 MHz apart around the band's centre, and IM3 is the higher of the two third-order products
+against one tone. The data files are in `build/model/sweeps/`.
+
+Run: `make model-sweeps` on commit de4c178 with uncommitted changes, run on 2026-12-23.
+
+| Corner | Band | Run | Small-signal gain (dB) | P1dB out (dBm) | PAE at P1dB (%) | IM3 at 5 dBm per tone (dBc) |
+|---|---|---|---|---|---|---|
+| tt | 0 | ok | 22.85 | 17.27 | 34.7 | -34.50 |
+| tt | 1 | ok | 24.25 | 17.13 | 31.7 | -41.47 |
+<!-- model_sweeps end -->

@@ -61,3 +61,22 @@ An odd polynomial with a limiter was taken over a Rapp curve because Rapp cannot
 two shape parameters the fit leaves about 0.1 dB rms on the band-0 ramp at tt. A seventh-order
 term halved that to 0.05 dB in a trial on the same ramp (schematic), at the cost of a third
 parameter and a peak that needs a numerical root.
+
+## Fit quality
+
+From `make model` on commit d836b0b (drawn core's folded extraction): the rms and worst output
+error of the fitted curve over the ramp, the ramp against the CW run at the 14 dBm drive, and the
+worst miss of the supply branch on the ramp's DC power over the top 15 dB of output. The worst
+output error sits at the ramp's top, 4 dB beyond the 14 dBm drive. PAE from the model carries
+the supply branch's miss, up to 7% of the DC power.
+
+| Corner | Band | Rms (dB) | Worst (dB) | Ramp against CW (dB) | DC miss (%) |
+|---|---|---|---|---|---|
+| tt | 0 | 0.107 | -0.246 | 0.011 | -4.1 |
+| tt | 1 | 0.038 | -0.108 | 0.009 | -4.8 |
+| ss_hot | 0 | 0.153 | -0.247 | 0.014 | -3.2 |
+| ss_hot | 1 | 0.117 | -0.354 | 0.007 | -2.7 |
+| ss_cold | 0 | 0.081 | -0.199 | 0.007 | -4.6 |
+| ss_cold | 1 | 0.064 | 0.096 | 0.003 | -4.9 |
+| ff_cold | 0 | 0.074 | -0.189 | -0.002 | -4.9 |
+| ff_cold | 1 | 0.069 | 0.098 | 0.002 | -6.9 |
