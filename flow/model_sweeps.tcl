@@ -183,7 +183,9 @@ proc msweeps::main {arguments} {
         "model. The compression sweep drives one tone from -25 dBm to 3 dB beyond the model's 1 dB compression" \
         "point, and PAE comes from the model's supply branch. The two-tone record drives two equal tones" \
         "5 MHz apart around the band's centre, and IM3 is the higher of the two third-order products" \
-        "against one tone. The data files are in \`build/model/sweeps/\`." "" \
+        "against one tone. The fit's ramp ends 4 dB beyond the drive that gives 14 dBm on the transistors," \
+        "so the model extrapolates near and beyond its 1 dB compression point. The data files are in" \
+        "\`build/model/sweeps/\`." "" \
         "Run: \`make model-sweeps\` on $stamp." "" \
         [sweeps::table {Corner Band Run {Gain at -25 dBm (dB)} {P1dB out (dBm)} {PAE at P1dB (%)} {IM3 at 5 dBm per tone (dBc)}} $rows]] \n]
     sweeps::record $sweeps::doc model_sweeps $text
