@@ -196,12 +196,20 @@ bench fits on the drawn core's extraction at each sign-off corner. Every figure 
 model. The compression sweep drives one tone from -25 dBm to 3 dB beyond the model's 1 dB compression
 point, and PAE comes from the model's supply branch. The two-tone record drives two equal tones
 5 MHz apart around the band's centre, and IM3 is the higher of the two third-order products
-against one tone. The data files are in `build/model/sweeps/`.
+against one tone. The fit's ramp ends 4 dB beyond the drive that gives 14 dBm on the transistors,
+so the model extrapolates near and beyond its 1 dB compression point. The data files are in
+`build/model/sweeps/`.
 
-Run: `make model-sweeps` on commit de4c178 with uncommitted changes, run on 2026-12-23.
+Run: `make model-sweeps` on commit 4ffc085 with uncommitted changes, run on 2026-12-23.
 
-| Corner | Band | Run | Small-signal gain (dB) | P1dB out (dBm) | PAE at P1dB (%) | IM3 at 5 dBm per tone (dBc) |
+| Corner | Band | Run | Gain at -25 dBm (dB) | P1dB out (dBm) | PAE at P1dB (%) | IM3 at 5 dBm per tone (dBc) |
 |---|---|---|---|---|---|---|
 | tt | 0 | ok | 22.85 | 17.27 | 34.7 | -34.50 |
 | tt | 1 | ok | 24.25 | 17.13 | 31.7 | -41.47 |
+| ss_hot | 0 | ok | 21.65 | 15.88 | 30.3 | -32.33 |
+| ss_hot | 1 | ok | 23.64 | 15.62 | 27.2 | -36.59 |
+| ss_cold | 0 | ok | 24.31 | 16.81 | 34.4 | -36.80 |
+| ss_cold | 1 | ok | 26.10 | 17.09 | 33.0 | -43.37 |
+| ff_cold | 0 | ok | 25.25 | 17.29 | 33.2 | -50.92 |
+| ff_cold | 1 | ok | 25.50 | 17.17 | 31.2 | -45.04 |
 <!-- model_sweeps end -->
