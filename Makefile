@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac datasheet settling tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean
+.PHONY: all netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac datasheet settling tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean osdi model model-cards model-sweeps
 
 all: netlists ctrl core-netlists
 
@@ -114,7 +114,7 @@ signoff: all core-folded
 	exit $$status
 
 # What CI runs
-check: all tests signoff
+check: all tests core-folded model-cards signoff
 
 # One run of the whole amplifier
 tb: all
@@ -149,3 +149,27 @@ supply-correlation: all
 
 clean:
 	rm -rf build
+
+# The Verilog-A model, compiled for ngspice
+osdi: build/model/stebra_pa.osdi
+
+build/model/stebra_pa.osdi: model/stebra_pa.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# Model cards of every sign-off corner, fitted on the drawn core's extraction; make model
+# commits them. One ngspice thread a corner, MODEL_JOBS corners at once. The extraction
+# comes from an earlier make core-folded, so that a fault's copy rebuilds only the netlists.
+MODEL_JOBS ?= 4
+
+model-cards: all osdi
+	rm -rf build/model/cards
+	tclsh flow/model_cards.tcl build/model/cards -jobs $(MODEL_JOBS)
+
+model: model-cards
+	@mkdir -p model/cards
+	cp build/model/cards/*.spice model/cards/
+
+# Compression sweeps and two-tone records on the model with the committed cards
+model-sweeps: osdi
+	tclsh flow/model_sweeps.tcl

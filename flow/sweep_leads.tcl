@@ -8,7 +8,7 @@ source [file join $sweeps_here .. benches deck.tcl]
 namespace eval sweeps {
     variable root [file normalize [file join $::sweeps_here ..]]
     variable doc [file join $root doc sweeps.md]
-    variable sections {sweep_leads sweep_load crossings seed_corners op_points settling}
+    variable sections {sweep_leads sweep_load crossings seed_corners op_points settling model_sweeps}
     # Sign-off corners: transistors, temperature, VDD and VDDPA, then resistors and capacitors
     variable corners {
         tt      {{tt 27 1.8 3.3} {nom nom}}
