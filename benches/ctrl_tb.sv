@@ -3,10 +3,11 @@
 
 module ctrl_tb;
 
-  // Settling waits of the sequence in clocks (switches on in band 0, off in band 1), the longer
-  // one, and the clock at 32 MHz
+  // Waits of the sequence in clocks: from the mute to the code's change, and the settling waits
+  // (switches on in band 0, off in band 1), the longer one; the clock at 32 MHz
+  localparam int MUTE = 6;
   localparam int SETTLE_ON = 24;
-  localparam int SETTLE_OFF = 100;
+  localparam int SETTLE_OFF = 75;
   localparam int SETTLE = SETTLE_OFF;
   localparam realtime HALF = 15.625ns;
 
@@ -63,9 +64,12 @@ module ctrl_tb;
       if (state.seen_old != state.code) begin
         if (!state.muted) begin
           next.muted = 1'b1;
-        end else begin
+          next.waited = 0;
+        end else if (state.waited >= MUTE - 1) begin
           next.code = state.seen_old;
           next.waited = 0;
+        end else begin
+          next.waited = state.waited + 1;
         end
       end else if (state.muted) begin
         next.waited = state.waited + 1;
@@ -174,7 +178,7 @@ module ctrl_tb;
 
   // Run until released and check the band; never longer than PD release, resynchronisation and the wait
   task automatic settle_in(bit which, string where);
-    clocks(SETTLE + 8);
+    clocks(SETTLE + MUTE + 8);
     expect_released(which, where);
   endtask
 
@@ -185,20 +189,28 @@ module ctrl_tb;
   realtime mute_rose;
   logic [1:0] code_seen;
 
+  int since_mute;
+
   always @(posedge clk) begin
     since_code++;
+    since_mute++;
     if (pd || !rst_n) since_clear = 0;
     else since_clear++;
   end
 
   always @(pd or rst_n) since_clear = 0;
 
-  always @(posedge mute) mute_rose = $realtime;
+  always @(posedge mute) begin
+    mute_rose = $realtime;
+    since_mute = 0;
+  end
 
   always @(imn_on or omn_on) begin
     if (watching && !(pd || !rst_n) && {imn_on, omn_on} !== code_seen) begin
       if (mute !== 1'b1 || mute_rose == $realtime)
         fail($sformatf("the switch code changed to %b%b with the mute released", imn_on, omn_on));
+      else if (since_mute < MUTE)
+        fail($sformatf("the switch code changed %0d clocks after the mute rose", since_mute));
     end
     code_seen = {imn_on, omn_on};
     since_code = 0;
@@ -226,9 +238,9 @@ module ctrl_tb;
 
   initial begin
     candidates = '{cleared()};
-    if (dut.SETTLE_ON_CYCLES != SETTLE_ON || dut.SETTLE_OFF_CYCLES != SETTLE_OFF)
-      fail($sformatf("the RTL waits %0d and %0d clocks, the bench expects %0d and %0d",
-                     dut.SETTLE_ON_CYCLES, dut.SETTLE_OFF_CYCLES, SETTLE_ON, SETTLE_OFF));
+    if (dut.MUTE_CYCLES != MUTE || dut.SETTLE_ON_CYCLES != SETTLE_ON || dut.SETTLE_OFF_CYCLES != SETTLE_OFF)
+      fail($sformatf("the RTL waits %0d, %0d and %0d clocks, the bench expects %0d, %0d and %0d",
+                     dut.MUTE_CYCLES, dut.SETTLE_ON_CYCLES, dut.SETTLE_OFF_CYCLES, MUTE, SETTLE_ON, SETTLE_OFF));
 
     $display("ctrl_tb: reset and first release in band 0");
     #1 set_reset(1'b0);

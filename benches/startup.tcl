@@ -17,12 +17,12 @@ set probes {i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(xdut.vcasc) v(xdut.vdrv) v(xdu
 set period 31.25e-9
 
 # The clock and reset: running from the start, or held low until the supplies are up at t0
-proc control {from} {
+proc control {from {band 0}} {
     global vdd period
     set benches [file normalize $::here]
     set logic [file join [file dirname $benches] build ctrl]
     if {$from eq "released"} {
-        return [list ".include [file join $benches clock.inc]" ".include [file join $logic stebra_ctrl_digital_b0.spice]"]
+        return [list ".include [file join $benches clock.inc]" ".include [file join $logic stebra_ctrl_digital_b$band.spice]"]
     }
     set cleared ".include [file join $logic stebra_ctrl_digital.spice]"
     if {$from eq "off"} {
@@ -34,10 +34,10 @@ proc control {from} {
 }
 
 # Run one transient and return its waveforms; sources are PWL lists of time-value pairs
-proc transient {name vdd_pwl vddpa_pwl pd_pwl stop tmax {start {}} {clock released}} {
-    global setup probes
-    set sources [concat [list "Vband band_s 0 0" "Vpd pd_s 0 pwl($pd_pwl)" "Rsource rfin 0 50" "Rload rfout 0 50"] \
-                     [control $clock]]
+proc transient {name vdd_pwl vddpa_pwl pd_pwl stop tmax {start {}} {clock released} {band 0}} {
+    global setup probes vdd
+    set sources [concat [list "Vband band_s 0 [expr {$band * $vdd}]" "Vpd pd_s 0 pwl($pd_pwl)" "Rsource rfin 0 50" "Rload rfout 0 50"] \
+                     [control $clock $band]]
     set ramps [list "alter @vsvdd\[pwl\] = \[ $vdd_pwl \]" "alter @vsvddpa\[pwl\] = \[ $vddpa_pwl \]"]
     set data [deck::transient $setup $name $sources $probes "tran $tmax $stop 0 $tmax $start" $ramps]
     dict set data time [measure::vector $data time]
@@ -63,20 +63,24 @@ proc tail_mean {data name from} {
 # Take the reference from the forced operating point, supplies up, PD low
 set on "0 $vdd 1 $vdd"
 set on_pa "0 $vddpa 1 $vddpa"
-set reference [transient reference $on $on_pa "0 0 1 0" 2u 10n]
-measure::released [dict get $reference time] [measure::vector $reference v(xdut.mute)] $vdd 1.5e-6 2e-6
-set ref(vdd) [tail_mean $reference current_vdd 1.5e-6]
-set ref(vddpa) [tail_mean $reference current_vddpa 1.5e-6]
-puts [format "startup: reference %.3f mA from VDD, %.3f mA from VDDPA" [expr {1e3 * $ref(vdd)}] [expr {1e3 * $ref(vddpa)}]]
+# Band 1 has a reference of its own, since its switch drivers draw other currents
+foreach band {0 1} {
+    set reference [transient reference_b$band $on $on_pa "0 0 1 0" 2u 10n {} released $band]
+    measure::released [dict get $reference time] [measure::vector $reference v(xdut.mute)] $vdd 1.5e-6 2e-6
+    set ref($band,vdd) [tail_mean $reference current_vdd 1.5e-6]
+    set ref($band,vddpa) [tail_mean $reference current_vddpa 1.5e-6]
+    puts [format "startup: band %d reference %.3f mA from VDD, %.3f mA from VDDPA" $band \
+              [expr {1e3 * $ref($band,vdd)}] [expr {1e3 * $ref($band,vddpa)}]]
+}
 
 # Ramp both supplies from zero in each order and both together
 # Reset holds the sequencer until the later supply reaches its minimum, where the clock starts.
 set worst_t90 0
 set worst_error 0
-proc judge {label data t0} {
+proc judge {label data t0 {band 0}} {
     global ref worst_t90 worst_error
     foreach supply {vdd vddpa} {
-        set result [measure::startup [dict get $data time] [dict get $data current_$supply] $ref($supply) $t0]
+        set result [measure::startup [dict get $data time] [dict get $data current_$supply] $ref($band,$supply) $t0]
         puts [format "startup: %-22s %-5s t90 %8.3f us, final error %6.2f %%" $label $supply \
                   [expr {1e6 * [dict get $result t90]}] [dict get $result final_err_pct]]
         set worst_t90 [expr {max($worst_t90, [dict get $result t90])}]
@@ -119,6 +123,13 @@ foreach width {20e-9 50e-9 80e-9 200e-9 2e-6} {
               [tcl::mathfunc::min {*}$enable] [tcl::mathfunc::max {*}$enable]]
     judge "PD pulse $width s" $data [expr {$fall + 1e-10}]
 }
+
+# Release PD in band 1, whose switches turn off and wait the longer settling
+set rise 1e-6
+set fall [expr {$rise + 200e-9}]
+set pd "0 0 $rise 0 [expr {$rise + 1e-10}] $vdd $fall $vdd [expr {$fall + 1e-10}] 0"
+set data [transient pd_band1 $on $on_pa $pd [expr {$fall + 10e-6}] 10n {} released 1]
+judge "PD pulse 200e-9 s, band 1" $data [expr {$fall + 1e-10}] 1
 
 # Hold PD with both supplies up
 set data [transient pd_held $on $on_pa "0 $vdd 1 $vdd" 4u 10n]

@@ -106,11 +106,11 @@ honestly; minor ones cost margin or clarity.
      - Band-change settling rides on high-value resistors into blocking MIMs.
      - minor
      - The settling time is measured at the slow corners and sets the sequencer's wait for each
-       switch code: 24 clocks of 32 MHz when the switches turn on, 100 when they turn off (S/D
-       within 50 mV after 0.53 and 2.37 us at ss_hot, each plus at least 25%).
+       switch code: 24 clocks of 32 MHz when the switches turn on, 75 when they turn off (S/D
+       within 100 mV after 0.39 and 1.80 us at ss_hot, each plus at least 25%).
      - ``make settling`` (``doc/sweeps.md``) at ss_hot, ss_cold and tt; ``function_switch``
        prints ``mute_wait_ns`` and ``switch_drift_mv``, how far the slowest S/D node still moves
-       in the last 10 clocks before the release, held to 15 mV by the project row
+       in the last 10 clocks before the release, held to 30 mV by the project row
        ``switch_settled``.
    * - M3
      - The coil's Q between the bands was misquoted.

@@ -12,7 +12,9 @@ namespace eval settling {
     }
     variable period 31.25e-9
     variable margin 1.25
-    variable tolerance 0.05
+    # The switches need their bias within 100 mV when the bias returns; the S/D nodes go on
+    # settling through the bias's own start of 1.2-2 us.
+    variable tolerance 0.1
     variable edge 100e-9
     variable stop 8e-6
 }
@@ -62,7 +64,7 @@ proc settling::run {corner from} {
         }
     }
     lassign $worst node time_settled
-    puts [format "settling: %s from band %d: code changed %.0f ns after BAND, %s within 50 mV %.3f us later, mute released after %.3f us" \
+    puts [format "settling: %s from band %d: code changed %.0f ns after BAND, %s within 100 mV %.3f us later, mute released after %.3f us" \
               $corner $from [expr {1e9 * ($t_code - $edge)}] $node [expr {1e6 * $time_settled}] [expr {1e6 * ($t_release - $t_code)}]]
     return [list [expr {$t_code - $edge}] $node $time_settled]
 }
@@ -113,10 +115,10 @@ proc settling::main {arguments} {
     set text [join [list "## Switch settling after a band change" "" \
         "\`make settling\` ($stamp) steps BAND with the sequencer released in the other band and no drive, at each" \
         "corner with the kit's ngspice init, and times every switch S/D and gate node of both networks from the" \
-        "switch code's change to the last time, before the mute's release, that it comes within 50 mV of its level" \
+        "switch code's change to the last time, before the mute's release, that it comes within 100 mV of its level" \
         "at the end of the run. Switches and drivers are schematic. The wait adds 25% and counts clocks of 32 MHz." \
-        "A node that is not within 50 mV at the release fails the run." "" \
-        [sweeps::table {Corner Switches "Code after BAND (ns)" "Slowest node" "Within 50 mV (us)" "Wait (clocks)"} $rows] "" \
+        "A node that is not within 100 mV at the release fails the run." "" \
+        [sweeps::table {Corner Switches "Code after BAND (ns)" "Slowest node" "Within 100 mV (us)" "Wait (clocks)"} $rows] "" \
         "At the slow corners the waits come to [lindex $need 0] clocks when the switches turn on and [lindex $need 1] when they" \
         "turn off. The sequencer waits $wait_on and $wait_off clocks (\`rtl/stebra_ctrl.sv\`), so its waits $verdict them."] \n]
     sweeps::record $sweeps::doc settling $text

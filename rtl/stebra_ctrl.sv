@@ -10,10 +10,13 @@ module stebra_ctrl (
     output logic omn_on
 );
 
-  // Settling waits in clocks of 32 MHz, from the switch bias at ss_hot (make settling): S/D within
-  // 50 mV 0.53 us after the switches turn on and 2.37 us after they turn off, each with over 25%
+  // Waits in clocks of 32 MHz. The amplifier's output falls below 1% of its level 60 ns after MUTE
+  // at tt (function_switch), and the code changes three times that later. The switch bias at
+  // ss_hot (make settling) comes within 100 mV of its level 0.39 us after the switches turn on and
+  // 1.80 us after they turn off; each wait adds at least 25%.
+  localparam int MUTE_CYCLES = 6;
   localparam int SETTLE_ON_CYCLES = 24;
-  localparam int SETTLE_OFF_CYCLES = 100;
+  localparam int SETTLE_OFF_CYCLES = 75;
   localparam int COUNT_BITS = $clog2(SETTLE_OFF_CYCLES);
   localparam int BAND_BITS = 1;
 
@@ -50,7 +53,7 @@ module stebra_ctrl (
     end
   end
 
-  // Mute, then load the new code, then count the settling clocks.
+  // Mute, wait for the bias to fall, load the new code, then count the settling clocks.
   // The state flops leave reset on a clock edge after run_sync rises, so none of them can leave
   // the cleared state one edge ahead of another when PD falls close to an edge.
   always_ff @(posedge clk or negedge run_sync) begin
@@ -61,9 +64,12 @@ module stebra_ctrl (
     end else if (code_q != BAND_BITS'(band_sync)) begin
       if (released_q) begin
         released_q <= 1'b0;
-      end else begin
+        count_q <= '0;
+      end else if (count_q >= COUNT_BITS'(MUTE_CYCLES - 1)) begin
         code_q <= BAND_BITS'(band_sync);
         count_q <= '0;
+      end else begin
+        count_q <= count_q + 1'b1;
       end
     end else if (!released_q) begin
       if (count_q == settle - 1'b1) released_q <= 1'b1;

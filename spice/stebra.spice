@@ -29,12 +29,13 @@ XCRST rst_f VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 XRCLK CLK clk_f VSS sky130_fd_pr__res_high_po W=0.35 L=1.9 mult=1 m=1
 XCCLK clk_f VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 
-* sequencer supply, 0.94 of the filtered rail from a 10 and 160 kohm divider, with 10 pF
+* sequencer supply, 0.94 of the filtered rail from a 20 and 320 kohm divider, with 10 pF
 * The kit's flip-flops lift their slave latch's input about 75 mV above their supply at each clock
 * edge, so on 1.98 V a gate reached 2.04 V. The divider takes the logic down by 0.12 V at ff_cold
-* without waiting for the clock's current; the logic is timed at 1.60 V and runs at 1.52 V at ss.
-XRC vddl vddc VSS sky130_fd_pr__res_high_po W=0.35 L=9.5 mult=1 m=1
-XRCB vddc VSS VSS sky130_fd_pr__res_high_po W=0.35 L=152 mult=1 m=1
+* without waiting for the clock's current, and draws 5.8 uA of the 10 uA allowed in PD; the logic
+* is timed with the kit's 1.40 V library and runs at about 1.52 V at ss.
+XRC vddl vddc VSS sky130_fd_pr__res_high_po W=0.35 L=19 mult=1 m=1
+XRCB vddc VSS VSS sky130_fd_pr__res_high_po W=0.35 L=304 mult=1 m=1
 XCC vddc VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 
 * sequencer and switch drivers

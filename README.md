@@ -24,16 +24,16 @@ VSS: driver, bias, control, imn        VSSPA: pwr, omn, omn_bank, VDDPA decoupli
 
 ## Results
 
-Every binding row that this stage of the design can run is met at all four corners, with the
-power stage `pwr` and the output bank `omn_bank` simulated from their drawn and extracted layout
-and every other block from its schematic. signoff labels such a mixed run "on the schematic";
-the notes of its run name the cells taken from the layout. The model and the planted bias fault
-are not built yet. Two review cases stay open: the drawn
-devices' agreement with the schematic within 50 mV, and the operating points that need ngspice's
-gmin stepping.
-`signoff/pending` lists each with its reason. The datasheet, with every row at each corner and its source,
-is in `doc/datasheet.md`; its curves against drive wait for the model's sweeps. Both configurations run in CI, whose wall time on
-8 cores was 706-793 s in the last two clean-clone runs of `.ci/run` (793 s on commit 69c4898).
+Every part of the specification is built: the transistor blocks, the drawn core, the Verilog-A
+model and its cards, the clocked sequencer with its bench, reset test and flow, the four planted
+faults and the datasheet (`doc/datasheet.md`, with every row at each corner and its source).
+Every binding row is met at all four corners, with the power stage `pwr` and the output bank
+`omn_bank` simulated from their drawn and extracted layout and every other block from its
+schematic. signoff labels such a mixed run "on the schematic"; the notes of its run name the
+cells taken from the layout. Two review cases stay open in `signoff/pending`, each with its best
+figure and its recorded attempts: the drawn devices' agreement with the schematic within 50 mV,
+and the operating points that need ngspice's gmin stepping. Both configurations run in CI; the
+time table below gives each bench's share.
 
 <!-- results: written by flow/readme_results.tcl from build/signoff/stebra/spec/table.md -->
 
@@ -143,6 +143,10 @@ reaches 51-54 mA in the same runs, above those estimates, so that drive is for s
 `stebra_ctrl` (`rtl/stebra_ctrl.sv`) holds the switch code of both matching networks and the bias
 mute. It runs from CLK at up to 32 MHz, and `make ctrl` synthesises it to 51 sky130_fd_sc_hd cells
 with 13 flops, every one a `dfrtp` that resets to 0. The all-zero state is the muted one.
+It runs from 0.94 of the logic's filtered rail (a 20 kohm over 320 kohm divider with 10 pF), because
+the kit's flip-flops lift one internal node about 75 mV above their supply at each clock edge,
+which on 1.98 V took a gate past the 2.0 V limit. At ss it therefore runs at about 1.52 V, and the
+flow times it with the kit's 1.40 V slow library.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -162,27 +166,31 @@ with 13 flops, every one a `dfrtp` that resets to 0. The all-zero state is the m
 | `released_q` | 1 | 1: mute released |
 
 In normal operation, when the synchronised band differs from `code_q`, the sequencer clears
-`released_q` at one clock, loads `code_q` at the next, and sets `released_q` again once the new
-code's settling wait has passed. The wait belongs to the code, because the switches' S/D nodes
-settle through their 20 kohm feeds and blocking MIMs much faster when the switches turn on than
-when they turn off and the nodes rise to about VDD/2:
+`released_q` at one clock, waits 6 clocks for the amplifier's output to fall, loads `code_q`, and
+sets `released_q` again once the new code's settling wait has passed. After MUTE rises the output
+falls below 1% of its level within 60 ns at tt (`function_switch`), and the 6 clocks (188 ns) are
+three times that. The settling wait belongs to the code, because the switches' S/D nodes settle
+through their 20 kohm feeds and blocking MIMs much faster when the switches turn on than when they
+turn off and the nodes rise to about VDD/2:
 
-| Code | Switches | S/D within 50 mV at ss_hot | Wait (clocks of 32 MHz) |
+| Code | Switches | S/D within 100 mV at ss_hot | Wait (clocks of 32 MHz) |
 |---|---|---|---|
-| band 0 | on | 0.53 us | 24 (0.75 us) |
-| band 1 | off | 2.37 us | 100 (3.13 us) |
+| band 0 | on | 0.39 us | 24 (0.75 us) |
+| band 1 | off | 1.80 us | 75 (2.34 us) |
 
 The settling times come from `make settling` (schematic switches and drivers in the whole
-amplifier, with the bias muted, recorded in `doc/sweeps.md`), and each wait adds at least 25%. A BAND change between two edges
-mutes the bias at the third edge, changes the switch code at the fourth and releases the mute
-24 or 100 clocks later. A second change during the wait loads the new code and starts the wait
-again. A third band needs one more code, with its wait, in the table at the end of the file and,
-for a new branch, one more output.
+amplifier, with the bias muted, recorded in `doc/sweeps.md`), and each wait adds at least 25%.
+The S/D nodes need 100 mV, not less, when the bias returns, because they settle further during
+the bias's own start of 1.2-2 us. A BAND change between two edges mutes the bias at the third
+edge, changes the switch code at the ninth and releases the mute 24 or 75 clocks later. A second
+change during the wait loads the new code at once, since the bias is already off, and starts the
+wait again. A third band needs one more code, with its wait, in the table at the end of the file
+and, for a new branch, one more output.
 
 PD and RST_N clear every flop without the clock. Their release passes `run_meta` and `run_sync`,
 so the sequencer leaves reset on the second edge and acts from the third edge on the BAND value
 that it finds then. The mute is released at the 26th edge after PD falls in band 0 and at the
-103rd in band 1, also when BAND changed while PD was high and CLK was stopped.
+83rd in band 1, also when BAND changed while PD was high and CLK was stopped.
 
 `make ctrl` also writes the views of the logic that the analog decks include. The whole-circuit
 benches run it as XSPICE models (`flow/ctrl_xspice.tcl`): each kit cell becomes a lookup table or
@@ -281,17 +289,17 @@ transistors at the drive that gives 14 dBm. The cards in `model/cards/` come fro
 at the four sign-off corners (`make model`), and sign-off rebuilds them and compares them with
 the committed ones.
 
-The figures below are from `make model` on commit d836b0b, with `pwr` and `omn_bank` from the
+The figures below are from `make model` on commit 5dec127, with `pwr` and `omn_bank` from the
 drawn core's folded extraction and the other blocks from their schematics. The error is the
 model's output power against the transistors' at the 14 dBm drive, and IM3 is the model's at
 5 dBm output per tone.
 
 | Corner | Error, band 0 (dB) | Error, band 1 (dB) | IM3, band 0 (dBc) | IM3, band 1 (dBc) |
 |---|---|---|---|---|
-| tt | 0.126 | 0.020 | -34.46 | -41.40 |
-| ss_hot | 0.243 | 0.201 | -32.26 | -36.54 |
-| ss_cold | 0.085 | 0.062 | -36.75 | -43.28 |
-| ff_cold | 0.062 | 0.008 | -50.71 | -45.04 |
+| tt | 0.126 | 0.024 | -34.46 | -41.47 |
+| ss_hot | 0.244 | 0.201 | -32.27 | -36.55 |
+| ss_cold | 0.085 | 0.063 | -36.76 | -43.32 |
+| ff_cold | 0.060 | 0.005 | -50.82 | -44.97 |
 
 The bench takes about 4 minutes a corner on one thread (3 min 57 s at tt through `signoff sim`,
 both bands). `make model-cards` runs the corners side by side, at most `MODEL_JOBS` (4) at once.
@@ -328,6 +336,8 @@ so CI's wall time is set by the longest bench (`function_switch`) rather than by
 | `make core` | draws, extracts and folds the layout core and writes `doc/core.png` |
 | `make check` | builds everything from source, runs the unit tests and both sign-off configurations; `.ci/run` calls it |
 | `make sweep-leads`, `make sweep-load`, `make crossings`, `make op-points`, `make seed-corners` | longer runs outside CI, each recorded in `doc/sweeps.md` |
+| `make settling` | the switches' settling after a band change at ss_hot, ss_cold and tt, against the sequencer's waits, recorded in `doc/sweeps.md` |
+| `make ctrl-flow` | the control logic through the stock OpenROAD flow, into `build/ctrl_flow` |
 | `make model`, `make model-sweeps` | fits the Verilog-A model at the four sign-off corners on the drawn core's extraction and writes its cards to `model/cards/` (`make model-cards` builds them in `build/model/cards/`); runs compression sweeps and two-tone records on the model with the committed cards, into `build/model/sweeps/` and `doc/sweeps.md` |
 | `make junction-ac` | one switch's p-well to deep n-well capacitance in `omn_branch` against its junction card, four corners |
 | `make supply-correlation` | the two supplies' quiescent power over the mismatch seeds of the last `quiescent` run |
@@ -367,7 +377,7 @@ The benches feed each supply through 1 nH + 0.2 ohm and each ground through 0.1 
 | `omn_bank` | `spice/omn_bank.spice`, drawn | band-0 branch: 1.92 pF in two MIM units and two stacked `sw` to VSSPA, 20 pF blocking in 11 units |
 | `omn_branch` | `spice/omn_branch.spice` | `omn_bank` with its switches' p-well junctions at the drawn wells' area |
 | `coil` | `spice/coil.spice` | lumped coil with Q 10 at both bands |
-| `stebra` | `spice/stebra.spice` | the blocks, supply decoupling and estimated wire loads |
+| `stebra` | `spice/stebra.spice` | the blocks, the pins' filters, the logic's filtered rail and the sequencer's divided supply, supply decoupling and estimated wire loads |
 | `stebra_ctrl` | `rtl/stebra_ctrl.sv` | control sequencer, synthesised to sky130_fd_sc_hd by `flow/synth_ctrl.tcl` |
 
 ## Tools

@@ -342,6 +342,25 @@ when they turn off and rise to VDD/2 through the 20 kohm feeds and the 20 pF blo
 wait of 100 clocks after every PD release would have added 3.1 us to the 2.0 us start-up at
 ss_cold, near the 5 us limit. Fix: the code table gives each code its own wait (24 and 100 clocks).
 
+## The kit's flip-flops passed 2.0 V on the logic rail
+
+Cause: with the sequencer's transistors in `ls`'s run 3 dB beyond compression, the worst 1.8 V
+device at ff_cold was an nfet inside every clocked `dfrtp`: its gate, the slave latch's input,
+rose to 2.039 V (`ls_b1.vstress_v`), 60-75 mV above the 1.98 V logic rail, at each clock edge. A
+bench of the logic alone gave the same lift on an ideal supply, so it is the cell's own charge
+injection, not ripple. A 30 kohm feed that the clock's 4-6 uA would have pulled down did not help
+in `ls`, whose runs last 46-87 ns from an operating point while that feed's time constant is
+300 ns (2.002 V and 2.022 V). Fix: the logic runs from 0.94 of the filtered rail through a
+10 kohm over 160 kohm divider with 10 pF, which holds from the operating point on. The worst
+device in the rail group is then the BAND synchroniser's input gate at the pin's level, 1.986 V
+in band 1 and 1.980 V in band 0 at ff_cold.
+
+## The model's cards first missed sign-off's solver option
+
+Cause: `make model-cards` runs the model bench outside sign-off and first left out the
+configuration's `reltol=1e-3`, so its cards differed from sign-off's runs in the last digits. Fix:
+the card script takes the `[spice] options` of `signoff/stebra.toml` into its header.
+
 ## Smaller failures in the logic and its flow
 
 - Synthesis gave IMN_ON and OMN_ON one net, which the SPICE writer rejects; `synth_ctrl.tcl` splits

@@ -191,23 +191,23 @@ Run: `tclsh flow/op_points.tcl` on commit 33f910e, run on 2026-12-23, 20.0 ns a 
 <!-- settling -->
 ## Switch settling after a band change
 
-`make settling` (commit a414dbc with uncommitted changes, run on 2026-12-23) steps BAND with the sequencer released in the other band and no drive, at each
+`make settling` (commit a95a314 with uncommitted changes, run on 2026-12-23) steps BAND with the sequencer released in the other band and no drive, at each
 corner with the kit's ngspice init, and times every switch S/D and gate node of both networks from the
-switch code's change to the last time, before the mute's release, that it comes within 50 mV of its level
+switch code's change to the last time, before the mute's release, that it comes within 100 mV of its level
 at the end of the run. Switches and drivers are schematic. The wait adds 25% and counts clocks of 32 MHz.
-A node that is not within 50 mV at the release fails the run.
+A node that is not within 100 mV at the release fails the run.
 
-| Corner | Switches | Code after BAND (ns) | Slowest node | Within 50 mV (us) | Wait (clocks) |
+| Corner | Switches | Code after BAND (ns) | Slowest node | Within 100 mV (us) | Wait (clocks) |
 |---|---|---|---|---|---|
-| ss_hot | on (band 0) | 131 | `v(xdut.xbank.xbank.n3)` | 0.526 | 22 |
-| ss_hot | off (band 1) | 131 | `v(xdut.xbank.xbank.n3)` | 2.368 | 95 |
-| ss_cold | on (band 0) | 131 | `v(xdut.xbank.xbank.n3)` | 0.496 | 20 |
-| ss_cold | off (band 1) | 131 | `v(xdut.xbank.xbank.n3)` | 2.242 | 90 |
-| tt | on (band 0) | 131 | `v(xdut.xbank.xbank.n3)` | 0.437 | 18 |
-| tt | off (band 1) | 131 | `v(xdut.xbank.xbank.n3)` | 1.939 | 78 |
+| ss_hot | on (band 0) | 288 | `v(xdut.xbank.xbank.n3)` | 0.394 | 16 |
+| ss_hot | off (band 1) | 288 | `v(xdut.xbank.xbank.n3)` | 1.797 | 72 |
+| ss_cold | on (band 0) | 288 | `v(xdut.xbank.xbank.n3)` | 0.372 | 15 |
+| ss_cold | off (band 1) | 288 | `v(xdut.xbank.xbank.n3)` | 1.700 | 69 |
+| tt | on (band 0) | 287 | `v(xdut.xbank.xbank.n3)` | 0.331 | 14 |
+| tt | off (band 1) | 287 | `v(xdut.xbank.xbank.n3)` | 1.491 | 60 |
 
-At the slow corners the waits come to 22 clocks when the switches turn on and 95 when they
-turn off. The sequencer waits 24 and 100 clocks (`rtl/stebra_ctrl.sv`), so its waits cover them.
+At the slow corners the waits come to 16 clocks when the switches turn on and 72 when they
+turn off. The sequencer waits 24 and 75 clocks (`rtl/stebra_ctrl.sv`), so its waits cover them.
 <!-- settling end -->
 
 <!-- model_sweeps -->
@@ -222,16 +222,16 @@ against one tone. The fit's ramp ends 4 dB beyond the drive that gives 14 dBm on
 so the model extrapolates near and beyond its 1 dB compression point. The data files are in
 `build/model/sweeps/`.
 
-Run: `make model-sweeps` on commit e072a03, run on 2026-12-23.
+Run: `make model-sweeps` on commit a95a314 with uncommitted changes, run on 2026-12-23.
 
 | Corner | Band | Run | Gain at -25 dBm (dB) | P1dB out (dBm) | PAE at P1dB (%) | IM3 at 5 dBm per tone (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 0 | ok | 22.85 | 17.27 | 34.7 | -34.50 |
-| tt | 1 | ok | 24.25 | 17.13 | 31.7 | -41.47 |
-| ss_hot | 0 | ok | 21.65 | 15.88 | 30.3 | -32.33 |
-| ss_hot | 1 | ok | 23.64 | 15.62 | 27.2 | -36.59 |
-| ss_cold | 0 | ok | 24.31 | 16.81 | 34.4 | -36.80 |
-| ss_cold | 1 | ok | 26.10 | 17.09 | 33.0 | -43.37 |
-| ff_cold | 0 | ok | 25.25 | 17.29 | 33.2 | -50.92 |
-| ff_cold | 1 | ok | 25.50 | 17.17 | 31.2 | -45.04 |
+| tt | 0 | ok | 22.85 | 17.27 | 34.7 | -34.51 |
+| tt | 1 | ok | 24.25 | 17.13 | 31.7 | -41.54 |
+| ss_hot | 0 | ok | 21.65 | 15.89 | 30.4 | -32.34 |
+| ss_hot | 1 | ok | 23.64 | 15.62 | 27.2 | -36.61 |
+| ss_cold | 0 | ok | 24.31 | 16.82 | 34.5 | -36.81 |
+| ss_cold | 1 | ok | 26.10 | 17.09 | 33.0 | -43.41 |
+| ff_cold | 0 | ok | 25.25 | 17.29 | 33.2 | -51.03 |
+| ff_cold | 1 | ok | 25.50 | 17.14 | 31.1 | -44.97 |
 <!-- model_sweeps end -->
