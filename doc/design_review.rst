@@ -2,8 +2,9 @@ Stebra design review
 ====================
 
 The plan was reviewed three times before any circuit existed, once more while the first cut
-was built, twice on the first cut and its layout core (F and G), and once on the changes that
-repaired the first cut and drew the core (H). Every finding below changed the plan or the circuit. The last column names the test or
+was built, twice on the first cut and its layout core (F and G), once on the changes that
+repaired the first cut and drew the core (H), and once on the clocked sequencer, its pins and its
+supply (J). Every finding below changed the plan or the circuit. The last column names the test or
 run that shows that the fix holds, or the part that it waits for. Rows of the sign-off
 configuration are named as ``bench.figure``; ``signoff/pending`` lists every row that is not met
 yet.
@@ -376,3 +377,43 @@ honestly; minor ones cost margin or clarity.
      - minor
      - None needed: ``imn`` carries the kit's ps2dn card beside its switch.
      - ``spice/imn.spice``.
+   * - J1
+     - The first divider of the logic's supply (10 over 160 kohm) stays on in PD and draws 10.6 uA
+       at VDD = 1.8 V, over the 10 uA that PD allows before any leakage.
+     - serious
+     - 20 over 320 kohm: 5.8 uA at 1.98 V, with the same 0.94 ratio.
+     - ``startup.ipd_ua`` (project row ``pd_current``), PD held with both supplies up.
+   * - J2
+     - Start-up is judged in band 0 only. From PD release in band 1 the sequencer needs two sync
+       clocks and a 100-clock wait (50 mV criterion) before the bias's own start of up to 2 us:
+       about 5.3 us at ss_cold.
+     - serious
+     - Band 1's wait takes the S/D nodes within 100 mV (75 clocks), since they settle further
+       during the bias's start; ``startup`` releases PD in band 1 too, against a band-1 reference.
+     - ``startup.t90_us``, worst of both bands; ``make settling``.
+   * - J3
+     - The switch code changed one clock (31 ns) after MUTE rose, while the output still carried
+       half its swing: band 0 to 1 turned the bank off with its S/D at 0 V under the swing.
+     - serious
+     - The sequencer waits 6 clocks (188 ns) after MUTE before it loads the code; the output is
+       below 1% of its level 60 ns after MUTE at tt.
+     - ``ctrl_tb`` fails a code change fewer than 6 clocks after MUTE rose; ``function_switch``.
+   * - J4
+     - The logic runs at 1.52 V at ss (0.94 of 1.62 V) but was timed with the 1.60 V library.
+     - minor
+     - The flow's slow corner takes the kit's 1.40 V library.
+     - ``ctrl_flow.setup_slack_ns`` and ``hold_slack_ns``.
+   * - J5
+     - Start-up and band-change times are counted in clocks, so a slow CLK lengthens them: in
+       band 1 the release comes 83 clocks after PD falls.
+     - minor
+     - The README states that start-up within 5 us needs CLK of about 28 MHz or more; the
+       benches run CLK at 32 MHz.
+     - ``startup`` at 32 MHz.
+   * - J6
+     - PD reaches the switch drivers directly, 10-20 ns before MUTE through the sequencer, so the
+       switches change state while the bias is still falling.
+     - minor
+     - None: PD ends transmission, and the output falls within 60 ns of MUTE.
+     - ``startup`` PD pulses.
+

@@ -289,7 +289,7 @@ transistors at the drive that gives 14 dBm. The cards in `model/cards/` come fro
 at the four sign-off corners (`make model`), and sign-off rebuilds them and compares them with
 the committed ones.
 
-The figures below are from `make model` on commit 5dec127, with `pwr` and `omn_bank` from the
+The figures below are from `make model` on commit 62ad73c, with `pwr` and `omn_bank` from the
 drawn core's folded extraction and the other blocks from their schematics. The error is the
 model's output power against the transistors' at the 14 dBm drive, and IM3 is the model's at
 5 dBm output per tone.
@@ -297,9 +297,9 @@ model's output power against the transistors' at the 14 dBm drive, and IM3 is th
 | Corner | Error, band 0 (dB) | Error, band 1 (dB) | IM3, band 0 (dBc) | IM3, band 1 (dBc) |
 |---|---|---|---|---|
 | tt | 0.126 | 0.024 | -34.46 | -41.47 |
-| ss_hot | 0.244 | 0.201 | -32.27 | -36.55 |
-| ss_cold | 0.085 | 0.063 | -36.76 | -43.32 |
-| ff_cold | 0.060 | 0.005 | -50.82 | -44.97 |
+| ss_hot | 0.241 | 0.199 | -32.27 | -36.56 |
+| ss_cold | 0.085 | 0.069 | -36.76 | -43.69 |
+| ff_cold | 0.060 | 0.005 | -50.80 | -44.98 |
 
 The bench takes about 4 minutes a corner on one thread (3 min 57 s at tt through `signoff sim`,
 both bands). `make model-cards` runs the corners side by side, at most `MODEL_JOBS` (4) at once.
@@ -353,7 +353,7 @@ sequencer to standard cells. One bench at one corner runs with
 | RFIN, RFOUT | in, out | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |
 | BAND | in | VDD | 0: 902-928 MHz, 1: 1710-1785 MHz |
 | PD | in | VDD | 1: bias and switch drivers off without any clock; BAND, PD and RST_N pass 20 kohm and 0.5 pF inside |
-| CLK | in | VDD | sequencer clock, at most 32 MHz; 2 kohm and 0.5 pF inside |
+| CLK | in | VDD | sequencer clock, at most 32 MHz and, for start-up within 5 us, at least about 28 MHz; 2 kohm and 0.5 pF inside |
 | RST_N | in | VDD | 0: sequencer reset into the muted state |
 | VDD | supply | 1.62-1.98 V | driver, bias, switch drivers, control |
 | VDDPA | supply | 3.0-3.6 V | power stage and the bias block's VCASC leg |

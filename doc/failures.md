@@ -361,6 +361,17 @@ Cause: `make model-cards` runs the model bench outside sign-off and first left o
 configuration's `reltol=1e-3`, so its cards differed from sign-off's runs in the last digits. Fix:
 the card script takes the `[spice] options` of `signoff/stebra.toml` into its header.
 
+## Three slips in the first sequencer, found in review
+
+- The logic's first divider (10 over 160 kohm) would have drawn 10.6 uA from VDD in PD at 1.8 V,
+  over the 10 uA allowed. It is now 20 over 320 kohm (5.8 uA at 1.98 V).
+- The first band-1 wait (100 clocks, S/D within 50 mV) would have made start-up from PD in band 1
+  about 5.3 us at ss_cold, and `startup` judged band 0 only. The wait now takes the S/D nodes
+  within 100 mV (75 clocks), and `startup` releases PD in band 1 too.
+- The first sequencer changed the switch code one clock after MUTE, while the output still
+  carried half its swing (`function_switch` at tt: 74% of the swing 20 ns after MUTE, 27% at 40 ns,
+  1% at 60 ns). It now waits 6 clocks.
+
 ## Smaller failures in the logic and its flow
 
 - Synthesis gave IMN_ON and OMN_ON one net, which the SPICE writer rejects; `synth_ctrl.tcl` splits
