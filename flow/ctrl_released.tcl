@@ -55,8 +55,8 @@ proc released::inverse_node {library cell} {
     return [lindex $gates 0]
 }
 
-# Levels of each flop's inner node in the released state
-proc released::levels {flops values library path} {
+# Each flop's instance, cell, register bit and released value, from the flop list and a state file
+proc released::states {flops values} {
     set state [dict create]
     foreach row $values {
         if {[llength $row] != 2 || [lindex $row 1] ni {0 1}} {
@@ -70,8 +70,7 @@ proc released::levels {flops values library path} {
     if {[dict size $state] != [llength $flops]} {
         error "ctrl_released: [dict size $state] released values for [llength $flops] flops"
     }
-    set inner {}
-    set nodes [dict create]
+    set rows {}
     foreach row $flops {
         if {[llength $row] != 3} {
             error "ctrl_released: '[join $row]' is not an instance, a cell and a register bit"
@@ -80,10 +79,20 @@ proc released::levels {flops values library path} {
         if {![dict exists $state $register]} {
             error "ctrl_released: no released value for $register"
         }
+        lappend rows [list $instance $cell $register [dict get $state $register]]
+    }
+    return $rows
+}
+
+# Levels of each flop's inner node in the released state
+proc released::levels {flops values library path} {
+    set inner {}
+    set nodes [dict create]
+    foreach row [states $flops $values] {
+        lassign $row instance cell register value
         if {![dict exists $nodes $cell]} {
             dict set nodes $cell [inverse_node $library $cell]
         }
-        set value [dict get $state $register]
         lappend inner [format "%s.%s.%s" $path [string tolower $instance] [dict get $nodes $cell]] [expr {!$value}]
     }
     return $inner

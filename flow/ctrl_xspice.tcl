@@ -5,6 +5,8 @@
 # subcircuit's outputs, which stay transistors on the logic supply. Flip-flops start cleared, in the
 # released state of one band, or in that of the deck's parameter band.
 
+source [file join [file dirname [file normalize [info script]]] ctrl_released.tcl]
+
 namespace eval xspice {
     variable supplies {VGND VNB VPB VPWR}
     # explicit delays, near the kit cells' at tt with a light load; XSPICE's default is 1 ns
@@ -112,25 +114,11 @@ proc xspice::instances {control library} {
     return [list $ports $instances]
 }
 
-# Released value of each flop instance from the flop list and a state file; empty: cleared
+# Released value of each flop instance from the flop list and a state file
 proc xspice::initial {flops values} {
-    set state [dict create]
-    foreach row $values {
-        if {[llength $row] != 2 || [lindex $row 1] ni {0 1}} {
-            error "ctrl_xspice: '[join $row]' is not a register bit and 0 or 1"
-        }
-        dict set state [lindex $row 0] [lindex $row 1]
-    }
     set result [dict create]
-    foreach row $flops {
-        if {[llength $row] != 3} {
-            error "ctrl_xspice: '[join $row]' is not an instance, a cell and a register bit"
-        }
-        lassign $row instance cell register
-        if {![dict exists $state $register]} {
-            error "ctrl_xspice: no value for $register"
-        }
-        dict set result [string tolower $instance] [dict get $state $register]
+    foreach row [released::states $flops $values] {
+        dict set result [string tolower [lindex $row 0]] [lindex $row 3]
     }
     return $result
 }
@@ -259,32 +247,18 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     }
     lassign $arguments control_path library_path liberty_path flops_path out zero_path one_path
     puts "ctrl_xspice: reading $control_path and the kit's cells"
-    set flops {}
-    foreach line [split [xspice::slurp $flops_path] \n] {
-        if {[string trim $line] ne {}} {
-            lappend flops [regexp -all -inline {\S+} $line]
-        }
-    }
-    proc state_rows {path} {
-        set rows {}
-        foreach line [split [xspice::slurp $path] \n] {
-            if {[string trim $line] ne {}} {
-                lappend rows [regexp -all -inline {\S+} $line]
-            }
-        }
-        return $rows
-    }
+    set flops [released::lines $flops_path]
     set starts [dict create]
     if {$bands} {
-        set zero [xspice::initial $flops [state_rows $zero_path]]
-        set one [xspice::initial $flops [state_rows $one_path]]
+        set zero [xspice::initial $flops [released::lines $zero_path]]
+        set one [xspice::initial $flops [released::lines $one_path]]
         dict for {instance value} $zero {
             set other [dict get $one $instance]
             dict set starts $instance [expr {$value == $other ? $value : ($value ? "{1-band}" : "{band}")}]
         }
         set from "released in the band of the parameter band, from $zero_path and $one_path"
     } elseif {$zero_path ne {}} {
-        set starts [xspice::initial $flops [state_rows $zero_path]]
+        set starts [xspice::initial $flops [released::lines $zero_path]]
         set from "released, from $zero_path"
     } else {
         foreach row $flops {
