@@ -17,6 +17,8 @@ set probes {i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(xdut.vcasc) v(xdut.vdrv) v(xdu
 set period 31.25e-9
 
 # The clock and reset: running from the start, or held low until the supplies are up at t0
+# From t0 the clock runs 320 cycles (10 us), ample for the sequencer's release, and then stops; the
+# flops hold their state without it. Clocked to the end, a 1 ms ramp ran for over 20 minutes.
 proc control {from {band 0}} {
     global vdd period
     set benches [file normalize $::here]
@@ -29,7 +31,7 @@ proc control {from {band 0}} {
         return [list "Vclk clk_s 0 0" "Vrst rst_s 0 0" $cleared]
     }
     set high [expr {$period / 2 - 1e-9}]
-    return [list "Vclk clk_s 0 pulse(0 $vdd $from 1n 1n $high $period)" \
+    return [list "Vclk clk_s 0 pulse(0 $vdd $from 1n 1n $high $period 320)" \
                 "Vrst rst_s 0 pwl(0 0 $from 0 [expr {$from + 1e-9}] $vdd)" $cleared]
 }
 
