@@ -596,19 +596,25 @@ resistively floated body, a resistive gate feed and a balanced DC path, and the 
 of them in its branch. Every coil is a lumped model with a Q of 10 and is placed outside the drawn core." "" \
         "You select the band with BAND and power the amplifier down with PD.\
 A replica bias generator sets the driver's and the power stage's currents and starts by itself when PD\
-is released or a supply ramps up." ""
+is released or a supply ramps up. A clocked sequencer runs every band change: it mutes the bias,\
+changes the switch code 6 clocks later, waits for the switches to settle (24 clocks of 32 MHz when\
+they turn on, 75 when they turn off) and releases the bias. PD mutes the bias at once, without the\
+clock, and after PD falls the sequencer loads the present BAND before it releases the bias." ""
 
     lappend lines "## Ports" "" \
         "| Port | Direction | Domain | Function |" "|---|---|---|---|" \
         "| RFIN | input | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |" \
         "| RFOUT | output | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |" \
         "| BAND | input | VDD | 0 selects 902 to 928 MHz, 1 selects 1710 to 1785 MHz |" \
-        "| PD | input | VDD | 1 turns the bias and the switch drivers off |" \
+        "| PD | input | VDD | 1 turns the bias and the switch drivers off, without the clock |" \
+        "| CLK | input | VDD | sequencer clock, at most 32 MHz; start-up within 5 us needs about 28 MHz or more |" \
+        "| RST_N | input | VDD | 0 resets the sequencer into its muted state |" \
         "| VDD | supply | 1.62 to 1.98 V | driver, bias, switch drivers, control logic |" \
         "| VDDPA | supply | 3.0 to 3.6 V | power stage and the bias block's VCASC leg |" \
         "| VSS | ground | | driver, bias, control logic, input match |" \
         "| VSSPA | ground | | power stage, output network, output bank |" "" \
-        "BAND and PD pass 20 kohm and 0.5 pF inside, so edges faster than about 10 ns are smoothed." ""
+        "BAND, PD and RST_N pass 20 kohm and 0.5 pF inside, so edges faster than about 10 ns are smoothed;\
+CLK passes 2 kohm and 0.5 pF." ""
 
     # Corners
     lappend lines "## Operating corners" "" \

@@ -32,55 +32,59 @@ Every binding row is met at all four corners, with the power stage `pwr` and the
 schematic. signoff labels such a mixed run "on the schematic"; the notes of its run name the
 cells taken from the layout. Two review cases stay open in `signoff/pending`, each with its best
 figure and its recorded attempts: the drawn devices' agreement with the schematic within 50 mV,
-and the operating points that need ngspice's gmin stepping. Both configurations run in CI; the
-time table below gives each bench's share.
+and the operating points that need ngspice's gmin stepping. Both configurations run in CI, whose
+wall time on 8 cores was 3032 s in the clean-clone run of `.ci/run` on commit e670eb2 (both
+configurations SIGNOFF PASS); the time table below gives each bench's share, and `function_switch`
+and `startup` set the length.
 
 <!-- results: written by flow/readme_results.tcl from build/signoff/stebra/spec/table.md -->
 
-Run: `signoff run signoff/stebra.toml` on commit ec5d6bf, 2026-12-23. The last column says whether each figure comes from the schematic, an extracted layout or the model.
+Run: `signoff run signoff/stebra.toml` on commit e670eb2, 2026-12-23. The last column says whether each figure comes from the schematic, an extracted layout or the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | S21 at 915 MHz, band 0 | at least 18 | 21.591 | dB | ss_hot | 21.591 | 25.237 | met on the schematic |
-| S21 at 1750 MHz, band 1 | at least 18 | 23.593 | dB | ss_hot | 23.593 | 26.069 | met on the schematic |
-| Gain compression at 14 dBm output, 915 MHz, band 0 | at most 1 | 0.09935 | dB | ff_cold | -0.58212 | 0.09935 | met on the schematic |
-| Gain compression at 14 dBm output, 1750 MHz, band 1 | at most 1 | 0.29129 | dB | ff_cold | -0.38138 | 0.29129 | met on the schematic |
-| PAE at 14 dBm output, 915 MHz, band 0 | at least 18 | 21.043 | % | ff_cold | 21.043 | 24.002 | met on the schematic |
-| PAE at 14 dBm output, 1750 MHz, band 1 | at least 18 | 20.285 | % | ff_cold | 20.285 | 22.315 | met on the schematic |
+| S21 at 1750 MHz, band 1 | at least 18 | 23.593 | dB | ss_hot | 23.593 | 26.08 | met on the schematic |
+| Gain compression at 14 dBm output, 915 MHz, band 0 | at most 1 | 0.098073 | dB | ff_cold | -0.58224 | 0.098073 | met on the schematic |
+| Gain compression at 14 dBm output, 1750 MHz, band 1 | at most 1 | 0.28502 | dB | ff_cold | -0.38259 | 0.28502 | met on the schematic |
+| PAE at 14 dBm output, 915 MHz, band 0 | at least 18 | 21.04 | % | ff_cold | 21.04 | 24.001 | met on the schematic |
+| PAE at 14 dBm output, 1750 MHz, band 1 | at least 18 | 20.286 | % | ff_cold | 20.286 | 22.314 | met on the schematic |
 | S11, worst across 902 to 928 MHz, band 0 | at most -8 | -10.084 | dB | ss_hot | -12.707 | -10.084 | met on the schematic |
 | S11, worst across 1710 to 1785 MHz, band 1 | at most -8 | -11.297 | dB | ff_cold | -13.385 | -11.297 | met on the schematic |
-| Rollett K, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 29.976 |  | ss_cold | 29.976 | 39.511 | met on the schematic |
-| Rollett K, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 12.627 |  | ss_cold | 12.627 | 24.65 | met on the schematic |
-| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 915 MHz | at most 2 | 1.9772 | V | ff_cold | 1.6904 | 1.9772 | met on the schematic |
-| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 1750 MHz | at most 2 | 1.9798 | V | ff_cold | 1.6197 | 1.9798 | met on the schematic |
-| Quiescent dissipation, all supplies, no drive, at typical with mismatch | at most 230 | 48.465 | mW | tt sample 2 | 41.971 | 48.465 | met on the schematic |
-| Two-tone IM3 at 5 dBm output per tone, model, band 0 | at most -30 |  | dBc |  |  |  | not measured (stretch) |
-| Two-tone IM3 at 5 dBm output per tone, model, band 1 | at most -30 |  | dBc |  |  |  | not measured (stretch) |
-| Second harmonic at 14 dBm output, 915 MHz, transistors | at most -30 | -17.789 | dBc | ss_hot | -20.788 | -17.789 | missed on the schematic (stretch) |
-| Second harmonic at 14 dBm output, 1750 MHz, transistors | at most -30 | -29.484 | dBc | ss_hot | -34.209 | -29.484 | missed on the schematic (stretch) |
-| Whole circuit: output power at -3 dBm available drive, worst of both bands, band set through the BAND pin | at least 14 | 16.43 | dBm | ss_hot | 16.43 | 19.202 | met on the schematic |
-| Whole circuit from PD release, band 0 then band 1 through the BAND pin: worst output power at -3 dBm drive | at least 14 | 18.055 | dBm | tt | 18.055 | 18.055 | met on the schematic |
-| S21 at 915 MHz with mismatch, band 0 | at least 18 | 22.358 | dB | tt sample 4 | 22.358 | 23.611 | met on the schematic |
-| S21 at 1750 MHz with mismatch, band 1 | at least 18 | 23.82 | dB | tt sample 4 | 23.82 | 24.924 | met on the schematic |
+| Rollett K, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 29.98 |  | ss_cold | 29.98 | 39.514 | met on the schematic |
+| Rollett K, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 12.613 |  | ss_cold | 12.613 | 24.65 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 915 MHz | at most 2 | 1.9805 | V | ff_cold | 1.6903 | 1.9805 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 1750 MHz | at most 2 | 1.9862 | V | ff_cold | 1.6298 | 1.9862 | met on the schematic |
+| Quiescent dissipation, all supplies, no drive, at typical with mismatch | at most 230 | 47.026 | mW | tt sample 8 | 41.736 | 47.026 | met on the schematic |
+| Two-tone IM3 at 5 dBm output per tone, model, band 0 | at most -30 | -32.265 | dBc | ss_hot | -50.801 | -32.265 | met on the schematic (stretch) |
+| Two-tone IM3 at 5 dBm output per tone, model, band 1 | at most -30 | -36.563 | dBc | ss_hot | -44.975 | -36.563 | met on the schematic (stretch) |
+| Second harmonic at 14 dBm output, 915 MHz, transistors | at most -30 | -17.806 | dBc | ss_hot | -20.788 | -17.806 | missed on the schematic (stretch) |
+| Second harmonic at 14 dBm output, 1750 MHz, transistors | at most -30 | -29.484 | dBc | ss_hot | -34.208 | -29.484 | missed on the schematic (stretch) |
+| Whole circuit: output power at -3 dBm available drive, worst of both bands, band set through the BAND pin | at least 14 | 16.445 | dBm | ss_hot | 16.445 | 19.212 | met on the schematic |
+| Whole circuit from PD release, band 0 then band 1 through the BAND pin: worst output power at -3 dBm drive | at least 14 | 18.069 | dBm | tt | 18.069 | 18.069 | met on the schematic |
+| S21 at 915 MHz with mismatch, band 0 | at least 18 | 22.309 | dB | tt sample 4 | 22.309 | 23.425 | met on the schematic |
+| S21 at 1750 MHz with mismatch, band 1 | at least 18 | 23.796 | dB | tt sample 4 | 23.796 | 24.762 | met on the schematic |
 | Stability factor mu, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 1.0499 |  | ff_cold | 1.0499 | 1.0625 | met on the schematic |
 | Stability factor mu, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 1.0584 |  | ff_cold | 1.0584 | 1.071 | met on the schematic |
-| Time for the quiescent current to reach 90% of its final value, worst of PD release and supply ramp | at most 5 | 2.0128 | us | ss_cold | 1.2116 | 2.0128 | met on the schematic |
-| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 0 | at most 1 |  | dB |  |  |  | not measured |
-| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 1 | at most 1 |  | dB |  |  |  | not measured |
-| Control logic: failures of the self-checking bench around its reference model | at most 0 |  |  |  |  |  | not measured |
-| Control logic: outputs that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Control logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Control logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Control logic: routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.0009118 | % | ss_cold | 0.00033671 | 0.0009118 | met on the schematic |
-| Supply current of both supplies with PD held high and both supplies up | at most 10 | 0.29564 | uA | ss_hot | 0.00016368 | 0.29564 | met on the schematic |
-| VCASC with PD held high | at most 0.1 | 2.0161e-08 | V | ss_hot | 3.3564e-09 | 2.0161e-08 | met on the schematic |
-| Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.055642 | V | ff_cold | 0.040115 | 0.055642 | met on the schematic |
+| Time for the quiescent current to reach 90% of its final value, worst of PD release and supply ramp | at most 5 | 4.5631 | us | ss_cold | 3.7799 | 4.5631 | met on the schematic |
+| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 0 | at most 1 | 0.2411 | dB | ss_hot | 0.060351 | 0.2411 | met on the schematic |
+| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 1 | at most 1 | 0.19937 | dB | ss_hot | 0.005069 | 0.19937 | met on the schematic |
+| Control logic: failures of the self-checking bench around its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Control logic: outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Control logic: worst setup slack, slow and fast corners, 5% derate | at least 0 | 16.697 | ns | tt | 16.697 | 16.697 | met |
+| Control logic: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0939 | ns | tt | 0.0939 | 0.0939 | met |
+| Control logic: routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.11891 | % | ff_cold | 0.095005 | 0.11891 | met on the schematic |
+| Supply current of both supplies with PD held high and both supplies up | at most 10 | 7.2936 | uA | ff_cold | 4.6465 | 7.2936 | met on the schematic |
+| VCASC with PD held high | at most 0.1 | 3.6879e-07 | V | ff_cold | 2.3518e-07 | 3.6879e-07 | met on the schematic |
+| Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.056091 | V | ff_cold | 0.040471 | 0.056091 | met on the schematic |
 | VDRV sourcing 12 mA | at least 0.7, at most 0.9 | 0.75233 | V | ss_hot | 0.75233 | 0.79998 | met on the schematic |
 | Largest deviation of VDRV for a 2 to 12 mA load step with 1 ns edges | at most 100 | 94.712 | mV | ss_hot | 66.71 | 94.712 | met on the schematic |
 | Settling of VDRV to within 10 mV after the load step | at most 100 | 1.3666 | ns | ss_hot | 1.0581 | 1.3666 | met on the schematic |
-| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 915 MHz | at most 1.99 | 1.9772 | V | ff_cold | 1.6156 | 1.9772 | met on the schematic |
-| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 1750 MHz | at most 1.99 | 1.9798 | V | ff_cold | 1.6197 | 1.9798 | met on the schematic |
+| Change of the switch stack's slowest S/D node over the last 10 clocks before the mute's release, band 0 to 1 | at most 30 | 19.407 | mV | tt | 19.407 | 19.407 | met on the schematic |
+| Highest level of the sequencer's mute while the quiescent dissipation is measured | at most 0.2 | 0.00047658 | V | ff_cold | 0.00044273 | 0.00047658 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 915 MHz | at most 1.99 | 1.9805 | V | ff_cold | 1.6197 | 1.9805 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 1750 MHz | at most 1.99 | 1.9862 | V | ff_cold | 1.6298 | 1.9862 | met on the schematic |
 
 <!-- results end -->
 
@@ -141,7 +145,7 @@ reaches 51-54 mA in the same runs, above those estimates, so that drive is for s
 ## Control logic
 
 `stebra_ctrl` (`rtl/stebra_ctrl.sv`) holds the switch code of both matching networks and the bias
-mute. It runs from CLK at up to 32 MHz, and `make ctrl` synthesises it to 51 sky130_fd_sc_hd cells
+mute. It runs from CLK at up to 32 MHz, and `make ctrl` synthesises it to 56 sky130_fd_sc_hd cells
 with 13 flops, every one a `dfrtp` that resets to 0. The all-zero state is the muted one.
 It runs from 0.94 of the logic's filtered rail (a 20 kohm over 320 kohm divider with 10 pF), because
 the kit's flip-flops lift one internal node about 75 mV above their supply at each clock edge,
@@ -241,14 +245,14 @@ nfet_g5v0d10v5: the power stage's cascode and the VCASC leg of `bias`.
 
 | Corner | Band | RF path 1.8 V (V) | VDD rail 1.8 V (V) | VDD ripple (mV p-p) | VSS bounce (mV p-p) | 5 V Vds (V) | 5 V Vgs (V) | 5 V Vdg (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.702 | 1.796 | 20.0 | 15.7 | 4.83 | 3.55 | 4.00 |
-| tt | 1 | 1.454 | 1.800 | 41.9 | 40.8 | 3.48 | 3.38 | 3.36 |
-| ss_hot | 0 | 1.690 | 1.616 | 11.5 | 14.3 | 4.21 | 3.19 | 3.39 |
-| ss_hot | 1 | 1.516 | 1.620 | 39.5 | 37.6 | 3.06 | 3.07 | 3.05 |
-| ss_cold | 0 | 1.695 | 1.616 | 17.4 | 13.6 | 4.57 | 3.21 | 3.63 |
-| ss_cold | 1 | 1.522 | 1.620 | 39.5 | 38.4 | 3.16 | 3.08 | 3.06 |
-| ff_cold | 0 | 1.785 | 1.977 | 23.4 | 12.6 | 5.15 | 3.91 | 4.31 |
-| ff_cold | 1 | 1.558 | 1.980 | 26.8 | 27.1 | 4.43 | 3.70 | 3.68 |
+| tt | 0 | 1.704 | 1.800 | 20.0 | 15.8 | 4.83 | 3.55 | 4.00 |
+| tt | 1 | 1.454 | 1.810 | 41.9 | 40.7 | 3.48 | 3.38 | 3.36 |
+| ss_hot | 0 | 1.690 | 1.620 | 11.6 | 14.4 | 4.21 | 3.19 | 3.39 |
+| ss_hot | 1 | 1.516 | 1.630 | 39.6 | 37.7 | 3.06 | 3.07 | 3.05 |
+| ss_cold | 0 | 1.695 | 1.639 | 17.5 | 13.6 | 4.57 | 3.21 | 3.63 |
+| ss_cold | 1 | 1.522 | 1.650 | 39.5 | 38.4 | 3.16 | 3.08 | 3.06 |
+| ff_cold | 0 | 1.785 | 1.980 | 23.6 | 12.7 | 5.15 | 3.91 | 4.31 |
+| ff_cold | 1 | 1.558 | 1.986 | 27.2 | 27.5 | 4.44 | 3.70 | 3.68 |
 
 <!-- stress end -->
 
@@ -275,7 +279,7 @@ extracted, every other block schematic). VDD carries the driver
 | ss_cold | 0 | 12.7 | 91.3 | 24.0 |
 | ss_cold | 1 | 12.4 | 99.6 | 22.3 |
 | ff_cold | 0 | 15.3 | 103.8 | 21.0 |
-| ff_cold | 1 | 15.0 | 108.4 | 20.3 |
+| ff_cold | 1 | 15.1 | 108.4 | 20.3 |
 
 <!-- dc end -->
 
@@ -313,17 +317,21 @@ so CI's wall time is set by the longest bench (`function_switch`) rather than by
 
 | Run | Bench | Runs (corners and samples) | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|---|
-| stebra | `function` | 4 | 8 | 30 |
-| stebra | `function_switch` | 1 | 427 | 427 |
-| stebra | `ls_b0` | 4 | 62 | 234 |
-| stebra | `ls_b1` | 4 | 58 | 210 |
-| stebra | `quiescent` | 12 | 1 | 9 |
-| stebra | `sp_b0` | 16 | 1 | 16 |
-| stebra | `sp_b1` | 16 | 1 | 14 |
-| stebra | `startup` | 4 | 165 | 655 |
-| stebra | `vdrv_step` | 4 | 67 | 252 |
-| stebra_core | `pwr_stress` | 4 | 79 | 273 |
-| stebra_core | `swbank` | 4 | 79 | 288 |
+| stebra | `ctrl_flow` | 1 | 89 | 89 |
+| stebra | `ctrl_reset` | 1 | 1 | 1 |
+| stebra | `ctrl_tb` | 1 | 35 | 35 |
+| stebra | `function` | 4 | 20 | 72 |
+| stebra | `function_switch` | 1 | 1060 | 1060 |
+| stebra | `ls_b0` | 4 | 228 | 846 |
+| stebra | `ls_b1` | 4 | 194 | 739 |
+| stebra | `model` | 4 | 363 | 1442 |
+| stebra | `quiescent` | 16 | 9 | 103 |
+| stebra | `sp_b0` | 16 | 4 | 25 |
+| stebra | `sp_b1` | 16 | 2 | 21 |
+| stebra | `startup` | 4 | 1615 | 5744 |
+| stebra | `vdrv_step` | 4 | 82 | 314 |
+| stebra_core | `pwr_stress` | 4 | 108 | 366 |
+| stebra_core | `swbank` | 4 | 105 | 396 |
 
 <!-- time end -->
 

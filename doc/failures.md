@@ -308,7 +308,7 @@ switches agree within 37 mV, and M1 misses by 3 mV.
 
 ## The sequencer as transistors made every whole-circuit run ten times slower
 
-Cause: the synthesised sequencer (51 kit cells, 13 of them flip-flops of 28 devices) added about
+Cause: the synthesised sequencer (51 kit cells at the time, 13 of them flip-flops of 28 devices) added about
 400 MOSFETs to a circuit of about 150. One CW run of `ls_b1` at ff_cold took 87 s against 8.5 s
 with the logic cut away; a stand-still clock made no difference, so the devices' evaluation was
 the cost. `function_switch` would have run for about two hours. Fix: the whole-circuit runs
