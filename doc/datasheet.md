@@ -4,7 +4,7 @@
 
 Stebra is a band-switchable class-AB power amplifier macro for a multiband IoT radio in SKY130. It delivers at least 14 dBm at 1 dB compression in band 0 (902 to 928 MHz) and band 1 (1710 to 1785 MHz) from one 50 ohm input to one 50 ohm output. A common-source driver on the 1.8 V supply feeds a cascode power stage (nfet_01v8 under nfet_g5v0d10v5) on 3.0 to 3.6 V. The input match and the output L-match retune with switched MIM capacitors. Each switch is an nfet_01v8 in its own deep n-well with a resistively floated body, a resistive gate feed and a balanced DC path, and the output bank stacks two of them in its branch. Every coil is a lumped model with a Q of 10 and is placed outside the drawn core.
 
-You select the band with BAND and power the amplifier down with PD. A replica bias generator sets the driver's and the power stage's currents and starts by itself when PD is released or a supply ramps up.
+You select the band with BAND and power the amplifier down with PD. A replica bias generator sets the driver's and the power stage's currents and starts by itself when PD is released or a supply ramps up. A clocked sequencer runs every band change: it mutes the bias, changes the switch code 6 clocks later, waits for the switches to settle (24 clocks of 32 MHz when they turn on, 75 when they turn off) and releases the bias. PD mutes the bias at once, without the clock, and after PD falls the sequencer loads the present BAND before it releases the bias.
 
 ## Ports
 
@@ -13,13 +13,15 @@ You select the band with BAND and power the amplifier down with PD. A replica bi
 | RFIN | input | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |
 | RFOUT | output | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |
 | BAND | input | VDD | 0 selects 902 to 928 MHz, 1 selects 1710 to 1785 MHz |
-| PD | input | VDD | 1 turns the bias and the switch drivers off |
+| PD | input | VDD | 1 turns the bias and the switch drivers off, without the clock |
+| CLK | input | VDD | sequencer clock, at most 32 MHz; start-up within 5 us needs about 28 MHz or more |
+| RST_N | input | VDD | 0 resets the sequencer into its muted state |
 | VDD | supply | 1.62 to 1.98 V | driver, bias, switch drivers, control logic |
 | VDDPA | supply | 3.0 to 3.6 V | power stage and the bias block's VCASC leg |
 | VSS | ground | | driver, bias, control logic, input match |
 | VSSPA | ground | | power stage, output network, output bank |
 
-BAND and PD pass 20 kohm and 0.5 pF inside, so edges faster than about 10 ns are smoothed.
+BAND, PD and RST_N pass 20 kohm and 0.5 pF inside, so edges faster than about 10 ns are smoothed; CLK passes 2 kohm and 0.5 pF.
 
 ## Operating corners
 
@@ -115,11 +117,11 @@ A negative compression means that the gain at 14 dBm output is above the small-s
 
 ![Band 0 against drive](datasheet_drive_b0.png)
 
-Band 0 from the model's compression sweeps at tt (solid) and at ff_cold (dashed), where the sign-off run reads the most compression at 14 dBm. The sweep files note: Model (build/model/stebra_pa.osdi) with model/cards/ff_cold.spice, band 0 at 915.0 MHz, commit e670eb2 with uncommitted changes, run on 2026-12-23. Model (build/model/stebra_pa.osdi) with model/cards/tt.spice, band 0 at 915.0 MHz, commit e670eb2 with uncommitted changes, run on 2026-12-23. pae_pct comes from the model's supply branch at VDDPA 3.3 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%. pae_pct comes from the model's supply branch at VDDPA 3.6 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%.
+Band 0 from the model's compression sweeps at tt (solid) and at ff_cold (dashed), where the sign-off run reads the most compression at 14 dBm. The sweep files note: Model (build/model/stebra_pa.osdi) with model/cards/ff_cold.spice, band 0 at 915.0 MHz, commit 044cf88, run on 2026-12-23. Model (build/model/stebra_pa.osdi) with model/cards/tt.spice, band 0 at 915.0 MHz, commit 044cf88, run on 2026-12-23. pae_pct comes from the model's supply branch at VDDPA 3.3 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%. pae_pct comes from the model's supply branch at VDDPA 3.6 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%.
 
 ![Band 1 against drive](datasheet_drive_b1.png)
 
-Band 1 from the model's compression sweeps at tt (solid) and at ff_cold (dashed), where the sign-off run reads the most compression at 14 dBm. The sweep files note: Model (build/model/stebra_pa.osdi) with model/cards/ff_cold.spice, band 1 at 1750.0 MHz, commit e670eb2 with uncommitted changes, run on 2026-12-23. Model (build/model/stebra_pa.osdi) with model/cards/tt.spice, band 1 at 1750.0 MHz, commit e670eb2 with uncommitted changes, run on 2026-12-23. pae_pct comes from the model's supply branch at VDDPA 3.3 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%. pae_pct comes from the model's supply branch at VDDPA 3.6 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%.
+Band 1 from the model's compression sweeps at tt (solid) and at ff_cold (dashed), where the sign-off run reads the most compression at 14 dBm. The sweep files note: Model (build/model/stebra_pa.osdi) with model/cards/ff_cold.spice, band 1 at 1750.0 MHz, commit 044cf88, run on 2026-12-23. Model (build/model/stebra_pa.osdi) with model/cards/tt.spice, band 1 at 1750.0 MHz, commit 044cf88, run on 2026-12-23. pae_pct comes from the model's supply branch at VDDPA 3.3 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%. pae_pct comes from the model's supply branch at VDDPA 3.6 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%.
 
 The model's two-tone sweeps give IM3 at 5 dBm output per tone, read between the sweeps' points:
 

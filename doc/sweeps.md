@@ -222,7 +222,7 @@ against one tone. The fit's ramp ends 4 dB beyond the drive that gives 14 dBm on
 so the model extrapolates near and beyond its 1 dB compression point. The data files are in
 `build/model/sweeps/`.
 
-Run: `make model-sweeps` on commit e670eb2 with uncommitted changes, run on 2026-12-23.
+Run: `make model-sweeps` on commit 044cf88, run on 2026-12-23.
 
 | Corner | Band | Run | Gain at -25 dBm (dB) | P1dB out (dBm) | PAE at P1dB (%) | IM3 at 5 dBm per tone (dBc) |
 |---|---|---|---|---|---|---|
