@@ -191,7 +191,7 @@ Run: `tclsh flow/op_points.tcl` on commit 33f910e, run on 2026-12-23, 20.0 ns a 
 <!-- settling -->
 ## Switch settling after a band change
 
-`make settling` (commit a95a314 with uncommitted changes, run on 2026-12-23) steps BAND with the sequencer released in the other band and no drive, at each
+`make settling` (commit 5f1b51a, run on 2026-12-23) steps BAND with the sequencer released in the other band and no drive, at each
 corner with the kit's ngspice init, and times every switch S/D and gate node of both networks from the
 switch code's change to the last time, before the mute's release, that it comes within 100 mV of its level
 at the end of the run. Switches and drivers are schematic. The wait adds 25% and counts clocks of 32 MHz.
@@ -204,7 +204,7 @@ A node that is not within 100 mV at the release fails the run.
 | ss_cold | on (band 0) | 288 | `v(xdut.xbank.xbank.n3)` | 0.372 | 15 |
 | ss_cold | off (band 1) | 288 | `v(xdut.xbank.xbank.n3)` | 1.700 | 69 |
 | tt | on (band 0) | 287 | `v(xdut.xbank.xbank.n3)` | 0.331 | 14 |
-| tt | off (band 1) | 287 | `v(xdut.xbank.xbank.n3)` | 1.491 | 60 |
+| tt | off (band 1) | 287 | `v(xdut.xbank.xbank.n3)` | 1.490 | 60 |
 
 At the slow corners the waits come to 16 clocks when the switches turn on and 72 when they
 turn off. The sequencer waits 24 and 75 clocks (`rtl/stebra_ctrl.sv`), so its waits cover them.
