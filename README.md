@@ -223,10 +223,10 @@ three benches of its own, run once each by sign-off:
 |---|---|---|
 | `ctrl_tb` | Verilator: the RTL against a reference model of the sequence, through PD with CLK stopped, PD and BAND moving at a clock edge, reset in every state and 20000 random steps; prints `failures` | 23 s, most of it the build |
 | `ctrl_reset` | Icarus: reset from the unknown power-up state, on the gate-level netlist with the kit's cell models and on the RTL; prints `unknown_outputs` | 1 s |
-| `ctrl_flow` | the stock OpenROAD flow on sky130hd at 32 MHz, repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, then OpenSTA with a 5% derate at each corner; prints `setup_slack_ns`, `hold_slack_ns` and the route and antenna `violations` | 60 s on two threads |
+| `ctrl_flow` | the stock OpenROAD flow on sky130hd at 32 MHz, repaired at the slow (ss, 100 C, 1.40 V) and fast (ff, -40 C, 1.95 V) corners, then OpenSTA with a 5% derate at each corner; prints `setup_slack_ns`, `hold_slack_ns` and the route and antenna `violations` | 60 s on two threads |
 
-In the last `signoff sim` of each bench, `ctrl_tb` gave 0 failures and `ctrl_reset` 0 unknown
-outputs, and the routed layout had 17.24 ns of setup slack, 0.088 ns of hold slack and no
+In the clean-clone CI run of commit b7ddbaa, `ctrl_tb` gave 0 failures and `ctrl_reset` 0 unknown
+outputs, and the routed layout had 16.70 ns of setup slack, 0.094 ns of hold slack and no
 violations. The worst hold path is the removal check from `run_sync` into the sequencer's flops,
 which the flow meets with a delay cell. The netlist that `make ctrl` writes for the analog decks
 has no such cell, and there a late removal only lets `count_q` start one clock early.

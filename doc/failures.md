@@ -372,6 +372,21 @@ the card script takes the `[spice] options` of `signoff/stebra.toml` into its he
   carried half its swing (`function_switch` at tt: 74% of the swing 20 ns after MUTE, 27% at 40 ns,
   1% at 60 ns). It now waits 6 clocks.
 
+## The first start-up runs with the sequencer's clock lasted over 20 minutes
+
+Cause: in the 1 ms supply ramps the clock ran from the later supply's minimum to the end of the
+run, about 170 us of 32 MHz edges, and one ramp at ff_cold ran for more than 20 minutes. Fix: the
+clock runs 320 cycles (10 us) from that point and stops; the flops hold their state without it.
+Each of the clocked 10 us runs still takes 1.5-2 minutes, so `startup` may take 60 minutes a
+corner (27 at ff_cold in CI).
+
+## The first settling figure of `function_switch` timed the drive's pumping
+
+Cause: `function_switch` first took the bank's slowest S/D node within 50 mV of its level at the end
+of the run. Once the bias returns, the drive pumps that node by more than 50 mV, so the figure read
+5.9 us against a 3.1 us wait. Fix: the bench takes how far the node still moves in the last 10
+clocks before MUTE's release (19.4 mV at tt, row `switch_settled`, at most 30 mV).
+
 ## Smaller failures in the logic and its flow
 
 - Synthesis gave IMN_ON and OMN_ON one net, which the SPICE writer rejects; `synth_ctrl.tcl` splits
