@@ -16,30 +16,34 @@ set vddpa_min 3.0
 set probes {i(vsvdd) i(vsvddpa) v(vdd) v(vddpa) v(xdut.vcasc) v(xdut.vdrv) v(xdut.xbias.enable) v(xdut.mute)}
 set period 31.25e-9
 
-# The clock and reset: running from the start, or held low until the supplies are up at t0
-# From t0 the clock runs 320 cycles (10 us), ample for the sequencer's release, and then stops; the
-# flops hold their state without it. Clocked to the end, a 1 ms ramp ran for over 20 minutes.
-proc control {from {band 0}} {
-    global vdd period
+# The clock and reset: off, or held low until the start time and then running a count of cycles
+# The sequencer releases the mute at the 26th edge after PD falls or RST_N rises in band 0 and at the
+# 83rd in band 1; nothing is clocked after that, so the clock stops a few cycles later and the
+# flops hold their state. Each clocked cycle costs about 250 solver steps.
+set cycles {0 32 1 90}
+proc control {view start {band 0}} {
+    global vdd period cycles
     set benches [file normalize $::here]
     set logic [file join [file dirname $benches] build ctrl]
-    if {$from eq "released"} {
-        return [list ".include [file join $benches clock.inc]" ".include [file join $logic stebra_ctrl_digital_b$band.spice]"]
+    set high [expr {$period / 2 - 1e-9}]
+    set count [dict get $cycles $band]
+    if {$view eq "released"} {
+        set clock [expr {$start eq {} ? "Vclk clk_s 0 0" : "Vclk clk_s 0 pulse(0 $vdd $start 1n 1n $high $period $count)"}]
+        return [list $clock "Vrst rst_s 0 $vdd" ".include [file join $logic stebra_ctrl_digital_b$band.spice]"]
     }
     set cleared ".include [file join $logic stebra_ctrl_digital.spice]"
-    if {$from eq "off"} {
+    if {$view eq "off"} {
         return [list "Vclk clk_s 0 0" "Vrst rst_s 0 0" $cleared]
     }
-    set high [expr {$period / 2 - 1e-9}]
-    return [list "Vclk clk_s 0 pulse(0 $vdd $from 1n 1n $high $period 320)" \
-                "Vrst rst_s 0 pwl(0 0 $from 0 [expr {$from + 1e-9}] $vdd)" $cleared]
+    return [list "Vclk clk_s 0 pulse(0 $vdd $start 1n 1n $high $period $count)" \
+                "Vrst rst_s 0 pwl(0 0 $start 0 [expr {$start + 1e-9}] $vdd)" $cleared]
 }
 
 # Run one transient and return its waveforms; sources are PWL lists of time-value pairs
-proc transient {name vdd_pwl vddpa_pwl pd_pwl stop tmax {start {}} {clock released} {band 0}} {
+proc transient {name vdd_pwl vddpa_pwl pd_pwl stop tmax {start {}} {view released} {clock {}} {band 0}} {
     global setup probes vdd
     set sources [concat [list "Vband band_s 0 [expr {$band * $vdd}]" "Vpd pd_s 0 pwl($pd_pwl)" "Rsource rfin 0 50" "Rload rfout 0 50"] \
-                     [control $clock $band]]
+                     [control $view $clock $band]]
     set ramps [list "alter @vsvdd\[pwl\] = \[ $vdd_pwl \]" "alter @vsvddpa\[pwl\] = \[ $vddpa_pwl \]"]
     set data [deck::transient $setup $name $sources $probes "tran $tmax $stop 0 $tmax $start" $ramps]
     dict set data time [measure::vector $data time]
@@ -67,10 +71,10 @@ set on "0 $vdd 1 $vdd"
 set on_pa "0 $vddpa 1 $vddpa"
 # Band 1 has a reference of its own, since its switch drivers draw other currents
 foreach band {0 1} {
-    set reference [transient reference_b$band $on $on_pa "0 0 1 0" 2u 10n {} released $band]
-    measure::released [dict get $reference time] [measure::vector $reference v(xdut.mute)] $vdd 1.5e-6 2e-6
-    set ref($band,vdd) [tail_mean $reference current_vdd 1.5e-6]
-    set ref($band,vddpa) [tail_mean $reference current_vddpa 1.5e-6]
+    set reference [transient reference_b$band $on $on_pa "0 0 1 0" 1u 10n {} released 10n $band]
+    measure::released [dict get $reference time] [measure::vector $reference v(xdut.mute)] $vdd 0.5e-6 1e-6
+    set ref($band,vdd) [tail_mean $reference current_vdd 0.5e-6]
+    set ref($band,vddpa) [tail_mean $reference current_vddpa 0.5e-6]
     puts [format "startup: band %d reference %.3f mA from VDD, %.3f mA from VDDPA" $band \
               [expr {1e3 * $ref($band,vdd)}] [expr {1e3 * $ref($band,vddpa)}]]
 }
@@ -80,7 +84,9 @@ foreach band {0 1} {
 set worst_t90 0
 set worst_error 0
 proc judge {label data t0 {band 0}} {
-    global ref worst_t90 worst_error
+    global ref worst_t90 worst_error vdd
+    set time [dict get $data time]
+    measure::released $time [measure::vector $data v(xdut.mute)] $vdd [expr {[lindex $time end] - 1e-6}] [lindex $time end]
     foreach supply {vdd vddpa} {
         set result [measure::startup [dict get $data time] [dict get $data current_$supply] $ref($band,$supply) $t0]
         puts [format "startup: %-22s %-5s t90 %8.3f us, final error %6.2f %%" $label $supply \
@@ -89,6 +95,9 @@ proc judge {label data t0 {band 0}} {
         set worst_error [expr {max($worst_error, [dict get $result final_err_pct])}]
     }
 }
+# Step limit of each ramp: fine through the 1 us ramps; the 1 ms ramps are quasi-static before
+# the later supply reaches its minimum, where the clock's edges and the truncation error set the step
+set ramp_step {1e-6 20e-9 1e-3 1e-6}
 foreach ramp {1e-6 1e-3} {
     set after 10e-6
     foreach order {vdd_first vddpa_first together} {
@@ -102,7 +111,7 @@ foreach ramp {1e-6 1e-3} {
         set t0 [expr {max($start_vdd + $ramp * $vdd_min / $vdd, $start_pa + $ramp * $vddpa_min / $vddpa)}]
         set stop [expr {max($end_vdd, $end_pa) + $after}]
         set data [transient ramp_${order}_$ramp "0 0 $start_vdd 0 $end_vdd $vdd" "0 0 $start_pa 0 $end_pa $vddpa" \
-                      "0 0 1 0" $stop [expr {min($ramp / 50, 20e-9)}] uic $t0]
+                      "0 0 1 0" $stop [dict get $ramp_step $ramp] uic reset $t0]
         judge "ramp $ramp s, $order" $data $t0
         if {$order eq "vddpa_first"} {
             set time [dict get $data time]
@@ -119,7 +128,7 @@ foreach width {20e-9 50e-9 80e-9 200e-9 2e-6} {
     set rise 1e-6
     set fall [expr {$rise + $width}]
     set pd "0 0 $rise 0 [expr {$rise + 1e-10}] $vdd $fall $vdd [expr {$fall + 1e-10}] 0"
-    set data [transient pd_$width $on $on_pa $pd [expr {$fall + 10e-6}] 10n]
+    set data [transient pd_$width $on $on_pa $pd [expr {$fall + 10e-6}] 10n {} released $fall]
     set enable [lindex [measure::clip [dict get $data time] [measure::vector $data v(xdut.xbias.enable)] $rise [expr {$fall + 1e-6}]] 1]
     puts [format "startup: PD pulse %s s: bias enable between %.3f and %.3f V" $width \
               [tcl::mathfunc::min {*}$enable] [tcl::mathfunc::max {*}$enable]]
@@ -130,11 +139,11 @@ foreach width {20e-9 50e-9 80e-9 200e-9 2e-6} {
 set rise 1e-6
 set fall [expr {$rise + 200e-9}]
 set pd "0 0 $rise 0 [expr {$rise + 1e-10}] $vdd $fall $vdd [expr {$fall + 1e-10}] 0"
-set data [transient pd_band1 $on $on_pa $pd [expr {$fall + 10e-6}] 10n {} released 1]
+set data [transient pd_band1 $on $on_pa $pd [expr {$fall + 10e-6}] 10n {} released $fall 1]
 judge "PD pulse 200e-9 s, band 1" $data [expr {$fall + 1e-10}] 1
 
 # Hold PD with both supplies up
-set data [transient pd_held $on $on_pa "0 $vdd 1 $vdd" 4u 10n]
+set data [transient pd_held $on $on_pa "0 $vdd 1 $vdd" 4u 10n {} released {}]
 set ipd [expr {[tail_mean $data current_vdd 3e-6] + [tail_mean $data current_vddpa 3e-6]}]
 set vcasc_pd [tail_mean $data v(xdut.vcasc) 3e-6]
 
