@@ -157,18 +157,20 @@ build/model/stebra_pa.osdi: model/stebra_pa.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# Model cards of every sign-off corner, fitted on the drawn core's extraction; make model
+# Model cards of the sign-off corners, fitted on the drawn core's extraction; make model
 # commits them. One ngspice thread a corner, MODEL_JOBS corners at once. The extraction
 # comes from an earlier make core-folded, so that a fault's copy rebuilds only the netlists.
+# MODEL_CORNERS=tt rebuilds the tt card alone and leaves the other cards as they were built.
 MODEL_JOBS ?= 4
+MODEL_CORNERS ?= tt ss_hot ss_cold ff_cold
 
 model-cards: all osdi
-	rm -rf build/model/cards
-	tclsh flow/model_cards.tcl build/model/cards -jobs $(MODEL_JOBS)
+	rm -f $(MODEL_CORNERS:%=build/model/cards/%.spice)
+	tclsh flow/model_cards.tcl build/model/cards -corners "$(MODEL_CORNERS)" -jobs $(MODEL_JOBS)
 
 model: model-cards
 	@mkdir -p model/cards
-	cp build/model/cards/*.spice model/cards/
+	cp $(MODEL_CORNERS:%=build/model/cards/%.spice) model/cards/
 
 # Compression sweeps and two-tone records on the model with the committed cards
 model-sweeps: osdi

@@ -25,13 +25,16 @@ set cycles 80
 set window 10
 set count 0
 
-# The ramp holds its first drive, climbs fast to a knee, then slowly to its last drive
-set ramp_hold 40
-set ramp_fast 160
-set ramp_slow 1200
+# The ramp holds its first drive, climbs fast to a knee, then slowly to its last drive. Its knee
+# and end come from S21 before the 14 dBm drive is known, so it runs 1 dB further than the fit
+# needs. The transistors' gain at 14 dBm has stayed within 0.6 dB of S21 at every corner.
+set ramp_hold 10
+set ramp_fast 40
+set ramp_slow 300
 set ramp_start -25.0
 set ramp_below 12.0
 set ramp_beyond 4.0
+set ramp_headroom 1.0
 set ramp_window 4
 
 # The two tones, 5 MHz apart, read over one period of 2.5 MHz
@@ -49,7 +52,7 @@ proc check_model {} {
     }
 }
 
-# Take S21 at f0 from an S-parameter run of the whole amplifier
+# Take S21 and its group delay at f0 from an S-parameter run of the whole amplifier
 proc s21 {band f0} {
     global setup vdd folder
     set name sp_b$band
@@ -61,7 +64,16 @@ proc s21 {band f0} {
         "sp lin 3 $low $high" "set wr_singlescale" "set wr_vecnames" "wrdata $name.txt s_2_1" .endc]] \n]
     set data [measure::read_wrdata [file join $folder $name.txt]]
     set freq [measure::vector $data frequency]
-    return [measure::s21_db $freq [measure::vector $data s_2_1] $f0]
+    set s21 [measure::vector $data s_2_1]
+    return [list [measure::s21_db $freq $s21 $f0] [measure::group_delay $freq $s21 $f0]]
+}
+
+# Return a CW run already made at this drive, or make it
+proc cw_known {known band f0 pin} {
+    if {$pin == [dict get $known pin]} {
+        return $known
+    }
+    return [cw $band $f0 $pin]
 }
 
 # Run one CW drive on the transistors and take its steady output
@@ -81,8 +93,9 @@ proc cw {band f0 pin} {
 }
 
 # Ramp the drive on the transistors; per window of cycles, drive and output from the
-# fundamentals and the DC power of both supplies
-proc ramp {band f0 first knee last} {
+# fundamentals and the DC power of both supplies. Each drive window ends one group delay before
+# its output window, because on a rising ramp the output lags the drive that made it.
+proc ramp {band f0 delay first knee last} {
     global setup vdd ramp_hold ramp_fast ramp_slow ramp_window
     set period [expr {1.0 / $f0}]
     set step [expr {$period / 64}]
@@ -116,13 +129,13 @@ proc ramp {band f0 first knee last} {
         set end [expr {min(($ramp_hold + $k * $ramp_window) * $period, $stop)}]
 
         # Slice the window with one sample beyond each edge; the whole run is too long to pass
-        set first [expr {max([measure::locate $time [expr {max($end - $ramp_window * $period, [lindex $time 0])}]] - 1, 0)}]
+        set first [expr {max([measure::locate $time [expr {max($end - $ramp_window * $period - $delay, [lindex $time 0])}]] - 1, 0)}]
         set last [expr {min([measure::locate $time $end] + 1, [llength $time] - 1)}]
         set slice [lrange $time $first $last]
         foreach name {drive out v_vdd i_vdd v_vddpa i_vddpa} {
             set part($name) [lrange [set $name] $first $last]
         }
-        set input [lindex [measure::harmonic $slice $part(drive) $f0 1 $ramp_window $end] 0]
+        set input [lindex [measure::harmonic $slice $part(drive) $f0 1 $ramp_window [expr {$end - $delay}]] 0]
         set output [lindex [measure::harmonic $slice $part(out) $f0 1 $ramp_window $end] 0]
         lappend pins [model::drive_dbm [expr {$input / 2}]]
         lappend pouts [measure::power_dbm $output 50]
@@ -186,7 +199,7 @@ proc model_two_tone {band f0 card pin} {
 }
 
 proc main {} {
-    global bands option folder vddpa ramp_start ramp_below ramp_beyond tone_target
+    global bands option folder vddpa ramp_start ramp_below ramp_beyond ramp_headroom ramp_window tone_target
     check_model
     set fits {}
     set results {}
@@ -194,20 +207,38 @@ proc main {} {
     # Fit each band on its transistor runs
     foreach band $option(-bands) {
         set f0 [dict get $bands $band]
-        set gain [s21 $band $f0]
-        puts [format "model: band %d, S21 %.3f dB at %g MHz" $band $gain [expr {$f0 / 1e6}]]
+        lassign [s21 $band $f0] gain delay
+        puts [format "model: band %d, S21 %.3f dB, group delay %.3f ns at %g MHz" $band $gain [expr {$delay * 1e9}] [expr {$f0 / 1e6}]]
+        if {$delay <= 0 || $delay * $f0 > $ramp_window} {
+            error [format "model: band %d, a group delay of %.3g s is not within one ramp window" $band $delay]
+        }
 
-        # Find the drive that gives 14 dBm on the transistors (no fit point)
-        set first [expr {14 - $gain}]
-        if {[catch {measure::secant [list cw $band $f0] {run {dict get $run pout}} 14.0 $first [expr {$first + 0.5}]} at14]} {
+        # Ramp the transistors from S21's estimate of the 14 dBm drive
+        set estimate [expr {14 - $gain}]
+        set data [ramp $band $f0 $delay $ramp_start [expr {$estimate - $ramp_below}] \
+                      [expr {$estimate + $ramp_beyond + $ramp_headroom}]]
+        set pin [dict get $data pin]
+        set pout [dict get $data pout]
+
+        # Find the drive that gives 14 dBm on the transistors (no fit point) from the ramp's drive
+        # for it. The first CW run's miss over the ramp's slope gives the second drive, with the
+        # slope held at 0.5 or more so that a flat stretch cannot throw it far.
+        if {[catch {
+            set first [measure::pin_for_pout $pin $pout 14.0]
+            set trial [cw $band $f0 $first]
+            set second [expr {$first + (14.0 - [dict get $trial pout]) / max([model::slope $pin $pout $first], 0.5)}]
+            measure::secant [list cw_known $trial $band $f0] {run {dict get $run pout}} 14.0 $first $second
+        } at14]} {
             error "model: band $band: $at14"
         }
         set pin14 [dict get $at14 pin]
 
-        # Ramp the transistors and fit the model on it
-        set data [ramp $band $f0 $ramp_start [expr {$pin14 - $ramp_below}] [expr {$pin14 + $ramp_beyond}]]
-        set pin [dict get $data pin]
-        set pout [dict get $data pout]
+        # Fit the model on the ramp up to 4 dB beyond the 14 dBm drive
+        if {[catch {model::span $pin [expr {$pin14 + $ramp_beyond}]} fitted]} {
+            error "model: band $band: $fitted"
+        }
+        set pin [lrange $pin 0 $fitted-1]
+        set pout [lrange $pout 0 $fitted-1]
         set fit [model::fit $gain $pin $pout]
         # Fit the supply where PAE counts, the top 15 dB of output
         set top [expr {[lindex $pout end] - 15}]

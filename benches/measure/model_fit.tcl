@@ -98,6 +98,34 @@ proc model::ramp {pin pout {count 3}} {
     return
 }
 
+# Count of a ramp's leading windows whose drive is at most top; the ramp must reach top
+proc model::span {pin top} {
+    number $top "top drive"
+    if {![llength $pin]} {
+        fail "an empty ramp"
+    }
+    set count 0
+    foreach a $pin {
+        if {[number $a drive] > $top} {
+            break
+        }
+        incr count
+    }
+    if {$count == [llength $pin] && $a < $top} {
+        fail "the ramp ends at $a dBm, below $top dBm"
+    }
+    return $count
+}
+
+# Slope of a ramp's output against its drive over 1 dB around a drive
+proc model::slope {pin pout at} {
+    ramp $pin $pout 2
+    number $at drive
+    set low [measure::interpolate $pin $pout [expr {$at - 0.5}]]
+    set high [measure::interpolate $pin $pout [expr {$at + 0.5}]]
+    return [expr {$high - $low}]
+}
+
 # Least squares start: below the peak the gain ratio is 1 + 3/4 a3 A^2 + 5/8 a5 A^4
 proc model::first_guess {gain_db pin pout} {
     ramp $pin $pout

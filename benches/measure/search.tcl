@@ -77,13 +77,17 @@ proc measure::compression_at {pin pout target {gain_small {}}} {
 
 # Run at the drive where figure reaches target, by secant steps from two guesses. run is a
 # command prefix that takes the drive in dBm and returns a dict with pin; figure is a lambda of
-# that dict. Each step is held within 4 dB of the last drive, and eight runs are the most.
+# that dict. A first guess within tolerance is the answer, each step is held within 4 dB of the
+# last drive, and eight runs are the most.
 proc measure::secant {run figure target first second {tolerance 0.02}} {
     number $target target
     number $first "first drive"
     number $second "second drive"
     set a [{*}$run $first]
     set fa [number [apply $figure $a] figure]
+    if {abs($fa - $target) < $tolerance} {
+        return $a
+    }
     set b [{*}$run $second]
     set fb [number [apply $figure $b] figure]
     for {set i 0} {$i < 6} {incr i} {

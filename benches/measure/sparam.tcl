@@ -62,6 +62,26 @@ proc measure::s21_db {freq s21 f} {
     return [interpolate $freq $levels $f]
 }
 
+# Group delay of S21 at f, from the phase step between the two sweep points around it
+proc measure::group_delay {freq s21 f} {
+    check_sweep $freq $s21
+    number $f frequency
+    if {[llength $freq] < 2} {
+        fail "a group delay needs two sweep points"
+    }
+    set k [expr {min([locate $freq $f], [llength $freq] - 2)}]
+    set step [lindex $freq $k+1]
+    lassign [lindex $s21 $k] ar ai
+    lassign [lindex $s21 $k+1] br bi
+    if {hypot($ar, $ai) <= 0 || hypot($br, $bi) <= 0} {
+        fail "S21 of 0 has no phase"
+    }
+
+    # Take the step's phase from the ratio of the two points, so that it needs no unwrapping
+    set phase [expr {atan2($bi * $ar - $br * $ai, $br * $ar + $bi * $ai)}]
+    return [expr {-$phase / (2 * acos(-1) * ($step - [lindex $freq $k]))}]
+}
+
 # Largest |S11| in dB over the sweep points in the band and both band edges
 proc measure::worst_s11_db {freq s11 f_low f_high} {
     check_sweep $freq $s11

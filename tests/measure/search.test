@@ -125,4 +125,14 @@ test search-4.7 {a garbled guess fails} -body {
     measure::secant standin $drop 1.0 -4 x
 } -returnCodes error -result {second drive: 'x' is not a finite number}
 
+test search-4.8 {a first guess within tolerance is the answer, after one run} -setup {set runs 0} -body {
+    set run [measure::secant standin {run {expr {2.0 * [dict get $run pin] + 3}}} 13.0 4.995 6]
+    list [dict get $run pin] $runs
+} -result {4.995 1}
+
+test search-4.9 {a first guess just outside tolerance takes the second} -setup {set runs 0} -body {
+    set run [measure::secant standin {run {expr {2.0 * [dict get $run pin] + 3}}} 13.0 4.985 5.002]
+    list [dict get $run pin] $runs
+} -result {5.002 2}
+
 cleanupTests

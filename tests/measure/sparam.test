@@ -99,6 +99,34 @@ test sparam-3.4 {worst S11 at the last point of the band} -body {
     near [measure::worst_s11_db {1e9 2e9 3e9 4e9} {{0.1 0} {0.2 0} {0.5 0} {0.1 0}} 2e9 3e9] -6.0206 1e-4
 } -result ok
 
+# A delay of 0.8 ns over 10 MHz steps, across the phase's wrap near 1750 MHz
+proc delayed {freqs delay {sign 1}} {
+    lmap f $freqs {
+        set phase [expr {-$sign * 2 * acos(-1) * $f * $delay}]
+        list [expr {3 * cos($phase)}] [expr {3 * sin($phase)}]
+    }
+}
+
+test sparam-3.5 {group delay of a known delay, at a sweep point and between two} -body {
+    set freqs {1.74e9 1.75e9 1.76e9}
+    list [near [measure::group_delay $freqs [delayed $freqs 0.8e-9] 1.75e9] 0.8e-9 1e-15] \
+        [near [measure::group_delay $freqs [delayed $freqs 0.8e-9] 1.745e9] 0.8e-9 1e-15] \
+        [near [measure::group_delay $freqs [delayed $freqs 0.8e-9] 1.76e9] 0.8e-9 1e-15]
+} -result {ok ok ok}
+
+test sparam-3.6 {a leading phase gives a negative delay} -body {
+    set freqs {0.91e9 0.92e9}
+    near [measure::group_delay $freqs [delayed $freqs 0.3e-9 -1] 0.915e9] -0.3e-9 1e-15
+} -result ok
+
+test sparam-3.7 {one sweep point has no group delay} -body {
+    measure::group_delay {1e9} {{1 0}} 1e9
+} -returnCodes error -match glob -result {*needs two sweep points}
+
+test sparam-3.8 {a garbled S21 fails} -body {
+    measure::group_delay {1e9 2e9} {{1 0} {1 x}} 1.5e9
+} -returnCodes error -match glob -result {*not a finite number*}
+
 # ngspice .sp output
 test sparam-4.1 {the ngspice pi attenuator: -10 dB, K 5.05, mu 10} -body {
     set s [measure::sparams [measure::read_wrdata [file join $cases measure_sp_pi.txt]]]

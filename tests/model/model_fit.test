@@ -98,6 +98,29 @@ test model-3.8 {too short a ramp fails} -body {
     model::fit 20 {-20 -10} {0 10}
 } -returnCodes error -match glob -result {*at least 4*}
 
+# Ramp range and slope
+test model-3.9 {windows up to a drive, on a sample and between two} -body {
+    list [model::span $pin -10] [model::span $pin -9.5] [model::span $pin 0]
+} -result {21 21 31}
+
+test model-3.10 {a ramp that ends below the top fails} -body {
+    model::span $pin 0.5
+} -returnCodes error -match glob -result {*ends at 0 dBm, below 0.5 dBm*}
+
+test model-3.11 {a garbled drive in the ramp fails} -body {
+    model::span {-30 -20 x -10} -5
+} -returnCodes error -match glob -result {*'x' is not a finite number*}
+
+test model-3.12 {slope of a known line, and of a compressing stand-in} -body {
+    set line [lmap p $pin {expr {0.8 * $p + 20}}]
+    list [near [model::slope $pin $line -12.3] 0.8 1e-9] \
+        [near [model::slope {-4 -3 -2 -1} {10 11 11.5 12} -2.5] 0.5 1e-9] [near [model::slope {-4 -3 -2 -1} {10 11 11.5 12} -3] 0.75 1e-9]
+} -result {ok ok ok}
+
+test model-3.13 {a slope beyond the ramp fails} -body {
+    model::slope $pin $pout -0.2
+} -returnCodes error -match glob -result {*outside*}
+
 # Worst pick
 test model-4.1 {the largest magnitude, in both orders} -body {
     list [model::worst {0.2 -0.5}] [model::worst {-0.5 0.2}] [model::worst {0.3 0.1 0.7}]
