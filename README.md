@@ -293,20 +293,29 @@ transistors at the drive that gives 14 dBm. The cards in `model/cards/` come fro
 at the four sign-off corners (`make model`), and sign-off rebuilds them and compares them with
 the committed ones.
 
-The figures below are from `make model` on commit 62ad73c, with `pwr` and `omn_bank` from the
-drawn core's folded extraction and the other blocks from their schematics. The error is the
-model's output power against the transistors' at the 14 dBm drive, and IM3 is the model's at
-5 dBm output per tone.
+The bench ramps each band once, finds the drive for 14 dBm from the ramp and checks it with
+one CW run (two if the first misses by more than 0.02 dB), and fits on the ramp up to 4 dB beyond
+that drive. The figures below are from `make model MODEL_JOBS=2` on commit 7170bd6, with `pwr`
+and `omn_bank` from the drawn core's folded extraction and the other blocks from their
+schematics. The error is the model's output power against the transistors' at the 14 dBm drive,
+IM3 is the model's at 5 dBm output per tone, and the ramp column gives the size of the ramp's
+difference from the CW run at that drive (band 0, band 1). The CPU time is that of `make model-cards
+MODEL_CORNERS=CORNER MODEL_JOBS=1` on the same code, both bands.
 
-| Corner | Error, band 0 (dB) | Error, band 1 (dB) | IM3, band 0 (dBc) | IM3, band 1 (dBc) |
-|---|---|---|---|---|
-| tt | 0.126 | 0.024 | -34.46 | -41.47 |
-| ss_hot | 0.241 | 0.199 | -32.27 | -36.56 |
-| ss_cold | 0.085 | 0.069 | -36.76 | -43.69 |
-| ff_cold | 0.060 | 0.005 | -50.80 | -44.98 |
+| Corner | Error, band 0 (dB) | Error, band 1 (dB) | IM3, band 0 (dBc) | IM3, band 1 (dBc) | Ramp against CW (dB) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.119 | 0.027 | -34.49 | -41.52 | 0.001, 0.000 | 65 |
+| ss_hot | 0.231 | 0.209 | -32.28 | -36.43 | 0.002, 0.009 | 65 |
+| ss_cold | 0.086 | 0.065 | -36.71 | -43.59 | 0.001, 0.001 | 66 |
+| ff_cold | 0.068 | 0.001 | -50.39 | -44.89 | 0.001, 0.006 | 67 |
 
-The bench takes about 4 minutes a corner on one thread (3 min 57 s at tt through `signoff sim`,
-both bands). `make model-cards` runs the corners side by side, at most `MODEL_JOBS` (4) at once.
+Up to commit c563ffd the bench searched the 14 dBm drive with four CW runs a band before a ramp
+four times as long, and took 225 s at tt through `signoff sim`. Its errors (`make model` on
+commit 62ad73c) differ from those above by at most 0.011 dB and its IM3 by at most 0.41 dB
+(ff_cold, band 0). `signoff sim signoff/stebra.toml model --corner tt` on commit ac30d4c took
+71 s on one thread. `make model-cards` runs the corners side by side, at most `MODEL_JOBS` (4) at once, and
+`MODEL_CORNERS` names the corners to rebuild (all four unless given). The `bias_replica` fault
+rebuilds the tt card alone.
 
 ## Time budget
 

@@ -361,6 +361,17 @@ Cause: `make model-cards` runs the model bench outside sign-off and first left o
 configuration's `reltol=1e-3`, so its cards differed from sign-off's runs in the last digits. Fix:
 the card script takes the `[spice] options` of `signoff/stebra.toml` into its header.
 
+## A quarter-length model ramp first read 0.05 dB below the CW run
+
+Cause: the model bench paired each output window of its drive ramp with the drive window that
+ends at the same time, and the output lags the drive by the amplifier's group delay (0.84 ns in
+band 0 and 0.46 ns in band 1, about 0.8 cycles). At a quarter of the old ramp's length the drive
+rises 0.057 dB a cycle, and in a trial of the bench at tt (drawn core's folded extraction) the ramp
+read -0.046 dB (band 0) and -0.047 dB (band 1) from the CW run and moved `err_b0_db` from 0.126 to
+0.049 dB. Fix: each drive window ends one group delay,
+taken from the S-parameter run's S21 phase, before its output window. The same ramp then reads
+within 0.01 dB of the CW run at all four corners.
+
 ## Three slips in the first sequencer, found in review
 
 - The logic's first divider (10 over 160 kohm) would have drawn 10.6 uA from VDD in PD at 1.8 V,
