@@ -388,8 +388,63 @@ within 0.01 dB of the CW run at all four corners.
 Cause: in the 1 ms supply ramps the clock ran from the later supply's minimum to the end of the
 run, about 170 us of 32 MHz edges, and one ramp at ff_cold ran for more than 20 minutes. Fix: the
 clock runs 320 cycles (10 us) from that point and stops; the flops hold their state without it.
-Each of the clocked 10 us runs still takes 1.5-2 minutes, so `startup` may take 60 minutes a
-corner (27 at ff_cold in CI).
+Each of the clocked 10 us runs still took 1.5-2 minutes, and `startup` took 27 minutes at ff_cold
+in CI, 96 CPU minutes over the four corners.
+
+A second look showed that every clocked cycle costs about 250 solver steps (each edge posts the
+logic's events as breakpoints), against about 100 steps for the whole unclocked 2 us reference,
+and that nothing is clocked once the mute is released. Fix: the clock starts at PD's fall or at
+the reset's release and runs 32 cycles in band 0 and 90 in band 1 (the release comes at the 26th
+and 83rd edge); PD held and VDD absent run without it; every run fails unless MUTE is low over its
+last microsecond, so a clock that stops too early cannot pass. The references hold 1 us instead of
+2 us, and the 1 ms ramps take a 1 us step limit, since before the later supply's minimum they are
+quasi-static and after it the clock's edges and the truncation error set the step. `startup` now
+takes 94-105 s a corner. Against the previous bench (`signoff sim signoff/stebra.toml startup` on
+c563ffd and d9e4b7c, schematic blocks with the drawn core extracted), every figure moved by at
+most 1.2% of its margin (the final error), well under the tenth allowed:
+
+| Corner | Figure | Before | After | Margin to the limit |
+|---|---|---|---|---|
+| ss_cold | `t90_us` | 4.5631 | 4.5634 | 0.437 us |
+| ss_cold | `final_err_pct` | 0.099 | 0.0004 | 9.9% |
+| ss_cold | `ipd_ua` | 4.6465 | 4.6465 | 5.35 uA |
+| ss_cold | `vcasc_pd_v` | 2.352e-7 | 2.357e-7 | 0.1 V |
+| ss_cold | `vcasc_novdd_v` | 0.044853 | 0.044853 | 0.055 V |
+| ff_cold | `t90_us` | 3.7799 | 3.7776 | 1.22 us |
+| ff_cold | `final_err_pct` | 0.119 | 0.0002 | 9.9% |
+| ff_cold | `ipd_ua` | 7.2936 | 7.2936 | 2.71 uA |
+| ff_cold | `vcasc_pd_v` | 3.688e-7 | 3.680e-7 | 0.1 V |
+| ff_cold | `vcasc_novdd_v` | 0.056091 | 0.056091 | 0.044 V |
+
+The final error fell because the clock no longer runs at the end of the runs: with it, the last
+sample caught the logic's edge current.
+
+## `function_switch` took 1060 s in one run
+
+Cause: the run covered 9 us at a 12 ps step limit, and with the sequencer's XSPICE gates in the
+circuit ngspice cuts the truncation tolerance from 7 to 1, so the step fell below 12 ps wherever
+the output carried RF. Band 0 was within 0.2 dB 1.9 us after PD's fall and band 1 3.9 us after the
+band edge, so a third of the run was settled output. Fix: the band edge moves from 3 us to 2.4 us
+and the run ends at 7 us; the step limit is 17.86 ps (32 steps a cycle at 1750 MHz, 60 at 915 MHz),
+the deck sets `xtrtol=7`, which keeps ngspice's usual tolerance, and solves with KLU. The run takes
+about 306 s of CPU, against 803 s before, both at tt beside six other runs. Each step was measured
+apart (`ngspice` on the sign-off deck of commit c563ffd, schematic blocks with the drawn core
+extracted, tt):
+
+| Run | Rows | CPU (s) | `pout_b0_dbm` | `pout_b1_dbm` | `switch_drift_mv` |
+|---|---|---|---|---|---|
+| before: band edge 3 us, 9 us, 12 ps | 779,863 | 803 | 18.069 | 18.517 | 19.407 |
+| band edge 2.4 us, 7 us, 12 ps | 601,992 | 564 | 18.121 | 18.553 | 19.533 |
+| and 17.86 ps, KLU | 469,851 | 427 | 18.121 | 18.547 | 19.578 |
+| and no step limit, KLU | 387,603 | 401 | 18.119 | 18.546 | 19.532 |
+| and 17.86 ps, KLU, `xtrtol=7` (kept) | 394,835 | 306 | 18.109 | 18.513 | 19.256 |
+| no step limit, KLU, `xtrtol=7` | 158,532 | 170 | | not steady | |
+
+The row `function_switch` has 4.07 dB of margin and `switch_settled` 10.6 mV; the kept run moved
+them by 0.01 dB and 0.15 mV against the first line. The earlier band edge raised band 0's reading
+by 0.05 dB, since its output still falls by that much between 2.4 and 3 us. Without a step limit
+at the usual tolerance, band 1's last two windows differed by 0.025 dB and the run failed its
+steadiness test.
 
 ## The first settling figure of `function_switch` timed the drive's pumping
 
