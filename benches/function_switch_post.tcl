@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure measure.tcl]
 
 # PD release and BAND edge, as the deck sets them
 set t_release 20e-9
-set t_band 2.4e-6
+set t_band 1.2e-6
 if {[llength $argv] == 2} {
     lassign $argv t_release t_band
 } elseif {[llength $argv]} {
