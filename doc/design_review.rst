@@ -275,7 +275,8 @@ honestly; minor ones cost margin or clarity.
        follower's gate.
      - ``vdrv_step.vdrv_dev_mv``: 66.7-94.7 mV over the corners; the row is met.
    * - F6
-     - Project files named an issue's cases.
+     - Project files named the review's cases by tracker case numbers, not by the review and
+       its finding.
      - minor
      - The review's own case names are used.
      - This table and ``signoff/pending``.
