@@ -14,7 +14,7 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac datasheet settling tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean osdi model model-cards model-sweeps
+.PHONY: all netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac datasheet settling tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean osdi model model-cards model-sweeps swbank-drive
 
 all: netlists ctrl core-netlists
 
@@ -146,6 +146,15 @@ seed-corners: all
 supply-correlation: all
 	signoff sim signoff/stebra.toml quiescent --corner tt
 	tclsh flow/supply_correlation.tcl
+
+# swbank's typed drive against ls's idrain figures on the current circuit, four corners and both
+# bands. The two ls benches run one after the other, each with signoff's -j 2, so that at most two
+# cores are busy. The extraction comes from an earlier make core-folded.
+swbank-drive: all
+	@for cell in $(CORE); do test -s build/folded/$$cell.spice || { echo "swbank-drive: no build/folded/$$cell.spice; run make core-folded"; exit 1; }; done
+	signoff sim -j 2 signoff/stebra.toml ls_b0
+	signoff sim -j 2 signoff/stebra.toml ls_b1
+	tclsh flow/swbank_drive.tcl
 
 clean:
 	rm -rf build
