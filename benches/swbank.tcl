@@ -12,6 +12,7 @@ set corners $deck::corners
 # corner and band: fundamental and 2f0 in mA peak, and the 2f0 phase in degrees against twice
 # the fundamental's. They are ls.tcl's idrain figures from `signoff run signoff/stebra.toml` on
 # commit 02445dd, with pwr and omn_bank extracted and every other block from its schematic.
+# make swbank-drive compares them with ls on the current circuit.
 set drive {
     tt      {0 {75.0572 57.2895 14.8692} 1 {81.376 26.4934 15.2199}}
     ss_hot  {0 {63.9519 54.3191 11.3736} 1 {69.9341 34.234 10.951}}
