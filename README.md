@@ -126,6 +126,14 @@ The remaining 2.6-2.9 fF is wiring between the two wells through the switch's ot
 DRC, LVS and the two drawn blocks' own rows on that extraction, and both blocks run from it in
 `signoff/stebra.toml`.
 
+The bank's own rows come from `swbank`, which drives the output network with the current that
+the power stage sinks 3 dB beyond compression. That current is typed into `benches/swbank.tcl`
+from `ls`'s idrain figures on commit 02445dd (`pwr` and `omn_bank` extracted, every other block
+schematic). `make swbank-drive` reruns `ls_b0` and `ls_b1` at the four sign-off corners and fails
+when a typed amplitude lies more than 5% from the current figure or the 2f0 phase more than
+18 degrees (5% of a turn) from it. On commit be4afca the worst deviations were 4.0% (2f0 at
+ss_cold, band 0) and 2.6 degrees (ff_cold, band 1), so the table stands.
+
 ![The drawn core](doc/core.png)
 
 | Cell | Area (um2) | Content |
@@ -347,6 +355,7 @@ so CI's wall time is set by the longest bench (`function_switch`) rather than by
 | `make settling` | the switches' settling after a band change at ss_hot, ss_cold and tt, against the sequencer's waits, recorded in `doc/sweeps.md` |
 | `make ctrl-flow` | the control logic through the stock OpenROAD flow, into `build/ctrl_flow` |
 | `make model`, `make model-sweeps` | fits the Verilog-A model at the four sign-off corners on the drawn core's extraction and writes its cards to `model/cards/` (`make model-cards` builds them in `build/model/cards/`); runs compression sweeps and two-tone records on the model with the committed cards, into `build/model/sweeps/` and `doc/sweeps.md` |
+| `make swbank-drive` | reruns `ls_b0` and `ls_b1` at the four sign-off corners, two cores at most, and fails when `swbank`'s typed drive lies more than 5% (18 degrees for the 2f0 phase) from their idrain figures |
 | `make junction-ac` | one switch's p-well to deep n-well capacitance in `omn_branch` against its junction card, four corners |
 | `make supply-correlation` | the two supplies' quiescent power over the mismatch seeds of the last `quiescent` run |
 
