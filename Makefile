@@ -14,6 +14,11 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
+# Runs outside sign-off take the drawn cells from their folded extraction; SCHEMATIC=1 asks for
+# their schematics
+SCHEMATIC ?=
+export SCHEMATIC
+
 .PHONY: all netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac datasheet settling tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean osdi model model-cards model-sweeps
 
 all: netlists ctrl core-netlists
@@ -117,29 +122,31 @@ signoff: all core-folded
 check: all tests core-folded model-cards signoff
 
 # One run of the whole amplifier
-tb: all
+tb: all core-folded
 	tclsh benches/tb.tcl -band $(BAND) -corner $(CORNER) -temp $(TEMP) -vdd $(VDD) -vddpa $(VDDPA)
 
 # Longer sweeps outside CI; each records its tables in doc/sweeps.md
-sweep-leads: all
+sweep-leads: all core-folded
 	tclsh flow/sweep_leads.tcl
 
-sweep-load: all
+sweep-load: all core-folded
 	tclsh flow/sweep_load.tcl
 
-crossings: all
-	tclsh flow/crossings.tcl
+CROSSING_JOBS ?= 2
+
+crossings: all core-folded
+	tclsh flow/crossings.tcl -jobs $(CROSSING_JOBS)
 
 # The whole amplifier from its own operating point: corners, bands and reactive port loads
-op-points: all
+op-points: all core-folded
 	tclsh flow/op_points.tcl
 
 # The switches' settling after a band change, against the sequencer's waits
-settling: all
+settling: all core-folded
 	tclsh flow/settling.tcl
 
 # Large-signal runs of the extreme mismatch seeds at ss_hot and ff_cold
-seed-corners: all
+seed-corners: all core-folded
 	tclsh flow/seed_corners.tcl
 
 # Quiescent power of each supply over the 12 mismatch samples at tt, and their correlation

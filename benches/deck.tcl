@@ -4,6 +4,9 @@ namespace eval deck {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable config [file join $root signoff stebra.toml]
+    # the views line last printed, and the name it is printed under (the script's, when empty)
+    variable said {}
+    variable who {}
     # sign-off corners: process, temperature, VDD, VDDPA
     variable corners {
         tt      {tt 27 1.8 3.3}
@@ -11,33 +14,235 @@ namespace eval deck {
         ss_cold {ss -20 1.62 3.0}
         ff_cold {ff -20 1.98 3.6}
     }
+    # their resistor and capacitor corners
+    variable rescaps {tt {nom nom} ss_hot {high high} ss_cold {high high} ff_cold {low low}}
 }
 
 # Set up the run folder, header and cells: from signoff when it runs the bench, else from build/
-proc deck::setup {name corner} {
+# Outside sign-off each drawn cell comes from its folded extraction, or with SCHEMATIC=1 from its
+# schematic, and the header is written as sign-off writes it.
+proc deck::setup {name corner {rescap {nom nom}} {seed {}}} {
     variable root
-    variable pdk
     if {[info exists ::env(SIGNOFF_DIR)]} {
         set folder $::env(SIGNOFF_DIR)
         set header $::env(SIGNOFF_HEADER)
         set cells $::env(SIGNOFF_NETLIST)
+        set setup [dict create folder $folder header $header cells $cells]
     } else {
-        lassign $corner process temp vdd vddpa
-        set folder [file join $root build bench $name ${process}_$temp]
-        file mkdir $folder
-        set header [file join $folder header.spice]
-        write $header [join [list "* $name at $process, $temp C" \
-            ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process" \
-            ".temp $temp" ".param vdd=$vdd" ".param vddpa=$vddpa"] \n]
-        set cells [file join $folder cells.spice]
-        write $cells [leaf_netlists]
+        lassign $corner process temp
+        set tag ${process}_$temp
+        if {$rescap ne {nom nom}} {
+            append tag _[join $rescap _]
+        }
+        if {$seed ne {}} {
+            append tag _seed$seed
+        }
+        set setup [own_setup [file join $root build bench $name $tag] $corner $rescap $seed]
     }
-    foreach path [list $header $cells] {
-        if {![file isfile $path]} {
-            error "deck: no file $path"
+    foreach key {header cells} {
+        if {![file isfile [dict get $setup $key]]} {
+            error "deck: no file [dict get $setup $key]"
         }
     }
-    return [dict create folder $folder header $header cells $cells]
+    if {![dict exists $setup views]} {
+        dict set setup views [given_views [dict get $setup cells]]
+    }
+    return $setup
+}
+
+# Lay out a run folder outside sign-off: sign-off's header, the cells in the asked views and the
+# kit's init; view is extracted, schematic, or empty for the one that SCHEMATIC asks for
+proc deck::own_setup {folder corner {rescap {nom nom}} {seed {}} {view {}}} {
+    set drawn [views $view]
+    file mkdir $folder
+    set setup [dict create folder $folder header [file join $folder header.spice] \
+                   cells [file join $folder cells.spice] views [views_text $drawn] drawn $drawn]
+    header $setup $corner $rescap $seed
+    write [dict get $setup cells] [cells_text $drawn]
+    spiceinit $folder
+    say_views [dict get $setup views]
+    return $setup
+}
+
+# The view that the environment asks for: SCHEMATIC=1 for the schematic, else the extraction
+proc deck::view_asked {} {
+    if {![info exists ::env(SCHEMATIC)]} {
+        return extracted
+    }
+    switch -- [string trim $::env(SCHEMATIC)] {
+        "" - 0 {
+            return extracted
+        }
+        1 {
+            return schematic
+        }
+    }
+    error "deck: SCHEMATIC is 1 for the schematic, or 0 or unset for the extraction, not '$::env(SCHEMATIC)'"
+}
+
+# The netlist of each drawn cell in one view: a dict cell -> {view path}
+proc deck::views {{view {}}} {
+    variable config
+    if {$view eq {}} {
+        set view [view_asked]
+    }
+    if {$view ni {extracted schematic}} {
+        error "deck: a view is extracted or schematic, not '$view'"
+    }
+    set drawn [dict create]
+    foreach cell [drawn_cells $config] {
+        set path [view_path $cell $view]
+        if {![file isfile $path]} {
+            if {$view eq "extracted"} {
+                error "deck: no $path; run make core-folded, or set SCHEMATIC=1 to run the schematics"
+            }
+            error "deck: no $path; run make all"
+        }
+        dict set drawn $cell [list $view $path]
+    }
+    return $drawn
+}
+
+proc deck::view_path {cell view} {
+    variable root
+    if {$view eq "extracted"} {
+        return [file join $root build folded $cell.spice]
+    }
+    set leaf [file join $root build xschem $cell.spice]
+    if {[file isfile $leaf]} {
+        return $leaf
+    }
+    return [file join $root spice $cell.spice]
+}
+
+# Say which view each drawn cell came from, with its file under the project's root
+proc deck::views_text {drawn} {
+    variable root
+    set parts {}
+    dict for {cell entry} $drawn {
+        lassign $entry view path
+        set shown [relative $path]
+        if {$view eq "extracted"} {
+            lappend parts "$cell extracted ($shown)"
+        } else {
+            lappend parts "$cell schematic ($shown, SCHEMATIC=1)"
+        }
+    }
+    if {![llength $parts]} {
+        error "deck: no drawn cells in $deck::config"
+    }
+    return [join $parts ", "]
+}
+
+proc deck::relative {path} {
+    variable root
+    set path [file normalize $path]
+    set base [file normalize $root]/
+    if {[string first $base $path] == 0} {
+        return [string range $path [string length $base] end]
+    }
+    return $path
+}
+
+# Say the views of a sign-off run from the comments that signoff puts above each drawn cell
+proc deck::given_views {cells} {
+    variable config
+    if {[catch {
+        set drawn [lmap cell [drawn_cells $config] {string tolower $cell}]
+        set found [definitions $cells $drawn]
+        set parts {}
+        foreach cell $drawn {
+            if {![dict exists $found $cell]} {
+                lappend parts "$cell not among the cells"
+            } elseif {[lsearch -regexp -nocase [lindex [dict get $found $cell] 1] "^\\*+\\s*$cell, extracted by"] >= 0} {
+                lappend parts "$cell extracted"
+            } else {
+                lappend parts "$cell schematic"
+            }
+        }
+        set text "[join $parts {, }], as sign-off gave them ($cells)"
+    }]} {
+        set text "as sign-off gave them ($cells)"
+    }
+    return $text
+}
+
+# Print a run's views once, as the first line of the script that runs it
+proc deck::say_views {text} {
+    variable said
+    variable who
+    if {$text eq $said} {
+        return
+    }
+    set said $text
+    set prefix $who
+    if {$prefix eq {}} {
+        set prefix [expr {[info exists ::argv0] ? [file rootname [file tail $::argv0]] : "deck"}]
+    }
+    puts "$prefix: views: $text"
+    flush stdout
+}
+
+# The cells of a run: every leaf of build/xschem that is not drawn (none with leaves 0), then the
+# drawn cells in their views
+proc deck::cells_text {drawn {leaves 1}} {
+    variable root
+    set text "* views: [views_text $drawn]\n"
+    if {$leaves} {
+        set paths [lsort [glob -nocomplain [file join $root build xschem *.spice]]]
+        if {![llength $paths]} {
+            error "deck: no leaf netlists in build/xschem; run make netlists"
+        }
+        foreach path $paths {
+            if {[file rootname [file tail $path]] ni [dict keys $drawn]} {
+                append text [restored [read_file $path]] \n
+            }
+        }
+    }
+    dict for {cell entry} $drawn {
+        lassign $entry view path
+        set body [read_file $path]
+        if {![regexp -nocase -line "^\\**\\s*\\.subckt\\s+$cell\\M" $body]} {
+            error "deck: $path defines no subcircuit $cell"
+        }
+        append text [restored $body] \n
+    }
+    return $text
+}
+
+# A netlist with xschem's commented top subcircuit lines restored and its .end taken out
+proc deck::restored {text} {
+    set text [regsub -all -line {^\*\*(\.(subckt|ends))} $text {\1}]
+    return [regsub -all -line {^\.end$} $text {}]
+}
+
+# Write a run's header as sign-off does: the kit's corner files, then the options of the
+# configuration's [spice] table
+proc deck::header {setup corner {rescap {nom nom}} {seed {}}} {
+    variable config
+    set path [corner_header $setup $corner $rescap $seed]
+    set options [spice_options $config]
+    if {$options ne {}} {
+        set handle [open $path a]
+        puts $handle ".option $options"
+        close $handle
+    }
+    return $path
+}
+
+# The options that sign-off adds to every header, from the configuration's [spice] table
+proc deck::spice_options {config} {
+    set section {}
+    foreach line [split [read_file $config] \n] {
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {[regexp {^\[\[?\s*([\w.]+)\s*\]\]?$} $line -> section]} {
+            continue
+        }
+        if {$section eq "spice" && [regexp {^options\s*=\s*"([^"]*)"$} $line -> options]} {
+            return $options
+        }
+    }
+    return {}
 }
 
 # Every leaf netlist of build/xschem, with xschem's commented top subcircuit lines restored
@@ -49,9 +254,7 @@ proc deck::leaf_netlists {} {
     }
     set text ""
     foreach path $paths {
-        set body [read_file $path]
-        set body [regsub -all -line {^\*\*(\.(subckt|ends))} $body {\1}]
-        append text [regsub -all -line {^\.end$} $body {}] \n
+        append text [restored [read_file $path]] \n
     }
     return $text
 }
@@ -159,7 +362,7 @@ proc deck::listing {setup} {
     variable root
     set folder [dict get $setup folder]
     set path [file join $folder listing.sp]
-    write $path [join [list "Stebra circuit listing" \
+    write $path [join [list "Stebra circuit listing" [views_comment $setup] \
         ".include [dict get $setup cells]" \
         ".include [standard_cells_file $setup]" \
         ".include $root/build/ctrl/stebra_ctrl.spice" \
@@ -176,12 +379,21 @@ proc deck::standard_cells_file {setup} {
     return $path
 }
 
+# The comment line that names a run's views, for the top of each deck it writes
+proc deck::views_comment {setup} {
+    if {[dict exists $setup views]} {
+        return "* views: [dict get $setup views]"
+    }
+    return "* views: [given_views [dict get $setup cells]]"
+}
+
 # Write the deck NAME.sp in the folder and run ngspice on it; fail on any ngspice error
 proc deck::run {setup name body {paused 0}} {
     variable root
     set folder [dict get $setup folder]
     set cells [standard_cells_file $setup]
     set text [join [list "Stebra $name" \
+        [views_comment $setup] \
         ".include [dict get $setup header]" \
         ".include [dict get $setup cells]" \
         ".include $cells" \
@@ -310,10 +522,14 @@ proc deck::definitions {path cells {found {}} {depth 0}} {
 # Fail when a drawn cell of a sign-off run is not the netlist that signoff gave for it, or is
 # its schematic while other cells come from their layout. The deck includes spice/stebra.spice,
 # whose cells (omn_bank among them) lose to the first definition, signoff's, only when the
-# bench lists them in its cell key. Runs started by hand simulate the schematic.
+# bench lists them in its cell key. A run started by hand must read each drawn cell from its
+# own cells, in the view that its setup chose.
 proc deck::check_drawn {setup deck} {
     variable config
     if {![info exists ::env(SIGNOFF_DIR)]} {
+        if {[dict exists $setup drawn]} {
+            check_views $setup $deck
+        }
         return
     }
     set drawn [lmap cell [drawn_cells $config] {string tolower $cell}]
@@ -337,6 +553,28 @@ proc deck::check_drawn {setup deck} {
     }
     if {[llength $layout] && [llength $schematic]} {
         error "deck: the drawn cell [lindex $schematic 0] was read from its schematic, while [lindex $layout 0] comes from its layout"
+    }
+}
+
+# Fail when a run's deck reads a drawn cell from elsewhere than its cells, or in another view
+proc deck::check_views {setup deck} {
+    set drawn [dict get $setup drawn]
+    set cells [file normalize [dict get $setup cells]]
+    set found [definitions $deck [lmap cell [dict keys $drawn] {string tolower $cell}]]
+    dict for {cell entry} $drawn {
+        set view [lindex $entry 0]
+        set key [string tolower $cell]
+        if {![dict exists $found $key]} {
+            error "deck: the drawn cell $cell is defined nowhere in $deck"
+        }
+        lassign [dict get $found $key] file above
+        if {$file ne $cells} {
+            error "deck: the drawn cell $cell was read from $file, not from the run's cells $cells"
+        }
+        set extracted [expr {[lsearch -regexp -nocase $above "^\\*+\\s*$cell, extracted by"] >= 0}]
+        if {$extracted != ($view eq "extracted")} {
+            error "deck: the drawn cell $cell in $cells is not its $view view"
+        }
     }
 }
 

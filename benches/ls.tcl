@@ -1,5 +1,8 @@
 # Large-signal bench
-# Usage: tclsh benches/ls.tcl BAND [-corner tt -temp 27 -vdd 1.8 -vddpa 3.3]
+# Usage: tclsh benches/ls.tcl BAND [-corner tt -temp 27 -vdd 1.8 -vddpa 3.3 -rescap "nom nom"]
+# Outside sign-off the drawn cells run from their folded extraction, or from their schematics with
+# SCHEMATIC=1. -rescap picks the resistor and capacitor corners, and a sign-off corner's name
+# (-corner ff_cold) sets the process, temperature, supplies and -rescap as sign-off does.
 set here [file dirname [info script]]
 source [file join $here measure measure.tcl]
 source [file join $here deck.tcl]
@@ -7,15 +10,20 @@ source [file join $here omn_current.tcl]
 
 set bands {0 915e6 1 1750e6}
 set band [lindex $argv 0]
-array set option {-corner tt -temp 27 -vdd 1.8 -vddpa 3.3}
+array set option {-corner tt -temp 27 -vdd 1.8 -vddpa 3.3 -rescap {nom nom}}
 array set option [lrange $argv 1 end]
+if {$option(-corner) ni {tt ss ff sf fs} && [dict exists $deck::corners $option(-corner)]} {
+    set rescap [dict get $deck::rescaps $option(-corner)]
+    lassign [dict get $deck::corners $option(-corner)] option(-corner) option(-temp) option(-vdd) option(-vddpa)
+    set option(-rescap) $rescap
+}
 if {![dict exists $bands $band]} {
-    puts stderr "usage: ls.tcl 0|1 \[-corner tt -temp 27 -vdd 1.8 -vddpa 3.3\]"
+    puts stderr "usage: ls.tcl 0|1 \[-corner tt -temp 27 -vdd 1.8 -vddpa 3.3 -rescap \"nom nom\"\]"
     exit 2
 }
 set f0 [dict get $bands $band]
 set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : $option(-vdd)}]
-set setup [deck::setup ls_b$band [list $option(-corner) $option(-temp) $option(-vdd) $option(-vddpa)]]
+set setup [deck::setup ls_b$band [list $option(-corner) $option(-temp) $option(-vdd) $option(-vddpa)] $option(-rescap)]
 
 # Runs are 80 cycles from the operating point; figures come from the last windows of 10 cycles
 # Each run pauses just past its 80th cycle and is cut there: a run that ends on its last cycle can

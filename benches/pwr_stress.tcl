@@ -19,15 +19,11 @@ if {![dict exists $corners $corner]} {
     exit 2
 }
 
-# Set up the run folder; outside sign-off the cells come from build/xschem and build/core
-set setup [deck::setup pwr_stress [dict get $corners $corner]]
+# Set up the run folder; outside sign-off the cells are the drawn ones alone, as sign-off gives them
+set setup [deck::setup pwr_stress [dict get $corners $corner] [dict get $deck::rescaps $corner]]
 set folder [dict get $setup folder]
 if {![info exists env(SIGNOFF_DIR)]} {
-    set bank [file join $deck::root build core omn_bank.spice]
-    if {![file isfile $bank]} {
-        error "pwr_stress: no $bank; run make all"
-    }
-    deck::write [dict get $setup cells] [join [list [deck::read_file [deck::leaf pwr $folder]] [deck::read_file $bank]] \n]
+    deck::write [dict get $setup cells] [deck::cells_text [dict get $setup drawn] 0]
 }
 
 # Take the neighbours that are not drawn from their schematics
@@ -89,7 +85,7 @@ proc cw {band pin {extra {}}} {
     set stop [expr {$cycles / $f0}]
 
     # Pause just past the last cycle and cut there, as swbank does
-    set lines [concat [list "Stebra pwr_stress $name" ".include [dict get $setup header]" ".include [dict get $setup cells]"] \
+    set lines [concat [list "Stebra pwr_stress $name" [deck::views_comment $setup] ".include [dict get $setup header]" ".include [dict get $setup cells]"] \
                    [circuit $band] [list "Vsource rfin_s 0 dc 0 sin(0 $amplitude $f0)" "Rsource rfin_s rfin 50" "Bclock clock 0 v=time" \
                                         .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
                                         "save [join $vectors] v(clock)" "stop when v(clock) > $stop" \

@@ -1,21 +1,22 @@
 # Whole-amplifier run
-# Usage: tclsh benches/tb.tcl -band 0|1 -corner tt|ss|ff|sf|fs -temp C -vdd V -vddpa V
+# Usage: tclsh benches/tb.tcl -band 0|1 -corner tt|ss|ff|sf|fs -temp C -vdd V -vddpa V [-rescap "nom nom"]
+# The drawn cells run from their folded extraction, or from their schematics with SCHEMATIC=1
 set here [file dirname [info script]]
 source [file join $here measure measure.tcl]
 source [file join $here deck.tcl]
 
-array set option {-band 0 -corner tt -temp 27 -vdd 1.8 -vddpa 3.3}
+array set option {-band 0 -corner tt -temp 27 -vdd 1.8 -vddpa 3.3 -rescap {nom nom}}
 array set option $argv
 set bands {0 915e6 1 1750e6}
 if {![dict exists $bands $option(-band)] || $option(-corner) ni {tt ss ff sf fs}} {
-    puts stderr "usage: tb.tcl -band 0|1 -corner tt|ss|ff|sf|fs -temp C -vdd V -vddpa V"
+    puts stderr "usage: tb.tcl -band 0|1 -corner tt|ss|ff|sf|fs -temp C -vdd V -vddpa V \[-rescap \"nom nom\"\]"
     exit 2
 }
 set f0 [dict get $bands $option(-band)]
 set band_level [expr {$option(-band) * $option(-vdd)}]
-set setup [deck::setup tb_b$option(-band) [list $option(-corner) $option(-temp) $option(-vdd) $option(-vddpa)]]
+set setup [deck::setup tb_b$option(-band) [list $option(-corner) $option(-temp) $option(-vdd) $option(-vddpa)] $option(-rescap)]
 set folder [dict get $setup folder]
-puts "tb: band $option(-band), $option(-corner), $option(-temp) C, VDD $option(-vdd) V, VDDPA $option(-vddpa) V, in $folder"
+puts "tb: band $option(-band), $option(-corner), $option(-temp) C, VDD $option(-vdd) V, VDDPA $option(-vddpa) V, res and cap [join $option(-rescap) /], in $folder"
 
 # Sweep the S-parameters
 deck::run $setup sp [join [concat [deck::pins $option(-band) $option(-vdd)] [list \

@@ -1,8 +1,9 @@
 # Corner crossings of the whole amplifier
-# Usage: tclsh flow/crossings.tcl [-only "NAME ..."]
+# Usage: tclsh flow/crossings.tcl [-only "NAME ..."] [-jobs 2]
 source [file join [file dirname [file normalize [info script]]] sweep_leads.tcl]
 
 namespace eval crossings {
+    variable script [file normalize [info script]]
     variable bands {0 915e6 1 1750e6}
     variable s21_min 18.0
     variable pout_min 14.0
@@ -70,42 +71,139 @@ proc crossings::band {setup band vdd} {
     return $result
 }
 
-proc crossings::main {arguments} {
+# Run one crossing in both bands as its own process would, printing a figures line for each band
+proc crossings::run_row {name} {
     variable rows
-    array set option {-only {}}
-    array set option $arguments
-    set stamp [sweeps::stamp]
-    set table {}
-    set missed 0
-    set ran 0
-    foreach {name process temp vdd vddpa res cap about} $rows {
-        if {$option(-only) ne {} && $name ni $option(-only)} {
+    foreach {row process temp vdd vddpa res cap about} $rows {
+        if {$row ne $name} {
             continue
         }
-        incr ran
         set corner [list $process $temp $vdd $vddpa]
-        set setup [deck::setup crossings_$name $corner]
-        deck::corner_header $setup $corner [list $res $cap]
+        set setup [deck::setup crossings_$name $corner [list $res $cap]]
         puts "crossings: $name ($about): $process, $temp C, VDD $vdd V, VDDPA $vddpa V, res $res, cap $cap"
+        set results {}
         foreach band {0 1} {
             set result [band $setup $band $vdd]
             dict with result {}
-            set miss [misses $s21 $pout]
             puts [format "crossings: %s, band %d: S21 %.2f dB, Pout %.2f dBm, IDD %.2f mA, IDDPA %.2f mA, K min %.3f%s" \
-                      $name $band $s21 $pout $idd $iddpa $k_min [expr {[llength $miss] ? ", MISS" : ""}]]
+                      $name $band $s21 $pout $idd $iddpa $k_min [expr {[llength [misses $s21 $pout]] ? ", MISS" : ""}]]
+            puts "crossings: figures $name $band $s21 $pout $idd $iddpa $k_min"
+            flush stdout
+            dict set results $band $result
+        }
+        return $results
+    }
+    error "no crossing named '$name'"
+}
+
+# Take the lines of one crossing's process: keep its figures, check its views, pass the rest on
+proc crossings::take {channel name} {
+    variable figures
+    variable failures
+    variable views
+    variable running
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^crossings: figures (\S+) ([01]) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> row band s21 pout idd iddpa k_min]} {
+            dict set figures $row $band [dict create s21 $s21 pout $pout idd $idd iddpa $iddpa k_min $k_min]
+        } elseif {[regexp {^crossings: views: (.*)$} $line -> text]} {
+            if {$text ne $views} {
+                lappend failures "$name: its run took other views ($text)"
+            }
+        } else {
+            puts $line
+            flush stdout
+        }
+    }
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failures "$name: [lindex [split [string trim $message] \n] end]"
+    }
+    incr running -1
+}
+
+# Run the crossings as separate processes, at most jobs at once, one ngspice thread each
+proc crossings::run_all {names jobs} {
+    variable script
+    variable running 0
+    set queue $names
+    while {[llength $queue] || $running} {
+        while {$running < $jobs && [llength $queue]} {
+            set name [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set channel [open [list | [info nameofexecutable] $script -row $name 2>@1] r]
+            fconfigure $channel -blocking 0 -buffering line
+            fileevent $channel readable [list crossings::take $channel $name]
+            incr running
+        }
+        vwait crossings::running
+    }
+}
+
+proc crossings::main {arguments} {
+    variable rows
+    variable figures {}
+    variable failures {}
+    variable views
+    array set option {-only {} -jobs 2 -row {}}
+    array set option $arguments
+
+    # One crossing, for a process that the full run starts
+    if {$option(-row) ne {}} {
+        run_row $option(-row)
+        return
+    }
+    if {![string is integer -strict $option(-jobs)] || $option(-jobs) < 1} {
+        error "-jobs is a whole number from 1, not '$option(-jobs)'"
+    }
+    set views [deck::views_text [deck::views]]
+    deck::say_views $views
+    set stamp [sweeps::stamp]
+    set names {}
+    foreach {name process temp vdd vddpa res cap about} $rows {
+        if {$option(-only) eq {} || $name in $option(-only)} {
+            lappend names $name
+        }
+    }
+    if {![llength $names]} {
+        error "no crossing named '$option(-only)'"
+    }
+    puts "crossings: [llength $names] crossings, at most $option(-jobs) at once"
+    if {$option(-jobs) == 1} {
+        foreach name $names {
+            dict set figures $name [run_row $name]
+        }
+    } else {
+        run_all $names $option(-jobs)
+    }
+
+    # Tabulate every band, a crossing whose run failed as failed
+    set table {}
+    set missed 0
+    foreach {name process temp vdd vddpa res cap about} $rows {
+        if {$name ni $names} {
+            continue
+        }
+        foreach band {0 1} {
+            set cells [list $name $about "$process, $temp C" "$vdd / $vddpa" "$res / $cap" $band]
+            if {![dict exists $figures $name $band]} {
+                incr missed
+                lappend table [concat $cells [list - - - - - "**run failed**"]]
+                continue
+            }
+            dict with figures $name $band {}
+            set miss [misses $s21 $pout]
             if {[llength $miss]} {
                 incr missed
                 set verdict "**MISS**: [join $miss {, }]"
             } else {
                 set verdict pass
             }
-            lappend table [list $name $about "$process, $temp C" "$vdd / $vddpa" "$res / $cap" $band \
-                               [format %.2f $s21] [format %.2f $pout] [format %.2f $idd] [format %.2f $iddpa] \
-                               [format %.3f $k_min] $verdict]
+            lappend table [concat $cells [list [format %.2f $s21] [format %.2f $pout] [format %.2f $idd] \
+                                              [format %.2f $iddpa] [format %.3f $k_min] $verdict]]
         }
-    }
-    if {!$ran} {
-        error "no crossing named '$option(-only)'"
     }
 
     # Record the table
@@ -115,12 +213,16 @@ proc crossings::main {arguments} {
         "drive, and the mean supply currents over the last 20 cycles of that run. K min is the least" \
         "from 0.1 to 6 GHz and is shown for information. A band misses when S21 is under 18 dB or the" \
         "output power is under 14 dBm. The header of each run is written from the kit's continuous" \
-        "model files with the resistor and capacitor corners given." "" \
-        "Run: \`tclsh flow/crossings.tcl\` on $stamp." "" \
+        "model files with the resistor and capacitor corners given, and sign-off's options." \
+        "Views of the drawn cells: $views." "" \
+        "Run: \`tclsh flow/crossings.tcl -jobs $option(-jobs)\` on $stamp." "" \
         "Bands that miss: $missed of [llength $table]." "" \
         [sweeps::table {Crossing Case Devices {VDD / VDDPA (V)} {Res / cap} Band {S21 (dB)} {Pout (dBm)} {IDD (mA)} {IDDPA (mA)} {K min} Result} $table]] \n]
     sweeps::record $sweeps::doc crossings $text
     puts "crossings: $missed of [llength $table] bands miss; table in $sweeps::doc"
+    if {[llength $failures]} {
+        error "crossings that failed: [join $failures {; }]"
+    }
 }
 
 # Run only when tclsh was given this file

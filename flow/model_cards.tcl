@@ -3,48 +3,17 @@
 set sweeps_here [file dirname [file normalize [info script]]]
 source [file join $sweeps_here sweep_leads.tcl]
 
-namespace eval cards {
-    variable drawn {pwr omn_bank}
-}
+namespace eval cards {}
 
-# The cells as sign-off gives them: the schematic leaves, with the drawn core's folded extraction
+# The cells as sign-off gives them: the drawn core's folded extraction and the other leaves,
+# whatever SCHEMATIC asks, since the cards are fitted on the extraction
 proc cards::netlist {} {
-    variable drawn
-    set text ""
-    foreach path [lsort [glob -nocomplain [file join $sweeps::root build xschem *.spice]]] {
-        set cell [file rootname [file tail $path]]
-        if {$cell in $drawn} {
-            continue
-        }
-        set body [regsub -all -line {^\*\*(\.(subckt|ends))} [deck::read_file $path] {\1}]
-        append text [regsub -all -line {^\.end$} $body {}] \n
-    }
-    if {$text eq ""} {
-        error "model_cards: no leaf netlists in build/xschem; run make netlists"
-    }
-    foreach cell $drawn {
-        set path [file join $sweeps::root build folded $cell.spice]
-        if {![file isfile $path]} {
-            error "model_cards: no $path; run make core-folded"
-        }
-        append text [deck::read_file $path] \n
-    }
-    return $text
+    return [deck::cells_text [deck::views extracted]]
 }
 
-# The options that sign-off adds to every header, from the configuration's [spice] table
+# The options that sign-off adds to every header
 proc cards::spice_options {config} {
-    set section {}
-    foreach line [split [deck::read_file $config] \n] {
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {[regexp {^\[\[?\s*([\w.]+)\s*\]\]?$} $line -> section]} {
-            continue
-        }
-        if {$section eq "spice" && [regexp {^options\s*=\s*"([^"]*)"$} $line -> options]} {
-            return $options
-        }
-    }
-    return {}
+    return [deck::spice_options $config]
 }
 
 # Lay out one corner's folder: the kit's corner files with sign-off's options, the cells and the kit's init
@@ -55,18 +24,7 @@ proc cards::prepare {corner} {
     lassign [dict get $sweeps::corners $corner] values rescap
     set folder [file join $sweeps::root build model run $corner]
     file delete -force $folder
-    file mkdir $folder
-    set setup [dict create folder $folder header [file join $folder header.spice] cells [file join $folder cells.spice]]
-    deck::corner_header $setup $values $rescap
-    set options [spice_options $deck::config]
-    if {$options ne {}} {
-        set handle [open [dict get $setup header] a]
-        puts $handle ".option $options"
-        close $handle
-    }
-    deck::write [dict get $setup cells] [netlist]
-    deck::spiceinit $folder
-    return $setup
+    return [deck::own_setup $folder $values $rescap {} extracted]
 }
 
 # Start the model bench on a prepared folder, through the interface that sign-off gives it

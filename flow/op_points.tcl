@@ -89,6 +89,8 @@ proc points::main {arguments} {
     variable loads
     array set option {-corners {tt ss_hot ss_cold ff_cold} -bands {0 1} -stop 20e-9}
     array set option $arguments
+    set views [deck::views_text [deck::views]]
+    deck::say_views $views
     set stamp [sweeps::stamp]
 
     # Run every corner, band and load
@@ -99,11 +101,7 @@ proc points::main {arguments} {
             error "op_points: no corner '$corner'"
         }
         lassign [dict get $corners $corner] values rescap
-        set folder [file join $sweeps::root build op_points $corner]
-        file mkdir $folder
-        set setup [dict create folder $folder header [file join $folder header.spice] cells [file join $folder cells.spice]]
-        deck::corner_header $setup $values $rescap
-        deck::write [dict get $setup cells] [deck::leaf_netlists]
+        set setup [deck::own_setup [file join $sweeps::root build op_points $corner] $values $rescap]
         foreach band $option(-bands) {
             foreach {load lines} $loads {
                 set row [run $setup $corner $band $load $lines $option(-stop)]
@@ -121,7 +119,8 @@ proc points::main {arguments} {
         "bench fixture's leads and 50 ohm pin drives, PD low, -3 dBm available at the band centre from" \
         "50 ohm, and the load named at RFOUT. The operating point column says how ngspice found it:" \
         "directly, or only by gmin stepping, source stepping or a transient operating point. The output's" \
-        "peak is taken over the last 5 ns of the run. Schematic, sign-off corners." "" \
+        "peak is taken over the last 5 ns of the run, at the sign-off corners. Views of the drawn cells:" \
+        "$views." "" \
         "Run: \`tclsh flow/op_points.tcl\` on $stamp, [expr {1e9 * $option(-stop)}] ns a run." "" \
         [sweeps::table {Corner Band Load {Operating point} Transient {Output peak (V)}} $rows]] \n]
     sweeps::record $sweeps::doc op_points $text

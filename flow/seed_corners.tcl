@@ -17,14 +17,7 @@ proc seeds::prepare {name corner seed} {
     lassign [dict get $corners $corner] values rescap
     set folder [file join $sweeps::root build seed_corners $name]
     file delete -force $folder
-    file mkdir $folder
-    set setup [dict create folder $folder header [file join $folder header.spice] cells [file join $folder cells.spice]]
-    deck::corner_header $setup $values $rescap $seed
-    # The drawn bank goes in with the leaves, so that every drawn cell is its schematic
-    set bank [deck::read_file [file join $sweeps::root spice omn_bank.spice]]
-    deck::write [dict get $setup cells] [join [list [deck::leaf_netlists] $bank] \n]
-    deck::spiceinit $folder
-    return $setup
+    return [deck::own_setup $folder $values $rescap $seed]
 }
 
 # Take the seed's quiescent power at the corner, as the quiescent bench does
@@ -73,6 +66,8 @@ proc seeds::main {arguments} {
     array set option {-seeds {2 5} -corners {ss_hot ff_cold} -bands {0 1} -jobs 2
         -note "2 and 5 gave the highest and the lowest quiescent power of the 12 samples at tt (schematic), 48.00 and 41.61 mW."}
     array set option $arguments
+    set views [deck::views_text [deck::views]]
+    deck::say_views $views
     set stamp [sweeps::stamp]
 
     # List the runs and take each seed's quiescent power
@@ -129,7 +124,7 @@ proc seeds::main {arguments} {
     # Record the table
     set text [join [list "## Mismatch seeds at the corners" "" \
         "The large-signal bench (\`benches/ls.tcl\`, as sign-off runs it) on chosen mismatch samples at" \
-        "sign-off corners, schematic. A seed is the sign-off tool's sample number: the kit's mismatch with" \
+        "sign-off corners, with the drawn cells' views $views. A seed is the sign-off tool's sample number: the kit's mismatch with" \
         "\`.option seed\` set to it, the same draw as the quiescent row's sample of that number on the same" \
         "circuit. The quiescent columns are the seed's own idle power at the corner; the DC columns are" \
         "taken at 14 dBm output." "" \

@@ -32,11 +32,7 @@ proc settling::run {corner from} {
     set vdd [lindex $values 2]
     set folder [file join $sweeps::root build settling ${corner}_from_b$from]
     file delete -force $folder
-    file mkdir $folder
-    set setup [dict create folder $folder header [file join $folder header.spice] cells [file join $folder cells.spice]]
-    deck::corner_header $setup $values $rescap
-    set bank [deck::read_file [file join $sweeps::root spice omn_bank.spice]]
-    deck::write [dict get $setup cells] [join [list [deck::leaf_netlists] $bank] \n]
+    set setup [deck::own_setup $folder $values $rescap]
 
     # Step BAND with the sequencer released in the old band and no drive
     set pins [lreplace [deck::pins $from $vdd] 0 0 \
@@ -94,6 +90,8 @@ proc settling::waits {path} {
 proc settling::main {arguments} {
     array set option {-corners {ss_hot ss_cold tt}}
     array set option $arguments
+    set views [deck::views_text [deck::views]]
+    deck::say_views $views
     set stamp [sweeps::stamp]
     set rows {}
     set need {0 0}
@@ -116,7 +114,8 @@ proc settling::main {arguments} {
         "\`make settling\` ($stamp) steps BAND with the sequencer released in the other band and no drive, at each" \
         "corner with the kit's ngspice init, and times every switch S/D and gate node of both networks from the" \
         "switch code's change to the last time, before the mute's release, that it comes within 100 mV of its level" \
-        "at the end of the run. Switches and drivers are schematic. The wait adds 25% and counts clocks of 32 MHz." \
+        "at the end of the run. The switch drivers and the input switch are schematic, and the drawn cells are" \
+        "$views. The wait adds 25% and counts clocks of 32 MHz." \
         "A node that is not within 100 mV at the release fails the run." "" \
         [sweeps::table {Corner Switches "Code after BAND (ns)" "Slowest node" "Within 100 mV (us)" "Wait (clocks)"} $rows] "" \
         "At the slow corners the waits come to [lindex $need 0] clocks when the switches turn on and [lindex $need 1] when they" \

@@ -37,7 +37,12 @@ proc sweeps::spice_number {text} {
 }
 
 # Write NAME.sp in the folder and run ngspice on it with the kit's init; fail on any ngspice error
-proc sweeps::run {folder name text} {
+# A run of the drawn cells names their views in a comment under the deck's title line.
+proc sweeps::run {folder name text {views {}}} {
+    if {$views ne {}} {
+        set lines [split $text \n]
+        set text [join [linsert $lines 1 "* views: $views"] \n]
+    }
     deck::write [file join $folder $name.sp] $text
     deck::ngspice $folder $name
     return [file join $folder $name.sp]
@@ -73,19 +78,26 @@ proc sweeps::record {path key text} {
     if {$key ni $sections} {
         error "no section '$key' on the sweep page"
     }
+    set intro [join [list "# Sweeps" "" \
+        "The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl, flow/crossings.tcl, flow/seed_corners.tcl," \
+        "flow/op_points.tcl, flow/settling.tcl and flow/model_sweeps.tcl write this page (\`make sweep-leads\`," \
+        "\`make sweep-load\`, \`make crossings\`, \`make seed-corners\`, \`make op-points\`, \`make settling\` and" \
+        "\`make model-sweeps\`). Each run replaces its own section, so change the scripts rather than the page." "" \
+        "Each section of transistor runs names the view that they took of the drawn cells \`pwr\` and" \
+        "\`omn_bank\`. The scripts take the drawn core's folded extraction (\`build/folded/\`, \`make" \
+        "core-folded\`), or the schematics when run with SCHEMATIC=1. Every other block is its schematic." ""] \n]
     if {![file exists $path]} {
-        set page [join [list "# Sweeps" "" \
-            "The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl, flow/crossings.tcl, flow/seed_corners.tcl" \
-            "and flow/op_points.tcl write this page (\`make sweep-leads\`, \`make sweep-load\`, \`make crossings\`," \
-            "\`make seed-corners\` and \`make op-points\`). Each run replaces its own section, so change the" \
-            "scripts rather than the page." "" \
-            "Every figure on this page is schematic: outside sign-off the scripts read the xschem leaves and" \
-            "\`spice/\`, so \`pwr\` and \`omn_bank\` run as their schematics, not as the drawn core's extraction." "" ""] \n]
+        set page "$intro\n"
         foreach name $sections {
             append page "<!-- $name -->\nNot run yet.\n<!-- $name end -->\n\n"
         }
     } else {
+        # Keep the page's introduction in step with the scripts
         set page [deck::read_file $path]
+        set first [string first "<!-- " $page]
+        if {$first >= 0} {
+            set page "$intro\n[string range $page $first end]"
+        }
     }
     set block "<!-- $key -->\n[string trim $text]\n<!-- $key end -->"
     set starts [regexp -all "<!-- $key -->" $page]
@@ -179,7 +191,7 @@ proc leads::sparams {setup band fixture tag} {
         ".include $sweeps::root/build/ctrl/stebra_ctrl_digital_b$band.spice" \
         "Vin rfin 0 dc 0 ac 1 portnum 1 z0 50" "Vout rfout 0 dc 0 ac 0 portnum 2 z0 50" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "sp lin 1181 0.1e9 6e9" "wrdata $name.txt s_1_1 s_2_1 s_1_2 s_2_2" ".endc" ".end"] \n]
+        "sp lin 1181 0.1e9 6e9" "wrdata $name.txt s_1_1 s_2_1 s_1_2 s_2_2" ".endc" ".end"] \n] [dict get $setup views]
     set s [measure::sparams [measure::read_wrdata [file join $folder $name.txt]]]
     dict with s {}
     set stability [measure::stability_min $freq $s11 $s21 $s12 $s22 0.1e9 6e9]
@@ -238,7 +250,7 @@ proc leads::main {arguments} {
         "inductance of the bench fixture scaled. At scale 1 each supply lead is 1 nH + 0.2 ohm and each" \
         "ground lead 0.1 nH + 0.05 ohm. Scale 0 shorts the inductances and keeps the resistances." \
         "S21 is taken at the band centre (915 or 1750 MHz), S11 is the worst in band, and K and mu are" \
-        "the least from 0.1 to 6 GHz." "" \
+        "the least from 0.1 to 6 GHz. Views of the drawn cells: [dict get $setup views]." "" \
         "Run: \`tclsh flow/sweep_leads.tcl\` on $stamp." "" \
         [sweeps::table {{Lead scale} Band {S21 (dB)} {S11 (dB)} {K min} {K at (GHz)} {mu min} {mu at (GHz)} Note} $rows]] \n]
     sweeps::record $sweeps::doc sweep_leads $text

@@ -60,7 +60,7 @@ proc load::drain_impedance {setup} {
         "* 1 A into the drain (bench element)" "Iprobe 0 d dc 0 ac 1" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "ac lin 1 $f0 $f0" "wrdata drain_z.txt v(d)" ".endc" ".end"]]
-    sweeps::run $folder drain_z $text
+    sweeps::run $folder drain_z $text [dict get $setup views]
     set data [measure::read_wrdata [file join $folder drain_z.txt]]
     set values [measure::vector $data v(d)]
     if {[llength $values] != 1} {
@@ -99,7 +99,7 @@ proc load::ramp {setup name element runs} {
     lappend lines ".endc" ".end"
     set text [bench $setup "$name, [llength $runs] runs" "Vsource src 0 dc 0 sin(0 0 $f0)" $lines]
     puts "sweep_load: $name, [llength $runs] runs"
-    sweeps::run $folder $name $text
+    sweeps::run $folder $name $text [dict get $setup views]
 
     # Take each run's steady figures
     set results {}
@@ -247,6 +247,8 @@ proc load::main {arguments} {
     foreach resistance $option(-loads) {
         measure::positive $resistance load
     }
+    set views [deck::views_text [deck::views]]
+    deck::say_views $views
     set stamp [sweeps::stamp]
     set sections {}
     set summary {}
@@ -291,7 +293,7 @@ proc load::main {arguments} {
         "at 1 dB below the gain at -20 dBm, from steady CW runs 2 to 4 dB apart and then 0.5 dB apart" \
         "around the compression. Current, efficiency, feed-coil drop and drain peak are interpolated" \
         "to that drive. The target at ss is $target dBm, 15.5 dBm at the port plus 0.5 dB of output" \
-        "network loss." "" \
+        "network loss. Views of the drawn cells: $views." "" \
         "Run: \`tclsh flow/sweep_load.tcl\` on $stamp." "" \
         $summary "" {*}$sections] \n]
     sweeps::record $sweeps::doc sweep_load $text

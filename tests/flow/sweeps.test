@@ -117,6 +117,16 @@ test record-1.3 {a page without the section gets it at its end} -body {
     string trim [deck::read_file $path]
 } -result "# Sweeps\n\nText.\n\n<!-- sweep_leads -->\nleads\n<!-- sweep_leads end -->"
 
+test record-1.4 {a page with sections gets the scripts' introduction and keeps its sections} -body {
+    set path [file join $scratch intro.md]
+    deck::write $path "# Sweeps\n\nEvery figure on this page is schematic.\n\n<!-- sweep_leads -->\nold leads\n<!-- sweep_leads end -->"
+    sweeps::record $path crossings "crossed"
+    set page [deck::read_file $path]
+    list [string match "*is schematic*" $page] [string match "*names the view that they took*" $page] \
+        [regexp {^# Sweeps\n} $page] [regexp {<!-- sweep_leads -->\nold leads\n<!-- sweep_leads end -->} $page] \
+        [regexp {<!-- crossings -->\ncrossed\n<!-- crossings end -->\n$} $page]
+} -result {0 1 1 1 1}
+
 test record-2.1 {a start marker without its end} -body {
     set path [file join $scratch broken.md]
     deck::write $path "# Sweeps\n<!-- sweep_load -->\nold"

@@ -149,6 +149,17 @@ runs outside it, the sweeps and the switch bench's test ran bare, so their logs 
 a log without that line (`tests/flow/spiceinit.test`). `make tb BAND=1` then read 24.969 dB, as
 the sign-off run does.
 
+## Runs outside sign-off simulated the drawn core from its schematic
+
+`make tb BAND=1` at tt read S21 24.81 dB where sign-off read 24.23 dB, and did not say why. Sign-off
+takes `pwr` and `omn_bank` from their folded extraction, while `deck::setup` and the sweeps took
+the xschem leaves and `spice/omn_bank.spice`. Fix: `deck::setup` and `deck::own_setup` assemble
+every run outside sign-off from the folded extraction, or from the schematics with SCHEMATIC=1,
+fail without `build/folded/` and name `make core-folded`, write the header as sign-off does (the
+kit's continuous files and the `[spice]` options), and print the views on the run's first line
+and at the top of each deck (`tests/benches/deck_views.test`). `make tb` then reads 22.8004 dB in
+band 0 and 24.2294 dB in band 1, the sign-off run's figures at tt.
+
 ## A pin at the full rail took the control's input cell to 2.0 V
 
 At ff_cold, 3 dB beyond compression, the control's input cell read a Vgs of 1.988 V: BAND sits at

@@ -1,12 +1,13 @@
 # Sweeps
 
-The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl, flow/crossings.tcl, flow/seed_corners.tcl
-and flow/op_points.tcl write this page (`make sweep-leads`, `make sweep-load`, `make crossings`,
-`make seed-corners` and `make op-points`). Each run replaces its own section, so change the
-scripts rather than the page.
+The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl, flow/crossings.tcl, flow/seed_corners.tcl,
+flow/op_points.tcl, flow/settling.tcl and flow/model_sweeps.tcl write this page (`make sweep-leads`,
+`make sweep-load`, `make crossings`, `make seed-corners`, `make op-points`, `make settling` and
+`make model-sweeps`). Each run replaces its own section, so change the scripts rather than the page.
 
-Every figure on this page is schematic: outside sign-off the scripts read the xschem leaves and
-`spice/`, so `pwr` and `omn_bank` run as their schematics, not as the drawn core's extraction.
+Each section of transistor runs names the view that they took of the drawn cells `pwr` and
+`omn_bank`. The scripts take the drawn core's folded extraction (`build/folded/`, `make
+core-folded`), or the schematics when run with SCHEMATIC=1. Every other block is its schematic.
 
 <!-- sweep_leads -->
 ## Package lead inductance
@@ -18,6 +19,7 @@ S21 is taken at the band centre (915 or 1750 MHz), S11 is the worst in band, and
 the least from 0.1 to 6 GHz.
 
 Run: `tclsh flow/sweep_leads.tcl` on commit 17680c9, run on 2026-12-22.
+Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
 
 | Lead scale | Band | S21 (dB) | S11 (dB) | K min | K at (GHz) | mu min | mu at (GHz) | Note |
 |---|---|---|---|---|---|---|---|---|
@@ -44,6 +46,7 @@ to that drive. The target at ss is 16.0 dBm, 15.5 dBm at the port plus 0.5 dB of
 network loss.
 
 Run: `tclsh flow/sweep_load.tcl` on commit 17680c9 with uncommitted changes, run on 2026-12-22.
+Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
 
 The largest load swept, 50 ohm, reaches 16.0 dBm at ss, 85 C, so the limit lies above the sweep.
 
@@ -85,6 +88,7 @@ output power is under 14 dBm. The header of each run is written from the kit's c
 model files with the resistor and capacitor corners given.
 
 Run: `tclsh flow/crossings.tcl` on commit 38ec2c9, run on 2026-12-22.
+Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
 
 Bands that miss: 0 of 16.
 
@@ -120,6 +124,7 @@ taken at 14 dBm output.
 Seeds: 2 and 5 gave the highest and the lowest quiescent power of the 12 samples at tt (schematic), 48.00 and 41.61 mW.
 
 Run: `tclsh flow/seed_corners.tcl -seeds "2 5" -corners "ss_hot ff_cold"` on commit f04befc, run on 2026-12-23.
+Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
 
 | Corner | Seed | Band | Quiescent VDD (mW) | Quiescent VDDPA (mW) | Run | Compression at 14 dBm (dB) | PAE (%) | Stress, 1.8 V (V) | P1dB out (dBm) | DC VDD at 14 dBm (mW) | DC VDDPA at 14 dBm (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -143,6 +148,7 @@ directly, or only by gmin stepping, source stepping or a transient operating poi
 peak is taken over the last 5 ns of the run. Schematic, sign-off corners.
 
 Run: `tclsh flow/op_points.tcl` on commit 33f910e, run on 2026-12-23, 20.0 ns a run.
+Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
 
 | Corner | Band | Load | Operating point | Transient | Output peak (V) |
 |---|---|---|---|---|---|
@@ -196,6 +202,7 @@ corner with the kit's ngspice init, and times every switch S/D and gate node of 
 switch code's change to the last time, before the mute's release, that it comes within 100 mV of its level
 at the end of the run. Switches and drivers are schematic. The wait adds 25% and counts clocks of 32 MHz.
 A node that is not within 100 mV at the release fails the run.
+Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
 
 | Corner | Switches | Code after BAND (ns) | Slowest node | Within 100 mV (us) | Wait (clocks) |
 |---|---|---|---|---|---|
