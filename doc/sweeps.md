@@ -85,31 +85,31 @@ S21 at the band centre (915 or 1750 MHz), the output power into 50 ohm at -3 dBm
 drive, and the mean supply currents over the last 20 cycles of that run. K min is the least
 from 0.1 to 6 GHz and is shown for information. A band misses when S21 is under 18 dB or the
 output power is under 14 dBm. The header of each run is written from the kit's continuous
-model files with the resistor and capacitor corners given.
+model files with the resistor and capacitor corners given, and sign-off's options.
+Views of the drawn cells: omn_bank extracted (build/folded/omn_bank.spice), pwr extracted (build/folded/pwr.spice).
 
-Run: `tclsh flow/crossings.tcl` on commit 38ec2c9, run on 2026-12-22.
-Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
+Run: `tclsh flow/crossings.tcl -jobs 2` on commit 09a6016, run on 2026-12-23.
 
 Bands that miss: 0 of 16.
 
 | Crossing | Case | Devices | VDD / VDDPA (V) | Res / cap | Band | S21 (dB) | Pout (dBm) | IDD (mA) | IDDPA (mA) | K min | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 0 | 22.53 | 17.83 | 8.55 | 43.33 | 44.605 | pass |
-| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 1 | 24.81 | 18.70 | 7.04 | 51.42 | 26.076 | pass |
-| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 0 | 23.74 | 17.69 | 8.71 | 43.16 | 37.539 | pass |
-| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 1 | 26.12 | 18.75 | 7.12 | 53.23 | 22.245 | pass |
-| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 0 | 24.13 | 18.93 | 8.95 | 49.01 | 34.615 | pass |
-| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 1 | 26.51 | 19.82 | 7.31 | 58.20 | 20.339 | pass |
-| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 0 | 19.60 | 15.62 | 7.85 | 33.99 | 69.559 | pass |
-| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 1 | 21.54 | 16.32 | 6.74 | 39.31 | 41.201 | pass |
-| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 0 | 21.42 | 17.46 | 8.57 | 41.40 | 44.288 | pass |
-| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 1 | 24.15 | 18.15 | 7.16 | 48.03 | 27.095 | pass |
-| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 0 | 25.54 | 19.06 | 8.59 | 51.35 | 33.108 | pass |
-| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 1 | 27.06 | 20.02 | 6.72 | 62.08 | 18.475 | pass |
-| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 0 | 20.46 | 16.25 | 8.37 | 36.23 | 57.559 | pass |
-| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 1 | 22.81 | 17.00 | 7.29 | 41.85 | 37.834 | pass |
-| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 0 | 23.11 | 17.59 | 8.66 | 42.19 | 44.498 | pass |
-| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 1 | 25.09 | 18.43 | 7.42 | 49.89 | 27.668 | pass |
+| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 0 | 22.80 | 18.00 | 8.50 | 44.70 | 39.514 | pass |
+| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 1 | 24.23 | 18.51 | 7.10 | 52.54 | 20.246 | pass |
+| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 0 | 24.04 | 17.83 | 8.65 | 44.40 | 33.197 | pass |
+| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 1 | 25.54 | 18.69 | 7.19 | 55.12 | 17.229 | pass |
+| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 0 | 24.45 | 19.10 | 8.90 | 50.57 | 30.442 | pass |
+| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 1 | 25.96 | 19.66 | 7.37 | 59.58 | 15.617 | pass |
+| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 0 | 19.82 | 15.79 | 7.80 | 35.06 | 55.588 | pass |
+| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 1 | 21.00 | 16.01 | 6.81 | 39.78 | 33.058 | pass |
+| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 0 | 21.70 | 17.66 | 8.53 | 42.81 | 39.201 | pass |
+| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 1 | 23.45 | 17.83 | 7.23 | 48.52 | 20.136 | pass |
+| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 0 | 25.77 | 19.10 | 8.51 | 52.88 | 26.991 | pass |
+| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 1 | 26.65 | 19.81 | 6.83 | 63.55 | 15.005 | pass |
+| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 0 | 20.77 | 16.52 | 8.33 | 37.34 | 51.501 | pass |
+| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 1 | 22.20 | 16.81 | 7.34 | 42.58 | 31.300 | pass |
+| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 0 | 23.46 | 17.82 | 8.62 | 43.29 | 39.633 | pass |
+| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 1 | 24.60 | 18.40 | 7.47 | 51.49 | 24.516 | pass |
 <!-- crossings end -->
 
 <!-- seed_corners -->
