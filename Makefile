@@ -19,9 +19,9 @@ VDDPA  ?= 3.3
 SCHEMATIC ?=
 export SCHEMATIC
 
-.PHONY: all netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac datasheet settling tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean osdi model model-cards model-sweeps
+.PHONY: all annotated netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac datasheet settling tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean osdi model model-cards model-sweeps
 
-all: netlists ctrl core-netlists
+all: netlists ctrl core-netlists annotated
 
 netlists: $(NETLISTS)
 
@@ -44,6 +44,15 @@ build/core/omn_bank.spice: spice/omn_bank.spice build/xschem/sw.spice
 	{ echo "* omn_bank with sw, for signoff/stebra_core.toml"; \
 	  sed -E -e 's/^\*\*(\.(subckt|ends))/\1/' -e '/^\.end$$/d' build/xschem/sw.spice; \
 	  cat spice/omn_bank.spice; } > $@
+
+# The drawn cells' schematics with their estimated wire loads, for runs with SCHEMATIC=1
+annotated: build/annotated/pwr.spice build/annotated/omn_bank.spice
+
+build/annotated/pwr.spice: build/xschem/pwr.spice flow/wire_loads.tcl flow/annotate.tcl
+	tclsh flow/annotate.tcl pwr $@ build/xschem/pwr.spice
+
+build/annotated/omn_bank.spice: spice/omn_bank.spice build/xschem/sw.spice flow/wire_loads.tcl flow/annotate.tcl
+	tclsh flow/annotate.tcl omn_bank $@ spice/omn_bank.spice build/xschem/sw.spice
 
 # Synthesise the control logic and write it as a SPICE subcircuit of kit cells
 build/ctrl/stebra_ctrl.json build/ctrl/stebra_ctrl.v &: rtl/stebra_ctrl.sv flow/synth_ctrl.tcl
@@ -119,7 +128,7 @@ signoff: all core-folded
 	exit $$status
 
 # What CI runs
-check: all tests core-folded model-cards signoff
+check: all core-folded tests model-cards signoff
 
 # One run of the whole amplifier
 tb: all core-folded

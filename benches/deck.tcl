@@ -96,23 +96,20 @@ proc deck::views {{view {}}} {
             if {$view eq "extracted"} {
                 error "deck: no $path; run make core-folded, or set SCHEMATIC=1 to run the schematics"
             }
-            error "deck: no $path; run make all"
+            error "deck: no $path; run make annotated"
         }
         dict set drawn $cell [list $view $path]
     }
     return $drawn
 }
 
+# The schematic view carries the estimated wire loads of flow/wire_loads.tcl (make annotated)
 proc deck::view_path {cell view} {
     variable root
     if {$view eq "extracted"} {
         return [file join $root build folded $cell.spice]
     }
-    set leaf [file join $root build xschem $cell.spice]
-    if {[file isfile $leaf]} {
-        return $leaf
-    }
-    return [file join $root spice $cell.spice]
+    return [file join $root build annotated $cell.spice]
 }
 
 # Say which view each drawn cell came from, with its file under the project's root
@@ -125,7 +122,7 @@ proc deck::views_text {drawn} {
         if {$view eq "extracted"} {
             lappend parts "$cell extracted ($shown)"
         } else {
-            lappend parts "$cell schematic ($shown, SCHEMATIC=1)"
+            lappend parts "$cell schematic with estimated wire loads ($shown, SCHEMATIC=1)"
         }
     }
     if {![llength $parts]} {

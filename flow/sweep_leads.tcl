@@ -85,7 +85,8 @@ proc sweeps::record {path key text} {
         "\`make model-sweeps\`). Each run replaces its own section, so change the scripts rather than the page." "" \
         "Each section of transistor runs names the view that they took of the drawn cells \`pwr\` and" \
         "\`omn_bank\`. The scripts take the drawn core's folded extraction (\`build/folded/\`, \`make" \
-        "core-folded\`), or the schematics when run with SCHEMATIC=1. Every other block is its schematic." ""] \n]
+        "core-folded\`), or with SCHEMATIC=1 the schematics with the extraction's capacitance as estimated" \
+        "wire loads (\`flow/wire_loads.tcl\`). Every other block is its schematic." ""] \n]
     if {![file exists $path]} {
         set page "$intro\n"
         foreach name $sections {

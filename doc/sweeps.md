@@ -7,7 +7,8 @@ flow/op_points.tcl, flow/settling.tcl and flow/model_sweeps.tcl write this page 
 
 Each section of transistor runs names the view that they took of the drawn cells `pwr` and
 `omn_bank`. The scripts take the drawn core's folded extraction (`build/folded/`, `make
-core-folded`), or the schematics when run with SCHEMATIC=1. Every other block is its schematic.
+core-folded`), or with SCHEMATIC=1 the schematics with the extraction's capacitance as estimated
+wire loads (`flow/wire_loads.tcl`). Every other block is its schematic.
 
 <!-- sweep_leads -->
 ## Package lead inductance
