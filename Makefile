@@ -14,9 +14,14 @@ TEMP   ?= 27
 VDD    ?= 1.8
 VDDPA  ?= 3.3
 
-.PHONY: all netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac datasheet settling tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean osdi model model-cards model-sweeps swbank-drive
+# Runs outside sign-off take the drawn cells from their folded extraction; SCHEMATIC=1 asks for
+# their schematics
+SCHEMATIC ?=
+export SCHEMATIC
 
-all: netlists ctrl core-netlists
+.PHONY: all annotated netlists ctrl ctrl-states ctrl-flow core-netlists core core-layout core-folded junction-ac datasheet settling tests signoff check tb sweep-leads sweep-load crossings supply-correlation seed-corners op-points clean osdi model model-cards model-sweeps swbank-drive
+
+all: netlists ctrl core-netlists annotated
 
 netlists: $(NETLISTS)
 
@@ -39,6 +44,15 @@ build/core/omn_bank.spice: spice/omn_bank.spice build/xschem/sw.spice
 	{ echo "* omn_bank with sw, for signoff/stebra_core.toml"; \
 	  sed -E -e 's/^\*\*(\.(subckt|ends))/\1/' -e '/^\.end$$/d' build/xschem/sw.spice; \
 	  cat spice/omn_bank.spice; } > $@
+
+# The drawn cells' schematics with their estimated wire loads, for runs with SCHEMATIC=1
+annotated: build/annotated/pwr.spice build/annotated/omn_bank.spice
+
+build/annotated/pwr.spice: build/xschem/pwr.spice flow/wire_loads.tcl flow/annotate.tcl
+	tclsh flow/annotate.tcl pwr $@ build/xschem/pwr.spice
+
+build/annotated/omn_bank.spice: spice/omn_bank.spice build/xschem/sw.spice flow/wire_loads.tcl flow/annotate.tcl
+	tclsh flow/annotate.tcl omn_bank $@ spice/omn_bank.spice build/xschem/sw.spice
 
 # Synthesise the control logic and write it as a SPICE subcircuit of kit cells
 build/ctrl/stebra_ctrl.json build/ctrl/stebra_ctrl.v &: rtl/stebra_ctrl.sv flow/synth_ctrl.tcl
@@ -114,32 +128,34 @@ signoff: all core-folded
 	exit $$status
 
 # What CI runs
-check: all tests core-folded model-cards signoff
+check: all core-folded tests model-cards signoff
 
 # One run of the whole amplifier
-tb: all
+tb: all core-folded
 	tclsh benches/tb.tcl -band $(BAND) -corner $(CORNER) -temp $(TEMP) -vdd $(VDD) -vddpa $(VDDPA)
 
 # Longer sweeps outside CI; each records its tables in doc/sweeps.md
-sweep-leads: all
+sweep-leads: all core-folded
 	tclsh flow/sweep_leads.tcl
 
-sweep-load: all
+sweep-load: all core-folded
 	tclsh flow/sweep_load.tcl
 
-crossings: all
-	tclsh flow/crossings.tcl
+CROSSING_JOBS ?= 2
+
+crossings: all core-folded
+	tclsh flow/crossings.tcl -jobs $(CROSSING_JOBS)
 
 # The whole amplifier from its own operating point: corners, bands and reactive port loads
-op-points: all
+op-points: all core-folded
 	tclsh flow/op_points.tcl
 
 # The switches' settling after a band change, against the sequencer's waits
-settling: all
+settling: all core-folded
 	tclsh flow/settling.tcl
 
 # Large-signal runs of the extreme mismatch seeds at ss_hot and ff_cold
-seed-corners: all
+seed-corners: all core-folded
 	tclsh flow/seed_corners.tcl
 
 # Quiescent power of each supply over the 12 mismatch samples at tt, and their correlation

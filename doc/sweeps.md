@@ -1,12 +1,14 @@
 # Sweeps
 
-The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl, flow/crossings.tcl, flow/seed_corners.tcl
-and flow/op_points.tcl write this page (`make sweep-leads`, `make sweep-load`, `make crossings`,
-`make seed-corners` and `make op-points`). Each run replaces its own section, so change the
-scripts rather than the page.
+The scripts flow/sweep_leads.tcl, flow/sweep_load.tcl, flow/crossings.tcl, flow/seed_corners.tcl,
+flow/op_points.tcl, flow/settling.tcl and flow/model_sweeps.tcl write this page (`make sweep-leads`,
+`make sweep-load`, `make crossings`, `make seed-corners`, `make op-points`, `make settling` and
+`make model-sweeps`). Each run replaces its own section, so change the scripts rather than the page.
 
-Every figure on this page is schematic: outside sign-off the scripts read the xschem leaves and
-`spice/`, so `pwr` and `omn_bank` run as their schematics, not as the drawn core's extraction.
+Each section of transistor runs names the view that they took of the drawn cells `pwr` and
+`omn_bank`. The scripts take the drawn core's folded extraction (`build/folded/`, `make
+core-folded`), or with SCHEMATIC=1 the schematics with the extraction's capacitance as estimated
+wire loads (`flow/wire_loads.tcl`). Every other block is its schematic.
 
 <!-- sweep_leads -->
 ## Package lead inductance
@@ -18,6 +20,7 @@ S21 is taken at the band centre (915 or 1750 MHz), S11 is the worst in band, and
 the least from 0.1 to 6 GHz.
 
 Run: `tclsh flow/sweep_leads.tcl` on commit 17680c9, run on 2026-12-22.
+Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
 
 | Lead scale | Band | S21 (dB) | S11 (dB) | K min | K at (GHz) | mu min | mu at (GHz) | Note |
 |---|---|---|---|---|---|---|---|---|
@@ -44,6 +47,7 @@ to that drive. The target at ss is 16.0 dBm, 15.5 dBm at the port plus 0.5 dB of
 network loss.
 
 Run: `tclsh flow/sweep_load.tcl` on commit 17680c9 with uncommitted changes, run on 2026-12-22.
+Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
 
 The largest load swept, 50 ohm, reaches 16.0 dBm at ss, 85 C, so the limit lies above the sweep.
 
@@ -82,30 +86,31 @@ S21 at the band centre (915 or 1750 MHz), the output power into 50 ohm at -3 dBm
 drive, and the mean supply currents over the last 20 cycles of that run. K min is the least
 from 0.1 to 6 GHz and is shown for information. A band misses when S21 is under 18 dB or the
 output power is under 14 dBm. The header of each run is written from the kit's continuous
-model files with the resistor and capacitor corners given.
+model files with the resistor and capacitor corners given, and sign-off's options.
+Views of the drawn cells: omn_bank extracted (build/folded/omn_bank.spice), pwr extracted (build/folded/pwr.spice).
 
-Run: `tclsh flow/crossings.tcl` on commit 38ec2c9, run on 2026-12-22.
+Run: `tclsh flow/crossings.tcl -jobs 2` on commit 09a6016, run on 2026-12-23.
 
 Bands that miss: 0 of 16.
 
 | Crossing | Case | Devices | VDD / VDDPA (V) | Res / cap | Band | S21 (dB) | Pout (dBm) | IDD (mA) | IDDPA (mA) | K min | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 0 | 22.53 | 17.83 | 8.55 | 43.33 | 44.605 | pass |
-| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 1 | 24.81 | 18.70 | 7.04 | 51.42 | 26.076 | pass |
-| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 0 | 23.74 | 17.69 | 8.71 | 43.16 | 37.539 | pass |
-| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 1 | 26.12 | 18.75 | 7.12 | 53.23 | 22.245 | pass |
-| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 0 | 24.13 | 18.93 | 8.95 | 49.01 | 34.615 | pass |
-| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 1 | 26.51 | 19.82 | 7.31 | 58.20 | 20.339 | pass |
-| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 0 | 19.60 | 15.62 | 7.85 | 33.99 | 69.559 | pass |
-| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 1 | 21.54 | 16.32 | 6.74 | 39.31 | 41.201 | pass |
-| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 0 | 21.42 | 17.46 | 8.57 | 41.40 | 44.288 | pass |
-| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 1 | 24.15 | 18.15 | 7.16 | 48.03 | 27.095 | pass |
-| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 0 | 25.54 | 19.06 | 8.59 | 51.35 | 33.108 | pass |
-| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 1 | 27.06 | 20.02 | 6.72 | 62.08 | 18.475 | pass |
-| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 0 | 20.46 | 16.25 | 8.37 | 36.23 | 57.559 | pass |
-| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 1 | 22.81 | 17.00 | 7.29 | 41.85 | 37.834 | pass |
-| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 0 | 23.11 | 17.59 | 8.66 | 42.19 | 44.498 | pass |
-| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 1 | 25.09 | 18.43 | 7.42 | 49.89 | 27.668 | pass |
+| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 0 | 22.80 | 18.00 | 8.50 | 44.70 | 39.514 | pass |
+| tt | typical, for reference | tt, 27 C | 1.8 / 3.3 | nom / nom | 1 | 24.23 | 18.51 | 7.10 | 52.54 | 20.246 | pass |
+| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 0 | 24.04 | 17.83 | 8.65 | 44.40 | 33.197 | pass |
+| ss_cold | slow and cold, typical passives | ss, -20 C | 1.62 / 3.0 | nom / nom | 1 | 25.54 | 18.69 | 7.19 | 55.12 | 17.229 | pass |
+| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 0 | 24.45 | 19.10 | 8.90 | 50.57 | 30.442 | pass |
+| ss_cold_hv | slow and cold at high supply | ss, -20 C | 1.98 / 3.6 | nom / nom | 1 | 25.96 | 19.66 | 7.37 | 59.58 | 15.617 | pass |
+| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 0 | 19.82 | 15.79 | 7.80 | 35.06 | 55.588 | pass |
+| ff_hot_lv | fast and hot at low supply | ff, 85 C | 1.62 / 3.0 | nom / nom | 1 | 21.00 | 16.01 | 6.81 | 39.78 | 33.058 | pass |
+| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 0 | 21.70 | 17.66 | 8.53 | 42.81 | 39.201 | pass |
+| ss_hot_hv | slow and hot at high supply | ss, 85 C | 1.98 / 3.6 | nom / nom | 1 | 23.45 | 17.83 | 7.23 | 48.52 | 20.136 | pass |
+| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 0 | 25.77 | 19.10 | 8.51 | 52.88 | 26.991 | pass |
+| ff_cold_rc | fast devices, high res and cap | ff, -20 C | 1.98 / 3.6 | high / high | 1 | 26.65 | 19.81 | 6.83 | 63.55 | 15.005 | pass |
+| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 0 | 20.77 | 16.52 | 8.33 | 37.34 | 51.501 | pass |
+| ss_hot_rc | slow devices, low res and cap, hot | ss, 85 C | 1.62 / 3.0 | low / low | 1 | 22.20 | 16.81 | 7.34 | 42.58 | 31.300 | pass |
+| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 0 | 23.46 | 17.82 | 8.62 | 43.29 | 39.633 | pass |
+| ss_cold_rc | slow devices, low res and cap, cold | ss, -20 C | 1.62 / 3.0 | low / low | 1 | 24.60 | 18.40 | 7.47 | 51.49 | 24.516 | pass |
 <!-- crossings end -->
 
 <!-- seed_corners -->
@@ -120,6 +125,7 @@ taken at 14 dBm output.
 Seeds: 2 and 5 gave the highest and the lowest quiescent power of the 12 samples at tt (schematic), 48.00 and 41.61 mW.
 
 Run: `tclsh flow/seed_corners.tcl -seeds "2 5" -corners "ss_hot ff_cold"` on commit f04befc, run on 2026-12-23.
+Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
 
 | Corner | Seed | Band | Quiescent VDD (mW) | Quiescent VDDPA (mW) | Run | Compression at 14 dBm (dB) | PAE (%) | Stress, 1.8 V (V) | P1dB out (dBm) | DC VDD at 14 dBm (mW) | DC VDDPA at 14 dBm (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -143,6 +149,7 @@ directly, or only by gmin stepping, source stepping or a transient operating poi
 peak is taken over the last 5 ns of the run. Schematic, sign-off corners.
 
 Run: `tclsh flow/op_points.tcl` on commit 33f910e, run on 2026-12-23, 20.0 ns a run.
+Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
 
 | Corner | Band | Load | Operating point | Transient | Output peak (V) |
 |---|---|---|---|---|---|
@@ -196,6 +203,7 @@ corner with the kit's ngspice init, and times every switch S/D and gate node of 
 switch code's change to the last time, before the mute's release, that it comes within 100 mV of its level
 at the end of the run. Switches and drivers are schematic. The wait adds 25% and counts clocks of 32 MHz.
 A node that is not within 100 mV at the release fails the run.
+Views of the drawn cells: `pwr` and `omn_bank` schematic (`build/xschem/pwr.spice`, `spice/omn_bank.spice`), from before the scripts took their extraction.
 
 | Corner | Switches | Code after BAND (ns) | Slowest node | Within 100 mV (us) | Wait (clocks) |
 |---|---|---|---|---|---|
