@@ -124,7 +124,7 @@ test generate-1.4 {DC, stress, area, IM3 and pending items} -body {
         [regexp {\| tt \| 0 \| 1.977 \| 4.83 \| 3.55 \| 4.00 \|} $text] \
         [regexp {\| core \| 44001 \|} $text] \
         [regexp {\| 0 \| -25 dBc \| -29 dBc \| -27 dBc \| -23 dBc \|} $text] \
-        [regexp {\| `r7_agreement` \| missed: } $text] \
+        [regexp {\| `op_plain` \| missed: } $text] \
         [llength [glob -directory [file join $project out] datasheet_*.png]]
 } -result {1 1 1 1 1 1 4}
 
