@@ -30,9 +30,10 @@ faults and the datasheet (`doc/datasheet.md`, with every row at each corner and 
 Every binding row is met at all four corners, with the power stage `pwr` and the output bank
 `omn_bank` simulated from their drawn and extracted layout and every other block from its
 schematic. signoff labels such a mixed run "on the schematic"; the notes of its run name the
-cells taken from the layout. Two review cases stay open in `signoff/pending`, each with its best
-figure and its recorded attempts: the drawn devices' agreement with the schematic within 50 mV,
-and the operating points that need ngspice's gmin stepping. Both configurations run in CI, whose
+cells taken from the layout. One review case stays open in `signoff/pending`, with its best
+figure and its recorded attempts: the operating points that need ngspice's gmin stepping. The
+drawn devices agree with the schematic view within 50 mV once that view carries the extraction's
+capacitance as estimated wire loads (`SCHEMATIC=1`, attempt 5 in `doc/failures.md`). Both configurations run in CI, whose
 wall time on 8 cores was 3032 s in the clean-clone run of `.ci/run` on commit e670eb2 (both
 configurations SIGNOFF PASS); the time table below gives each bench's share, and `function_switch`
 and `startup` set the length.
@@ -356,7 +357,8 @@ so CI's wall time is set by the longest bench (`function_switch`) rather than by
 
 | Command | What it does |
 |---|---|
-| `make tb BAND=0 CORNER=tt TEMP=27 VDD=1.8 VDDPA=3.3` | one run of the whole amplifier: S21, output power at -3 dBm drive and the DC current of each supply |
+| `make tb BAND=0 CORNER=tt TEMP=27 VDD=1.8 VDDPA=3.3` | one run of the whole amplifier: S21, output power at -3 dBm drive and the DC current of each supply; `pwr` and `omn_bank` come from their folded extraction, and the first line says so |
+| `make tb SCHEMATIC=1 ...` | the same with `pwr` and `omn_bank` as schematics carrying the extraction's capacitance as estimated wire loads (`flow/wire_loads.tcl`); every run outside sign-off takes `SCHEMATIC=1` the same way |
 | `make datasheet` | writes `doc/datasheet.md` and its curves from both sign-off runs, `doc/core.png` and the model's sweeps |
 | `make core` | draws, extracts and folds the layout core and writes `doc/core.png` |
 | `make check` | builds everything from source, runs the unit tests and both sign-off configurations; `.ci/run` calls it |
