@@ -59,7 +59,8 @@ if {[catch {
         "<!-- dc: written by flow/readme_results.tcl from the ls_b0 and ls_b1 logs of the same run -->" "" \
         "| Corner | Band | VDD (mW) | VDDPA (mW) | PAE (%) |" "|---|---|---|---|---|" {*}$rows "" "<!-- dc end -->"] \n]]
 
-    # Wall time of each bench at each corner, from its run folder's first and last log
+    # Time of each bench at each corner, from its run folder's first and last log; every run is one
+    # thread on a core of its own, so this is its CPU time
     set rows {}
     foreach configuration [list $run ${run}_core] {
         foreach folder [lsort [glob -nocomplain -directory [file join $configuration spec] -type d *]] {
@@ -81,7 +82,7 @@ if {[catch {
     }
     set readme [replace_block $readme time [join [list \
         "<!-- time: written by flow/readme_results.tcl from the run folders' log times -->" "" \
-        "| Run | Bench | Runs (corners and samples) | Longest run (s) | Sum of runs (s) |" "|---|---|---|---|---|" {*}$rows "" \
+        "| Run | Bench | Runs (corners and samples) | Longest run (s) | CPU, sum of runs (s) |" "|---|---|---|---|---|" {*}$rows "" \
         "<!-- time end -->"] \n]]
 } message]} {
     puts stderr "readme_results: $message"
