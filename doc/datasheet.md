@@ -1,4 +1,4 @@
-<!-- Written by flow/datasheet.tcl from the sign-off runs of commit e670eb2 (2026-12-23) in build/signoff/stebra and build/signoff/stebra_core and the model's sweeps in build/model/sweeps; make datasheet rewrites it -->
+<!-- Written by flow/datasheet.tcl from the sign-off runs of commit c3ad1b7 (2026-12-23) in build/signoff/stebra and build/signoff/stebra_core and the model's sweeps in build/model/sweeps; make datasheet rewrites it -->
 
 # Stebra datasheet
 
@@ -36,7 +36,7 @@ The sign-off runs take every row at four corners of process, supply and temperat
 
 ## Performance
 
-Figures come from `signoff run signoff/stebra.toml` (PASS, 2026-12-23) and `signoff run signoff/stebra_core.toml` (PASS, 2026-12-23), both on commit e670eb2.
+Figures come from `signoff run signoff/stebra.toml` (PASS, 2026-12-23) and `signoff run signoff/stebra_core.toml` (PASS, 2026-12-23), both on commit c3ad1b7.
 
 The Source column names the netlist that each row ran. In the whole-amplifier benches the power stage `pwr` and the output bank `omn_bank` run from their extracted layout with the fingers folded, and every other block from its schematic with estimated wire loads. The control logic runs as the kit's standard cells from its synthesised netlist. signoff calls such a mixed run "on the schematic" in its status. The rows of the drawn core run `pwr` and `omn_bank` alone from their extraction. The model rows come from the Verilog-A model, and the logic rows from the RTL bench and the stock OpenROAD flow. A blank cell is a corner that the row does not run at, and a row without figures has not run yet (see Pending items).
 
@@ -44,57 +44,57 @@ The Source column names the netlist that each row ran. In the whole-amplifier be
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| S21 at 915 MHz, band 0 | at least 18 | 22.8 | 21.59 | 24.26 | 25.24 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| S21 at 1750 MHz, band 1 | at least 18 | 24.23 | 23.59 | 26.08 | 25.52 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Gain compression at 14 dBm output, 915 MHz, band 0 | at most 1 | -0.5822 | -0.4929 | -0.3667 | 0.09807 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Gain compression at 14 dBm output, 1750 MHz, band 1 | at most 1 | -0.3826 | -0.1163 | -0.3544 | 0.285 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| PAE at 14 dBm output, 915 MHz, band 0 | at least 18 | 22.61 | 23.86 | 24 | 21.04 | % | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| PAE at 14 dBm output, 1750 MHz, band 1 | at least 18 | 21.11 | 22.06 | 22.31 | 20.29 | % | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| S11, worst across 902 to 928 MHz, band 0 | at most -8 | -11.37 | -10.08 | -10.46 | -12.71 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| S11, worst across 1710 to 1785 MHz, band 1 | at most -8 | -12.45 | -13.39 | -12.67 | -11.3 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Rollett K, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 39.51 | 38.9 | 29.98 | 33.64 |  | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Rollett K, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 20.25 | 16.35 | 12.61 | 24.65 |  | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 915 MHz | at most 2 | 1.8 | 1.69 | 1.695 | 1.98 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 1750 MHz | at most 2 | 1.81 | 1.63 | 1.65 | 1.986 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Quiescent dissipation, all supplies, no drive, at typical with mismatch | at most 230 | 41.74 to 47.03 (12 samples) |  |  |  | mW | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Two-tone IM3 at 5 dBm output per tone, model, band 0 | at most -30 | -34.46 | -32.27 | -36.76 | -50.8 | dBc | the Verilog-A model | stebra, e670eb2, 2026-12-23 | met on the schematic (stretch) |
-| Two-tone IM3 at 5 dBm output per tone, model, band 1 | at most -30 | -41.47 | -36.56 | -43.69 | -44.98 | dBc | the Verilog-A model | stebra, e670eb2, 2026-12-23 | met on the schematic (stretch) |
-| Second harmonic at 14 dBm output, 915 MHz, transistors | at most -30 | -20.79 | -17.81 | -18.55 | -19.18 | dBc | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | missed on the schematic (stretch) |
-| Second harmonic at 14 dBm output, 1750 MHz, transistors | at most -30 | -34.21 | -29.48 | -29.56 | -29.75 | dBc | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | missed on the schematic (stretch) |
-| Whole circuit: output power at -3 dBm available drive, worst of both bands, band set through the BAND pin | at least 14 | 17.99 | 16.45 | 17.66 | 19.21 | dBm | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Whole circuit from PD release, band 0 then band 1 through the BAND pin: worst output power at -3 dBm drive | at least 14 | 18.07 |  |  |  | dBm | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| S21 at 915 MHz with mismatch, band 0 | at least 18 | 22.31 to 23.43 (12 samples) |  |  |  | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| S21 at 1750 MHz with mismatch, band 1 | at least 18 | 23.8 to 24.76 (12 samples) |  |  |  | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Stability factor mu, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 1.056 | 1.062 | 1.062 | 1.05 |  | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Stability factor mu, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 1.064 | 1.07 | 1.071 | 1.058 |  | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Time for the quiescent current to reach 90% of its final value, worst of PD release and supply ramp | at most 5 | 3.967 | 4.234 | 4.563 | 3.78 | us | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 0 | at most 1 | 0.1257 | 0.2411 | 0.08542 | 0.06035 | dB | the Verilog-A model | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 1 | at most 1 | 0.02384 | 0.1994 | 0.06883 | 0.005069 | dB | the Verilog-A model | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Control logic: failures of the self-checking bench around its reference model | at most 0 | 0 |  |  |  |  | the RTL bench (Verilator) | stebra, e670eb2, 2026-12-23 | met |
-| Control logic: outputs that are unknown after reset, in Icarus | at most 0 | 0 |  |  |  |  | the RTL reset test (Icarus) | stebra, e670eb2, 2026-12-23 | met |
-| Control logic: worst setup slack, slow and fast corners, 5% derate | at least 0 | 16.7 |  |  |  | ns | the stock OpenROAD flow | stebra, e670eb2, 2026-12-23 | met |
-| Control logic: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0939 |  |  |  | ns | the stock OpenROAD flow | stebra, e670eb2, 2026-12-23 | met |
-| Control logic: routing and antenna violations after the stock flow | at most 0 | 0 |  |  |  |  | the stock OpenROAD flow | stebra, e670eb2, 2026-12-23 | met |
-| Power stage alone, extracted: peak \|Vgs\| and \|Vds\| of its 1.8 V device, drive 3 dB beyond the 1 dB compression point, each band's centre frequency into the output network's load | at most 2 | 1.657 | 1.693 | 1.697 | 1.586 | V | extracted omn_bank, pwr | stebra_core, e670eb2, 2026-12-23 | met |
-| Output switch bank alone, extracted: peak \|Vgs\| and \|Vds\| of every switch device, both band states, at the port swing of 3 dB beyond the 1 dB compression point | at most 2 | 1.644 | 1.494 | 1.484 | 1.792 | V | extracted omn_bank | stebra_core, e670eb2, 2026-12-23 | met |
+| S21 at 915 MHz, band 0 | at least 18 | 22.8 | 21.59 | 24.26 | 25.24 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| S21 at 1750 MHz, band 1 | at least 18 | 24.23 | 23.59 | 26.08 | 25.52 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Gain compression at 14 dBm output, 915 MHz, band 0 | at most 1 | -0.5822 | -0.4929 | -0.3667 | 0.09807 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Gain compression at 14 dBm output, 1750 MHz, band 1 | at most 1 | -0.3826 | -0.1163 | -0.3544 | 0.285 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| PAE at 14 dBm output, 915 MHz, band 0 | at least 18 | 22.61 | 23.86 | 24 | 21.04 | % | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| PAE at 14 dBm output, 1750 MHz, band 1 | at least 18 | 21.11 | 22.06 | 22.31 | 20.29 | % | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| S11, worst across 902 to 928 MHz, band 0 | at most -8 | -11.37 | -10.08 | -10.46 | -12.71 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| S11, worst across 1710 to 1785 MHz, band 1 | at most -8 | -12.45 | -13.39 | -12.67 | -11.3 | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Rollett K, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 39.51 | 38.9 | 29.98 | 33.64 |  | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Rollett K, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 20.25 | 16.35 | 12.61 | 24.65 |  | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 915 MHz | at most 2 | 1.8 | 1.69 | 1.695 | 1.98 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 1750 MHz | at most 2 | 1.81 | 1.63 | 1.65 | 1.986 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Quiescent dissipation, all supplies, no drive, at typical with mismatch | at most 230 | 41.74 to 47.03 (12 samples) |  |  |  | mW | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Two-tone IM3 at 5 dBm output per tone, model, band 0 | at most -30 | -34.49 | -32.28 | -36.71 | -50.39 | dBc | the Verilog-A model | stebra, c3ad1b7, 2026-12-23 | met on the schematic (stretch) |
+| Two-tone IM3 at 5 dBm output per tone, model, band 1 | at most -30 | -41.52 | -36.43 | -43.59 | -44.89 | dBc | the Verilog-A model | stebra, c3ad1b7, 2026-12-23 | met on the schematic (stretch) |
+| Second harmonic at 14 dBm output, 915 MHz, transistors | at most -30 | -20.79 | -17.81 | -18.55 | -19.18 | dBc | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | missed on the schematic (stretch) |
+| Second harmonic at 14 dBm output, 1750 MHz, transistors | at most -30 | -34.21 | -29.48 | -29.56 | -29.75 | dBc | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | missed on the schematic (stretch) |
+| Whole circuit: output power at -3 dBm available drive, worst of both bands, band set through the BAND pin | at least 14 | 17.99 | 16.45 | 17.66 | 19.21 | dBm | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Whole circuit from PD release, band 0 then band 1 through the BAND pin: worst output power at -3 dBm drive | at least 14 | 18.11 |  |  |  | dBm | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| S21 at 915 MHz with mismatch, band 0 | at least 18 | 22.31 to 23.43 (12 samples) |  |  |  | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| S21 at 1750 MHz with mismatch, band 1 | at least 18 | 23.8 to 24.76 (12 samples) |  |  |  | dB | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Stability factor mu, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 1.056 | 1.062 | 1.062 | 1.05 |  | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Stability factor mu, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 1.064 | 1.07 | 1.071 | 1.058 |  | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Time for the quiescent current to reach 90% of its final value, worst of PD release and supply ramp | at most 5 | 3.968 | 4.237 | 4.563 | 3.778 | us | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 0 | at most 1 | 0.1192 | 0.2309 | 0.08613 | 0.06804 | dB | the Verilog-A model | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 1 | at most 1 | 0.02692 | 0.2089 | 0.06536 | 0.001237 | dB | the Verilog-A model | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Control logic: failures of the self-checking bench around its reference model | at most 0 | 0 |  |  |  |  | the RTL bench (Verilator) | stebra, c3ad1b7, 2026-12-23 | met |
+| Control logic: outputs that are unknown after reset, in Icarus | at most 0 | 0 |  |  |  |  | the RTL reset test (Icarus) | stebra, c3ad1b7, 2026-12-23 | met |
+| Control logic: worst setup slack, slow and fast corners, 5% derate | at least 0 | 16.7 |  |  |  | ns | the stock OpenROAD flow | stebra, c3ad1b7, 2026-12-23 | met |
+| Control logic: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0939 |  |  |  | ns | the stock OpenROAD flow | stebra, c3ad1b7, 2026-12-23 | met |
+| Control logic: routing and antenna violations after the stock flow | at most 0 | 0 |  |  |  |  | the stock OpenROAD flow | stebra, c3ad1b7, 2026-12-23 | met |
+| Power stage alone, extracted: peak \|Vgs\| and \|Vds\| of its 1.8 V device, drive 3 dB beyond the 1 dB compression point, each band's centre frequency into the output network's load | at most 2 | 1.657 | 1.693 | 1.697 | 1.586 | V | extracted omn_bank, pwr | stebra_core, c3ad1b7, 2026-12-23 | met |
+| Output switch bank alone, extracted: peak \|Vgs\| and \|Vds\| of every switch device, both band states, at the port swing of 3 dB beyond the 1 dB compression point | at most 2 | 1.644 | 1.494 | 1.484 | 1.792 | V | extracted omn_bank | stebra_core, c3ad1b7, 2026-12-23 | met |
 
 ### The project's own rows
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.1173 | 0.09501 | 0.09945 | 0.1189 | % | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Supply current of both supplies with PD held high and both supplies up | at most 10 | 5.713 | 4.709 | 4.646 | 7.294 | uA | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| VCASC with PD held high | at most 0.1 | 2.89e-07 | 2.42e-07 | 2.35e-07 | 3.69e-07 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.04769 | 0.04047 | 0.04485 | 0.05609 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| VDRV sourcing 12 mA | at least 0.7, at most 0.9 | 0.7785 | 0.7523 | 0.7901 | 0.8 | V | schematic bias | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Largest deviation of VDRV for a 2 to 12 mA load step with 1 ns edges | at most 100 | 78.76 | 94.71 | 67.88 | 66.71 | mV | schematic bias | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Settling of VDRV to within 10 mV after the load step | at most 100 | 1.179 | 1.367 | 1.124 | 1.058 | ns | schematic bias | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Change of the switch stack's slowest S/D node over the last 10 clocks before the mute's release, band 0 to 1 | at most 30 | 19.41 |  |  |  | mV | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Highest level of the sequencer's mute while the quiescent dissipation is measured | at most 0.2 | 0.0004494 | 0.000444 | 0.0004427 | 0.0004766 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 915 MHz | at most 1.99 | 1.8 | 1.62 | 1.639 | 1.98 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 1750 MHz | at most 1.99 | 1.81 | 1.63 | 1.65 | 1.986 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, e670eb2, 2026-12-23 | met on the schematic |
-| Output bank, band 1 (off), 3 dB beyond compression: lowest mean S/D level of the off switches | at least 0.5 | 0.8049 | 0.7245 | 0.7233 | 0.8852 | V | extracted omn_bank | stebra_core, e670eb2, 2026-12-23 | met |
-| Output bank, band 1 (off), 3 dB beyond compression: power taken by the bank, worst 2f0 phase | at most 2 | 0.6746 | 0.4807 | 0.6855 | 0.7772 | mW | extracted omn_bank | stebra_core, e670eb2, 2026-12-23 | met |
+| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.0004291 | 0.001428 | 0.0004282 | 0.000201 | % | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Supply current of both supplies with PD held high and both supplies up | at most 10 | 5.713 | 4.709 | 4.646 | 7.294 | uA | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| VCASC with PD held high | at most 0.1 | 2.89e-07 | 2.41e-07 | 2.36e-07 | 3.68e-07 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.04769 | 0.04047 | 0.04485 | 0.05609 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| VDRV sourcing 12 mA | at least 0.7, at most 0.9 | 0.7785 | 0.7523 | 0.7901 | 0.8 | V | schematic bias | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Largest deviation of VDRV for a 2 to 12 mA load step with 1 ns edges | at most 100 | 78.76 | 94.71 | 67.88 | 66.71 | mV | schematic bias | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Settling of VDRV to within 10 mV after the load step | at most 100 | 1.179 | 1.367 | 1.124 | 1.058 | ns | schematic bias | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Change of the switch stack's slowest S/D node over the last 10 clocks before the mute's release, band 0 to 1 | at most 30 | 19.26 |  |  |  | mV | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Highest level of the sequencer's mute while the quiescent dissipation is measured | at most 0.2 | 0.0004494 | 0.000444 | 0.0004427 | 0.0004766 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 915 MHz | at most 1.99 | 1.8 | 1.62 | 1.639 | 1.98 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 1750 MHz | at most 1.99 | 1.81 | 1.63 | 1.65 | 1.986 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Output bank, band 1 (off), 3 dB beyond compression: lowest mean S/D level of the off switches | at least 0.5 | 0.8049 | 0.7245 | 0.7233 | 0.8852 | V | extracted omn_bank | stebra_core, c3ad1b7, 2026-12-23 | met |
+| Output bank, band 1 (off), 3 dB beyond compression: power taken by the bank, worst 2f0 phase | at most 2 | 0.6746 | 0.4807 | 0.6855 | 0.7772 | mW | extracted omn_bank | stebra_core, c3ad1b7, 2026-12-23 | met |
 
 ## Large signal
 
@@ -117,18 +117,18 @@ A negative compression means that the gain at 14 dBm output is above the small-s
 
 ![Band 0 against drive](datasheet_drive_b0.png)
 
-Band 0 from the model's compression sweeps at tt (solid) and at ff_cold (dashed), where the sign-off run reads the most compression at 14 dBm. The sweep files note: Model (build/model/stebra_pa.osdi) with model/cards/ff_cold.spice, band 0 at 915.0 MHz, commit 044cf88, run on 2026-12-23. Model (build/model/stebra_pa.osdi) with model/cards/tt.spice, band 0 at 915.0 MHz, commit 044cf88, run on 2026-12-23. pae_pct comes from the model's supply branch at VDDPA 3.3 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%. pae_pct comes from the model's supply branch at VDDPA 3.6 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%.
+Band 0 from the model's compression sweeps at tt (solid) and at ff_cold (dashed), where the sign-off run reads the most compression at 14 dBm. The sweep files note: Model (build/model/stebra_pa.osdi) with model/cards/ff_cold.spice, band 0 at 915.0 MHz, commit 07956a8, run on 2026-12-23. Model (build/model/stebra_pa.osdi) with model/cards/tt.spice, band 0 at 915.0 MHz, commit 07956a8, run on 2026-12-23. pae_pct comes from the model's supply branch at VDDPA 3.3 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%. pae_pct comes from the model's supply branch at VDDPA 3.6 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%.
 
 ![Band 1 against drive](datasheet_drive_b1.png)
 
-Band 1 from the model's compression sweeps at tt (solid) and at ff_cold (dashed), where the sign-off run reads the most compression at 14 dBm. The sweep files note: Model (build/model/stebra_pa.osdi) with model/cards/ff_cold.spice, band 1 at 1750.0 MHz, commit 044cf88, run on 2026-12-23. Model (build/model/stebra_pa.osdi) with model/cards/tt.spice, band 1 at 1750.0 MHz, commit 044cf88, run on 2026-12-23. pae_pct comes from the model's supply branch at VDDPA 3.3 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%. pae_pct comes from the model's supply branch at VDDPA 3.6 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%.
+Band 1 from the model's compression sweeps at tt (solid) and at ff_cold (dashed), where the sign-off run reads the most compression at 14 dBm. The sweep files note: Model (build/model/stebra_pa.osdi) with model/cards/ff_cold.spice, band 1 at 1750.0 MHz, commit 07956a8, run on 2026-12-23. Model (build/model/stebra_pa.osdi) with model/cards/tt.spice, band 1 at 1750.0 MHz, commit 07956a8, run on 2026-12-23. pae_pct comes from the model's supply branch at VDDPA 3.3 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%. pae_pct comes from the model's supply branch at VDDPA 3.6 V, which carries the DC power of both supplies and misses the transistor ramp's DC by up to 7%.
 
 The model's two-tone sweeps give IM3 at 5 dBm output per tone, read between the sweeps' points:
 
 | Band | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| 0 | -34.51 dBc | -32.34 dBc | -36.81 dBc | -51.01 dBc | at most -30 dBc (stretch) |
-| 1 | -41.54 dBc | -36.62 dBc | -43.79 dBc | -44.98 dBc | at most -30 dBc (stretch) |
+| 0 | -34.53 dBc | -32.35 dBc | -36.77 dBc | -50.59 dBc | at most -30 dBc (stretch) |
+| 1 | -41.59 dBc | -36.49 dBc | -43.68 dBc | -44.9 dBc | at most -30 dBc (stretch) |
 
 ## S-parameters
 
@@ -197,7 +197,7 @@ The power stage `pwr` and the output bank `omn_bank` are drawn as the layout cor
 | `omn_bank` | 23954 |
 | core | 44890 |
 
-The areas are `CELL.area_um2` of `signoff run signoff/stebra_core.toml` on commit e670eb2 (2026-12-23, PASS).
+The areas are `CELL.area_um2` of `signoff run signoff/stebra_core.toml` on commit c3ad1b7 (2026-12-23, PASS).
 
 ## Pending items
 
@@ -205,5 +205,4 @@ No release is cut while one of these stands in `signoff/pending`.
 
 | Item | Reason |
 |---|---|
-| `r7_agreement` | missed: ls_b1 at ff_cold finds the same 1.8 V devices on the schematic and the extracted core, but pwr M1 reads 1.4535 V \|Vds\| and 1.3025 V \|Vgd\| against 1.4008 and 1.2109 V (+53 mV, +92 mV), and the upper bank switch xs1 +103 mV \|Vds\| and +113 mV \|Vgd\| (its larger of \|Vgs\| and \|Vds\| within 2 mV; xs2 within 37 mV). The cause is extracted capacitance that the schematic lacks: 189 fF from D to MID in the cascode, about 150 fF of it in the devices' own fingers and metal 2 straps, and 247 fF across each switch; taking those out of the extraction brings M1 within 23 mV and the bank within 26 mV (diagnostic runs). Four attempts are in doc/failures.md (review H7) |
 | `op_plain` | missed: 17 of make op-points' 40 runs still need ngspice's gmin stepping (tt band 0, ff_cold in both bands, two ss_cold band-1 loads). The cause lies in bias alone: with every other block cut away and no stepping, its operating point needs 151 Newton iterations at tt and does not converge in 3000 at ff_cold (24 at ss_hot, 72 at ss_cold). It has one solution, because guesses at the reference's off and on states reach the same point. The iterates leave the cascode midpoints (ref_m, ref_s, vgp_top, mirror_p_top) held only by junction leakage, so they jump to thousands of volts, and at ff_cold they lock into a two-point cycle in the VCASC leg (MN1 under MC1 into MQ0), which a copy of that leg alone repeats from the same iterate. A longer MC1, MQ0 or start-up pull-down, or 1 Mohm from ref_m and ref_s, moved the failing corners without lowering their number (review F8) |

@@ -230,16 +230,16 @@ against one tone. The fit's ramp ends 4 dB beyond the drive that gives 14 dBm on
 so the model extrapolates near and beyond its 1 dB compression point. The data files are in
 `build/model/sweeps/`.
 
-Run: `make model-sweeps` on commit 044cf88, run on 2026-12-23.
+Run: `make model-sweeps` on commit 07956a8, run on 2026-12-23.
 
 | Corner | Band | Run | Gain at -25 dBm (dB) | P1dB out (dBm) | PAE at P1dB (%) | IM3 at 5 dBm per tone (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 0 | ok | 22.85 | 17.27 | 34.7 | -34.51 |
-| tt | 1 | ok | 24.25 | 17.13 | 31.7 | -41.54 |
-| ss_hot | 0 | ok | 21.65 | 15.89 | 30.4 | -32.34 |
-| ss_hot | 1 | ok | 23.64 | 15.62 | 27.2 | -36.62 |
-| ss_cold | 0 | ok | 24.31 | 16.82 | 34.5 | -36.81 |
-| ss_cold | 1 | ok | 26.11 | 17.10 | 33.1 | -43.79 |
-| ff_cold | 0 | ok | 25.25 | 17.29 | 33.2 | -51.01 |
-| ff_cold | 1 | ok | 25.50 | 17.14 | 31.1 | -44.98 |
+| tt | 0 | ok | 22.85 | 17.22 | 34.5 | -34.53 |
+| tt | 1 | ok | 24.25 | 17.11 | 31.6 | -41.59 |
+| ss_hot | 0 | ok | 21.65 | 15.84 | 30.2 | -32.35 |
+| ss_hot | 1 | ok | 23.64 | 15.61 | 27.2 | -36.49 |
+| ss_cold | 0 | ok | 24.31 | 16.77 | 34.3 | -36.77 |
+| ss_cold | 1 | ok | 26.11 | 17.08 | 33.0 | -43.68 |
+| ff_cold | 0 | ok | 25.25 | 17.28 | 33.1 | -50.59 |
+| ff_cold | 1 | ok | 25.50 | 17.11 | 30.9 | -44.90 |
 <!-- model_sweeps end -->
