@@ -33,14 +33,14 @@ schematic. signoff labels such a mixed run "on the schematic"; the notes of its 
 cells taken from the layout. One review case stays open in `signoff/pending`, with its best
 figure and its recorded attempts: the operating points that need ngspice's gmin stepping. The
 drawn devices agree with the schematic view within 50 mV once that view carries the extraction's
-capacitance as estimated wire loads (`SCHEMATIC=1`, attempt 5 in `doc/failures.md`). Both configurations run in CI, whose
-wall time on 8 cores was 3032 s in the clean-clone run of `.ci/run` on commit e670eb2 (both
-configurations SIGNOFF PASS); the time table below gives each bench's share, and `function_switch`
-and `startup` set the length.
+capacitance as estimated wire loads (`SCHEMATIC=1`, attempt 5 in `doc/failures.md`). Both
+configurations run in CI, which took 852 s and 63.8 CPU minutes in a clean-clone run of
+`.ci/run` on 8 cores on commit 07956a8, and 2190 s and 65.8 CPU minutes on two cores (both
+configurations SIGNOFF PASS in each); the time budget below gives each bench's share.
 
 <!-- results: written by flow/readme_results.tcl from build/signoff/stebra/spec/table.md -->
 
-Run: `signoff run signoff/stebra.toml` on commit e670eb2, 2026-12-23. The last column says whether each figure comes from the schematic, an extracted layout or the model.
+Run: `signoff run signoff/stebra.toml` on commit 07956a8, 2026-12-23. The last column says whether each figure comes from the schematic, an extracted layout or the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,32 +57,32 @@ Run: `signoff run signoff/stebra.toml` on commit e670eb2, 2026-12-23. The last c
 | Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 915 MHz | at most 2 | 1.9805 | V | ff_cold | 1.6903 | 1.9805 | met on the schematic |
 | Peak \|Vgs\| and \|Vds\| of every 1.8 V device, drive 3 dB beyond the 1 dB compression point, 1750 MHz | at most 2 | 1.9862 | V | ff_cold | 1.6298 | 1.9862 | met on the schematic |
 | Quiescent dissipation, all supplies, no drive, at typical with mismatch | at most 230 | 47.026 | mW | tt sample 8 | 41.736 | 47.026 | met on the schematic |
-| Two-tone IM3 at 5 dBm output per tone, model, band 0 | at most -30 | -32.265 | dBc | ss_hot | -50.801 | -32.265 | met on the schematic (stretch) |
-| Two-tone IM3 at 5 dBm output per tone, model, band 1 | at most -30 | -36.563 | dBc | ss_hot | -44.975 | -36.563 | met on the schematic (stretch) |
+| Two-tone IM3 at 5 dBm output per tone, model, band 0 | at most -30 | -32.279 | dBc | ss_hot | -50.389 | -32.279 | met on the schematic (stretch) |
+| Two-tone IM3 at 5 dBm output per tone, model, band 1 | at most -30 | -36.43 | dBc | ss_hot | -44.891 | -36.43 | met on the schematic (stretch) |
 | Second harmonic at 14 dBm output, 915 MHz, transistors | at most -30 | -17.806 | dBc | ss_hot | -20.788 | -17.806 | missed on the schematic (stretch) |
 | Second harmonic at 14 dBm output, 1750 MHz, transistors | at most -30 | -29.484 | dBc | ss_hot | -34.208 | -29.484 | missed on the schematic (stretch) |
 | Whole circuit: output power at -3 dBm available drive, worst of both bands, band set through the BAND pin | at least 14 | 16.445 | dBm | ss_hot | 16.445 | 19.212 | met on the schematic |
-| Whole circuit from PD release, band 0 then band 1 through the BAND pin: worst output power at -3 dBm drive | at least 14 | 18.069 | dBm | tt | 18.069 | 18.069 | met on the schematic |
+| Whole circuit from PD release, band 0 then band 1 through the BAND pin: worst output power at -3 dBm drive | at least 14 | 18.109 | dBm | tt | 18.109 | 18.109 | met on the schematic |
 | S21 at 915 MHz with mismatch, band 0 | at least 18 | 22.309 | dB | tt sample 4 | 22.309 | 23.425 | met on the schematic |
 | S21 at 1750 MHz with mismatch, band 1 | at least 18 | 23.796 | dB | tt sample 4 | 23.796 | 24.762 | met on the schematic |
 | Stability factor mu, least from 100 MHz to 6 GHz, band 0 state | at least 1 | 1.0499 |  | ff_cold | 1.0499 | 1.0625 | met on the schematic |
 | Stability factor mu, least from 100 MHz to 6 GHz, band 1 state | at least 1 | 1.0584 |  | ff_cold | 1.0584 | 1.071 | met on the schematic |
-| Time for the quiescent current to reach 90% of its final value, worst of PD release and supply ramp | at most 5 | 4.5631 | us | ss_cold | 3.7799 | 4.5631 | met on the schematic |
-| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 0 | at most 1 | 0.2411 | dB | ss_hot | 0.060351 | 0.2411 | met on the schematic |
-| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 1 | at most 1 | 0.19937 | dB | ss_hot | 0.005069 | 0.19937 | met on the schematic |
+| Time for the quiescent current to reach 90% of its final value, worst of PD release and supply ramp | at most 5 | 4.5634 | us | ss_cold | 3.7776 | 4.5634 | met on the schematic |
+| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 0 | at most 1 | 0.23093 | dB | ss_hot | 0.068042 | 0.23093 | met on the schematic |
+| Model against transistors: \|output power difference\| at the drive that gives 14 dBm on transistors, band 1 | at most 1 | 0.20888 | dB | ss_hot | 0.0012369 | 0.20888 | met on the schematic |
 | Control logic: failures of the self-checking bench around its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Control logic: outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Control logic: worst setup slack, slow and fast corners, 5% derate | at least 0 | 16.697 | ns | tt | 16.697 | 16.697 | met |
 | Control logic: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0939 | ns | tt | 0.0939 | 0.0939 | met |
 | Control logic: routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.11891 | % | ff_cold | 0.095005 | 0.11891 | met on the schematic |
+| Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.0014275 | % | ss_hot | 0.00020098 | 0.0014275 | met on the schematic |
 | Supply current of both supplies with PD held high and both supplies up | at most 10 | 7.2936 | uA | ff_cold | 4.6465 | 7.2936 | met on the schematic |
-| VCASC with PD held high | at most 0.1 | 3.6879e-07 | V | ff_cold | 2.3518e-07 | 3.6879e-07 | met on the schematic |
+| VCASC with PD held high | at most 0.1 | 3.6797e-07 | V | ff_cold | 2.3567e-07 | 3.6797e-07 | met on the schematic |
 | Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.056091 | V | ff_cold | 0.040471 | 0.056091 | met on the schematic |
 | VDRV sourcing 12 mA | at least 0.7, at most 0.9 | 0.75233 | V | ss_hot | 0.75233 | 0.79998 | met on the schematic |
 | Largest deviation of VDRV for a 2 to 12 mA load step with 1 ns edges | at most 100 | 94.712 | mV | ss_hot | 66.71 | 94.712 | met on the schematic |
 | Settling of VDRV to within 10 mV after the load step | at most 100 | 1.3666 | ns | ss_hot | 1.0581 | 1.3666 | met on the schematic |
-| Change of the switch stack's slowest S/D node over the last 10 clocks before the mute's release, band 0 to 1 | at most 30 | 19.407 | mV | tt | 19.407 | 19.407 | met on the schematic |
+| Change of the switch stack's slowest S/D node over the last 10 clocks before the mute's release, band 0 to 1 | at most 30 | 19.256 | mV | tt | 19.256 | 19.256 | met on the schematic |
 | Highest level of the sequencer's mute while the quiescent dissipation is measured | at most 0.2 | 0.00047658 | V | ff_cold | 0.00044273 | 0.00047658 | met on the schematic |
 | Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 915 MHz | at most 1.99 | 1.9805 | V | ff_cold | 1.6197 | 1.9805 | met on the schematic |
 | Peak \|Vgs\| and \|Vds\| of the 1.8 V devices across the VDD rail, 3 dB beyond compression, 1750 MHz | at most 1.99 | 1.9862 | V | ff_cold | 1.6298 | 1.9862 | met on the schematic |
@@ -225,8 +225,10 @@ logic's devices are among those whose peaks are judged.
 
 The released states come from an Icarus run of the RTL (`flow/ctrl_states.tcl`). Every deck that
 sets or measures the quiescent point starts from them, runs CLK at 32 MHz and fails when MUTE is
-high where it measures. The logic has
-three benches of its own, run once each by sign-off:
+high where it measures. `startup` clocks only where the sequencer acts, from PD's fall or the
+reset's release until a few cycles after the mute's release (32 cycles in band 0, 90 in band 1),
+because each clocked cycle costs about 250 solver steps; each of its runs fails unless MUTE is low
+over its last microsecond. The logic has three benches of its own, run once each by sign-off:
 
 | Bench | What it runs | Wall time |
 |---|---|---|
@@ -328,28 +330,43 @@ rebuilds the tt card alone.
 
 ## Time budget
 
-Wall times of the same sign-off runs, read from their run folders. Each run is one ngspice thread. signoff runs the corners and samples side by side on 8 cores,
-so CI's wall time is set by the longest bench (`function_switch`) rather than by the sum.
+CI must finish within 120 minutes on a machine that may have only two cores, so its budget is
+CPU time: at most 90 minutes for the whole of `.ci/run`, 25 minutes of wall time on 8 cores, and
+8 minutes for any one ngspice run. `.ci/run` prints its wall time and its CPU time (user and
+system, its children included) at the end.
+
+| Clean-clone `.ci/run`, empty HOME | Commit | Wall time | CPU time | Result |
+|---|---|---|---|---|
+| 8 cores | 07956a8 | 852 s (14.2 min) | 3826 s (63.8 min) | both configurations SIGNOFF PASS, 517 unit tests passed |
+| `taskset -c 0,1` (2 cores) | 868f16b | 2190 s (36.5 min) | 3948 s (65.8 min) | both configurations SIGNOFF PASS, 517 unit tests passed |
+
+The table below gives each bench of the 8-core run: its runs (corners and mismatch samples), its
+longest run and the sum of its runs, from the times of each run folder's logs. Every run is one
+ngspice thread, and signoff never starts more runs than there are cores, so a run's time is its
+CPU time; `ctrl_flow` is the exception, because the flow runs on two threads. The benches add up
+to 51 CPU minutes; the rest of CI's time goes to the build, the layout core, the unit tests, the
+model cards (4.6 CPU minutes in a run of `make model-cards` alone), the analog configuration's DRC, LVS and extraction and the faults.
+`function_switch` sets the wall time of the sign-off run, and no run takes more than 6 minutes.
 
 <!-- time: written by flow/readme_results.tcl from the run folders' log times -->
 
-| Run | Bench | Runs (corners and samples) | Longest run (s) | Sum of runs (s) |
+| Run | Bench | Runs (corners and samples) | Longest run (s) | CPU, sum of runs (s) |
 |---|---|---|---|---|
-| stebra | `ctrl_flow` | 1 | 89 | 89 |
+| stebra | `ctrl_flow` | 1 | 64 | 64 |
 | stebra | `ctrl_reset` | 1 | 1 | 1 |
-| stebra | `ctrl_tb` | 1 | 35 | 35 |
-| stebra | `function` | 4 | 20 | 72 |
-| stebra | `function_switch` | 1 | 1060 | 1060 |
-| stebra | `ls_b0` | 4 | 228 | 846 |
-| stebra | `ls_b1` | 4 | 194 | 739 |
-| stebra | `model` | 4 | 363 | 1442 |
-| stebra | `quiescent` | 16 | 9 | 103 |
-| stebra | `sp_b0` | 16 | 4 | 25 |
-| stebra | `sp_b1` | 16 | 2 | 21 |
-| stebra | `startup` | 4 | 1615 | 5744 |
-| stebra | `vdrv_step` | 4 | 82 | 314 |
-| stebra_core | `pwr_stress` | 4 | 108 | 366 |
-| stebra_core | `swbank` | 4 | 105 | 396 |
+| stebra | `ctrl_tb` | 1 | 24 | 24 |
+| stebra | `function` | 4 | 12 | 46 |
+| stebra | `function_switch` | 1 | 352 | 352 |
+| stebra | `ls_b0` | 4 | 138 | 529 |
+| stebra | `ls_b1` | 4 | 120 | 450 |
+| stebra | `model` | 4 | 72 | 278 |
+| stebra | `quiescent` | 16 | 6 | 75 |
+| stebra | `sp_b0` | 16 | 3 | 19 |
+| stebra | `sp_b1` | 16 | 2 | 18 |
+| stebra | `startup` | 4 | 109 | 401 |
+| stebra | `vdrv_step` | 4 | 64 | 248 |
+| stebra_core | `pwr_stress` | 4 | 78 | 277 |
+| stebra_core | `swbank` | 4 | 81 | 291 |
 
 <!-- time end -->
 
