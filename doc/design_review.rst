@@ -453,9 +453,9 @@ honestly; minor ones cost margin or clarity.
        header as sign-off does, and says its views on its first line and in each deck; the
        schematic runs only with ``SCHEMATIC=1``, which also carries the extraction's
        capacitance as estimated wire loads. The crossings were rerun on the extraction.
-     - ``tests/benches/deck_views.test``; ``make tb`` at tt reads 22.8004 and 24.2294 dB, equal to
-       ``sp_b0`` and ``sp_b1`` in sign-off; ``make crossings`` on 09a6016 in ``doc/sweeps.md``
-       (0 of 16 bands miss).
+     - ``tests/benches/deck_views.test``; ``make tb`` at tt on f2cd261 (drawn cells extracted)
+       reads 22.8004 and 24.2294 dB, equal to ``signoff sim`` of ``sp_b0`` and ``sp_b1`` there;
+       ``make crossings`` on 09a6016 in ``doc/sweeps.md`` (0 of 16 bands miss).
    * - K4
      - The review table named a tracker's case in the F6 row.
      - minor
