@@ -401,12 +401,17 @@ honestly; minor ones cost margin or clarity.
        half its swing: band 0 to 1 turned the bank off with its S/D at 0 V under the swing.
      - serious
      - The sequencer waits 6 clocks (188 ns) after MUTE before it loads the code; the output is
-       below 1% of its level 60 ns after MUTE at tt.
+       below 1% of its level before then. The 60 ns that ``function_switch`` reads at tt comes
+       from the XSPICE view, whose rail carries none of the logic's current; on transistors the
+       fall takes most of the 6 clocks at the slow corners.
      - ``ctrl_tb`` fails a code change fewer than 6 clocks after MUTE rose; ``function_switch``.
    * - J4
-     - The logic runs at 1.52 V at ss (0.94 of 1.62 V) but was timed with the 1.60 V library.
+     - The logic's divided rail is 1.52 V at ss without the logic's own load (0.94 of 1.62 V),
+       but the logic was timed with the 1.60 V library.
      - minor
-     - The flow's slow corner takes the kit's 1.40 V library.
+     - The flow's slow corner takes the kit's 1.40 V library. The divider also carries the
+       logic's clocked current, so at ss the rail falls below 1.40 V, and the slow-corner slack
+       is no bound there.
      - ``ctrl_flow.setup_slack_ns`` and ``hold_slack_ns``.
    * - J5
      - Start-up and band-change times are counted in clocks, so a slow CLK lengthens them: in
@@ -419,7 +424,8 @@ honestly; minor ones cost margin or clarity.
      - PD reaches the switch drivers directly, 10-20 ns before MUTE through the sequencer, so the
        switches change state while the bias is still falling.
      - minor
-     - None: PD ends transmission, and the output falls within 60 ns of MUTE.
+     - None: PD ends transmission, and the output falls after MUTE as in a band change: in
+       60 ns at tt in ``function_switch``'s XSPICE view, more slowly on transistors.
      - ``startup`` PD pulses.
    * - K1
      - CI took 205 CPU minutes (47 minutes on 8 cores, 104 on two, against 120 after which a

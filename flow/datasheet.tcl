@@ -606,7 +606,7 @@ clock, and after PD falls the sequencer loads the present BAND before it release
         "| RFIN | input | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |" \
         "| RFOUT | output | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |" \
         "| BAND | input | VDD | 0 selects 902 to 928 MHz, 1 selects 1710 to 1785 MHz |" \
-        "| PD | input | VDD | 1 turns the bias and the switch drivers off, without the clock |" \
+        "| PD | input | VDD | 1 turns the bias and the switch drivers off, without the clock; the PD current of Performance is with CLK stopped; a running CLK adds the logic's clocked current |" \
         "| CLK | input | VDD | sequencer clock, at most 32 MHz; start-up within 5 us needs about 28 MHz or more |" \
         "| RST_N | input | VDD | 0 resets the sequencer into its muted state |" \
         "| VDD | supply | 1.62 to 1.98 V | driver, bias, switch drivers, control logic |" \
@@ -624,14 +624,19 @@ row names fewer. The resistors and capacitors move with the process at the slow 
         "| tt | typical | 1.8 | 3.3 | 27 | typical |" \
         "| ss_hot | slow | 1.62 | 3.0 | 85 | high |" \
         "| ss_cold | slow | 1.62 | 3.0 | -20 | high |" \
-        "| ff_cold | fast | 1.98 | 3.6 | -20 | low |" ""
+        "| ff_cold | fast | 1.98 | 3.6 | -20 | low |" "" \
+        "Leakage, and with it the PD current, is highest at fast and hot, which these corners leave out." ""
 
     # Performance
     lappend lines "## Performance" "" $run_line "" \
         "The Source column names the netlist that each row ran. In the whole-amplifier benches the power\
 stage \`pwr\` and the output bank \`omn_bank\` run from their extracted layout with the fingers folded,\
-and every other block from its schematic with estimated wire loads. The control logic runs as the\
-kit's standard cells from its synthesised netlist. signoff calls such a mixed run\
+and every other block from its schematic with estimated wire loads. The control logic is synthesised\
+to the kit's standard cells. \`sp_b0\`, \`sp_b1\`, \`quiescent\`, \`function\`, \`function_switch\`,\
+\`startup\`, \`model\` and the drive searches of \`ls_b0\` and \`ls_b1\` run it as XSPICE models of those\
+cells, with only the three cells that drive MUTE, IMN_ON and OMN_ON as transistors, and the XSPICE\
+models draw no current from the logic's divided rail. Only the run of \`ls_b0\` and \`ls_b1\` 3 dB\
+beyond compression takes every cell of the logic as transistors. signoff calls such a mixed run\
 \"on the schematic\" in its status. The rows of the drawn core run \`pwr\` and \`omn_bank\` alone from\
 their extraction. The model rows come from the Verilog-A model, and the logic rows from the RTL bench and\
 the stock OpenROAD flow. A blank cell is a corner that the row does not run at, and a row without\

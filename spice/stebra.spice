@@ -32,8 +32,9 @@ XCCLK clk_f VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 * sequencer supply, 0.94 of the filtered rail from a 20 and 320 kohm divider, with 10 pF
 * The kit's flip-flops lift their slave latch's input about 75 mV above their supply at each clock
 * edge, so on 1.98 V a gate reached 2.04 V. The divider takes the logic down by 0.12 V at ff_cold
-* without waiting for the clock's current, and draws 5.8 uA of the 10 uA allowed in PD; the logic
-* is timed with the kit's 1.40 V library and runs at about 1.52 V at ss.
+* without waiting for the clock's current, and draws 5.8 uA of the 10 uA allowed in PD. It also
+* carries the logic's own clocked current, so at ss the rail falls below the 1.40 V of the kit's slow
+* library that times the logic, and the slow-corner slack is no bound there.
 XRC vddl vddc VSS sky130_fd_pr__res_high_po W=0.35 L=19 mult=1 m=1
 XRCB vddc VSS VSS sky130_fd_pr__res_high_po W=0.35 L=304 mult=1 m=1
 XCC vddc VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1

@@ -76,7 +76,7 @@ Run: `signoff run signoff/stebra.toml` on commit 07956a8, 2026-12-23. The last c
 | Control logic: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0939 | ns | tt | 0.0939 | 0.0939 | met |
 | Control logic: routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.0014275 | % | ss_hot | 0.00020098 | 0.0014275 | met on the schematic |
-| Supply current of both supplies with PD held high and both supplies up | at most 10 | 7.2936 | uA | ff_cold | 4.6465 | 7.2936 | met on the schematic |
+| Supply current of both supplies with PD held high and both supplies up, with CLK stopped; a running CLK adds the logic's clocked current | at most 10 | 7.2936 | uA | ff_cold | 4.6465 | 7.2936 | met on the schematic |
 | VCASC with PD held high | at most 0.1 | 3.6797e-07 | V | ff_cold | 2.3567e-07 | 3.6797e-07 | met on the schematic |
 | Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.056091 | V | ff_cold | 0.040471 | 0.056091 | met on the schematic |
 | VDRV sourcing 12 mA | at least 0.7, at most 0.9 | 0.75233 | V | ss_hot | 0.75233 | 0.79998 | met on the schematic |
@@ -158,8 +158,9 @@ mute. It runs from CLK at up to 32 MHz, and `make ctrl` synthesises it to 56 sky
 with 13 flops, every one a `dfrtp` that resets to 0. The all-zero state is the muted one.
 It runs from 0.94 of the logic's filtered rail (a 20 kohm over 320 kohm divider with 10 pF), because
 the kit's flip-flops lift one internal node about 75 mV above their supply at each clock edge,
-which on 1.98 V took a gate past the 2.0 V limit. At ss it therefore runs at about 1.52 V, and the
-flow times it with the kit's 1.40 V slow library.
+which on 1.98 V took a gate past the 2.0 V limit. The divider also carries the logic's own clocked
+current, so at ss the rail falls below the 1.40 V of the slow library with which the flow times the
+logic, and the slow-corner slack is no bound there.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -181,10 +182,12 @@ flow times it with the kit's 1.40 V slow library.
 In normal operation, when the synchronised band differs from `code_q`, the sequencer clears
 `released_q` at one clock, waits 6 clocks for the amplifier's output to fall, loads `code_q`, and
 sets `released_q` again once the new code's settling wait has passed. After MUTE rises the output
-falls below 1% of its level within 60 ns at tt (`function_switch`), and the 6 clocks (188 ns) are
-three times that. The settling wait belongs to the code, because the switches' S/D nodes settle
-through their 20 kohm feeds and blocking MIMs much faster when the switches turn on than when they
-turn off and the nodes rise to about VDD/2:
+falls below 1% of its level before the code changes 6 clocks (188 ns) later. The 60 ns that
+`function_switch` reads at tt comes from the XSPICE view, whose rail carries none of the logic's
+current. On transistors the fall is slower and takes most of the 6 clocks at the slow corners.
+The settling wait belongs to the code, because the switches' S/D nodes settle through their
+20 kohm feeds and blocking MIMs much faster when the switches turn on than when they turn off and
+the nodes rise to about VDD/2:
 
 | Code | Switches | S/D within 100 mV at ss_hot | Wait (clocks of 32 MHz) |
 |---|---|---|---|
@@ -397,7 +400,7 @@ sequencer to standard cells. One bench at one corner runs with
 |---|---|---|---|
 | RFIN, RFOUT | in, out | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |
 | BAND | in | VDD | 0: 902-928 MHz, 1: 1710-1785 MHz |
-| PD | in | VDD | 1: bias and switch drivers off without any clock; BAND, PD and RST_N pass 20 kohm and 0.5 pF inside |
+| PD | in | VDD | 1: bias and switch drivers off without any clock; its supply current (row `pd_current`) is with CLK stopped; a running CLK adds the logic's clocked current; BAND, PD and RST_N pass 20 kohm and 0.5 pF inside |
 | CLK | in | VDD | sequencer clock, at most 32 MHz and, for start-up within 5 us, at least about 28 MHz; 2 kohm and 0.5 pF inside |
 | RST_N | in | VDD | 0: sequencer reset into the muted state |
 | VDD | supply | 1.62-1.98 V | driver, bias, switch drivers, control |

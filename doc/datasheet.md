@@ -13,7 +13,7 @@ You select the band with BAND and power the amplifier down with PD. A replica bi
 | RFIN | input | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |
 | RFOUT | output | RF | 50 ohm, DC-blocked inside, with a 10 kohm DC return to ground |
 | BAND | input | VDD | 0 selects 902 to 928 MHz, 1 selects 1710 to 1785 MHz |
-| PD | input | VDD | 1 turns the bias and the switch drivers off, without the clock |
+| PD | input | VDD | 1 turns the bias and the switch drivers off, without the clock; the PD current of Performance is with CLK stopped; a running CLK adds the logic's clocked current |
 | CLK | input | VDD | sequencer clock, at most 32 MHz; start-up within 5 us needs about 28 MHz or more |
 | RST_N | input | VDD | 0 resets the sequencer into its muted state |
 | VDD | supply | 1.62 to 1.98 V | driver, bias, switch drivers, control logic |
@@ -34,11 +34,13 @@ The sign-off runs take every row at four corners of process, supply and temperat
 | ss_cold | slow | 1.62 | 3.0 | -20 | high |
 | ff_cold | fast | 1.98 | 3.6 | -20 | low |
 
+Leakage, and with it the PD current, is highest at fast and hot, which these corners leave out.
+
 ## Performance
 
 Figures come from `signoff run signoff/stebra.toml` (PASS, 2026-12-23) and `signoff run signoff/stebra_core.toml` (PASS, 2026-12-23), both on commit c3ad1b7.
 
-The Source column names the netlist that each row ran. In the whole-amplifier benches the power stage `pwr` and the output bank `omn_bank` run from their extracted layout with the fingers folded, and every other block from its schematic with estimated wire loads. The control logic runs as the kit's standard cells from its synthesised netlist. signoff calls such a mixed run "on the schematic" in its status. The rows of the drawn core run `pwr` and `omn_bank` alone from their extraction. The model rows come from the Verilog-A model, and the logic rows from the RTL bench and the stock OpenROAD flow. A blank cell is a corner that the row does not run at, and a row without figures has not run yet (see Pending items).
+The Source column names the netlist that each row ran. In the whole-amplifier benches the power stage `pwr` and the output bank `omn_bank` run from their extracted layout with the fingers folded, and every other block from its schematic with estimated wire loads. The control logic is synthesised to the kit's standard cells. `sp_b0`, `sp_b1`, `quiescent`, `function`, `function_switch`, `startup`, `model` and the drive searches of `ls_b0` and `ls_b1` run it as XSPICE models of those cells, with only the three cells that drive MUTE, IMN_ON and OMN_ON as transistors, and the XSPICE models draw no current from the logic's divided rail. Only the run of `ls_b0` and `ls_b1` 3 dB beyond compression takes every cell of the logic as transistors. signoff calls such a mixed run "on the schematic" in its status. The rows of the drawn core run `pwr` and `omn_bank` alone from their extraction. The model rows come from the Verilog-A model, and the logic rows from the RTL bench and the stock OpenROAD flow. A blank cell is a corner that the row does not run at, and a row without figures has not run yet (see Pending items).
 
 ### Rows of the specification
 
@@ -83,7 +85,7 @@ The Source column names the netlist that each row ran. In the whole-amplifier be
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | Worst distance of a ramp's or PD pulse's final supply current from the forced operating point's | at most 10 | 0.0004291 | 0.001428 | 0.0004282 | 0.000201 | % | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
-| Supply current of both supplies with PD held high and both supplies up | at most 10 | 5.713 | 4.709 | 4.646 | 7.294 | uA | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
+| Supply current of both supplies with PD held high and both supplies up, with CLK stopped; a running CLK adds the logic's clocked current | at most 10 | 5.713 | 4.709 | 4.646 | 7.294 | uA | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
 | VCASC with PD held high | at most 0.1 | 2.89e-07 | 2.41e-07 | 2.36e-07 | 3.68e-07 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
 | Highest VCASC with VDDPA up and VDD absent, held and during the ramps that bring VDDPA first | at most 0.1 | 0.04769 | 0.04047 | 0.04485 | 0.05609 | V | extracted omn_bank, pwr; schematic bias, drv, sw, swdrv | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
 | VDRV sourcing 12 mA | at least 0.7, at most 0.9 | 0.7785 | 0.7523 | 0.7901 | 0.8 | V | schematic bias | stebra, c3ad1b7, 2026-12-23 | met on the schematic |
